@@ -9,7 +9,7 @@
 *   vb3p: M3p/16                -> I3  = 16 x 50 uA = 0.8 mA
 *   vb2:  M2/160                -> I2  = 160 x 50 uA = 8 mA
 *   vb2c: M2c/133 plus 50 uA x 7 kohm -> Vds2 ~0.33 V, tracking the cascode
-*   vb6:  50 uA x 11.4 kohm    -> the DC level of s (~0.57 V), held by the M6 gate loop
+*   vb6:  0.5 VDD from a divider -> the DC level of s, held by the M6 gate loop
 * In power-down (en low) the iref pin (the reference diode) is shunted to vss, both
 * mirror gate lines go to their off rails, every bias goes to its off rail, q is pulled to vss,
 * vb3n goes to VDD (opening the boost self-bias loop), vb6 to VSS, and no branch conducts.
@@ -49,12 +49,17 @@ XMp4 q pqf vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4
 * replica of M1n (8/0.13 over 6) with 6 x Rsn (4.2 kohm)
 XMr1n vb1n vb1n rs1n vss sg13_lv_nmos w=1.33u l=0.13u ng=1
 XRr1n rs1n vss vss rppd w=1u l=15.9u
-* replica of M1p (40/0.13 over 4) with 4 x Rsp (2.8 kohm)
+* replica of M1p (24/0.13 over 4) with 4 x Rsp (2.8 kohm)
 XRr1p vdd rs1p vss rppd w=1u l=10.6u
-XMr1p vb1p vb1p rs1p vdd sg13_lv_pmos w=10u l=0.13u ng=2
-* vb6: reference for the DC level of s, 50 uA into 11.4 kohm rppd (~0.57 V)
-XMp6 vb6 pg vdd vdd sg13_lv_pmos w=64u l=1u ng=16
-XRr6 vb6 vss vss rppd w=1u l=43.2u
+XMr1p vb1p vb1p rs1p vdd sg13_lv_pmos w=6u l=0.13u ng=1
+* vb6: reference for the DC level of s, a supply divider (0.5 VDD: 0.57 V at 1.14 V, 0.63 V at
+* 1.26 V). M6's need is referred to vdd (Vsd6 plus La's drop), M2c's and M2's to vss, so s must
+* follow the supply; a current into a resistor moved it the wrong way (up at wcs resistors and low
+* supply, where M6 had no room). Two rhigh of one width ratio well; ~25 uA, cut by Mpe6 in
+* power-down, when R6b takes vb6 to vss.
+XMpe6 vb6t enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XR6a vb6t vb6 vss rhigh w=0.5u l=9.2u
+XR6b vb6 vss vss rhigh w=0.5u l=9.1u
 * replica of M3p (48/0.13 over 16)
 XMr3p vb3p vb3p vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 * replica of M2 (240/0.13 over 160)

@@ -15,8 +15,10 @@ XRsn pn vss vss rppd w=2u l=5.3u
 XRsp vdd pp vss rppd w=2u l=5.3u
 * M1n: 0.3 mA (set by the lna_bias replica), gm ~2.5 mS, 8 um keeps Cgs ~12 fF
 XM1n a g1n pn vss sg13_lv_nmos w=8u l=0.13u ng=2
-* M1p: ~0.2 mA near weak inversion for the CDS bias; 40 um in 8 fingers limits the drain area at q
-XM1p q g1p pp vdd sg13_lv_pmos w=40u l=0.13u ng=8
+* M1p: ~0.2 mA, gm/Id ~11, for the CDS bias; 24 um in 6 fingers: its drain is the largest
+* capacitance at q, and 24 um instead of 40 um moved the mirror pole from 5.4 to 6.2 GHz (blk_mirror,
+* tt) and S21 up by 0.3 dB at every corner (docs/failures.md 23)
+XM1p q g1p pp vdd sg13_lv_pmos w=24u l=0.13u ng=6
 * gate drive from the boost output r: 1 pF is 51 ohm at 3.1 GHz against the 20 kohm bias resistors
 XCg1n r g1n cap_cmim w=25.8u l=25.8u
 XCg1p r g1p cap_cmim w=25.8u l=25.8u
@@ -25,8 +27,10 @@ XRg1n g1n vb1n vss rhigh w=0.5u l=6.7u
 XRg1p g1p vb1p vss rhigh w=0.5u l=6.7u
 * M1n load: 2.2 kohm gives the share k = Rb/(Rb + 1/gm4) ~0.83 (blk_cg_pair, tt); 0.66 V drop
 XRb vdd a vss rppd w=1u l=8.3u
-* C_A joins M1n's drain to q at RF: 2 pF is 26 ohm at 3.1 GHz beside Rb 2.2 kohm
-XCA a q cap_cmim w=36.5u l=36.5u
+* C_A joins M1n's drain to q at RF: 2 pF is 26 ohm at 3.1 GHz beside Rb 2.2 kohm. Top plate
+* (first pin) on q, bottom plate (Metal5, with its capacitance to the substrate) on a, so that the
+* plate's parasitic stays off q, whose capacitance sets the mirror pole
+XCA q a cap_cmim w=36.5u l=36.5u
 * wire-load estimates (removed once the block is drawn and extracted)
 Cw_x x vss 10f
 Cw_a a vss 5f

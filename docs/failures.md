@@ -120,3 +120,50 @@ blocks with ideal bias sources, used for sizing before lna_bias existed.
     about -0.3 dBm; the output stage's headroom (M6, M2c at 30-60 mV) is the likelier limit now.
     Open, with the stretch row (0 dBm).
 
+
+## Corner closure on the schematic
+
+Runs in this section are `signoff sim signoff/ledcds.toml BENCH --corner C` on the schematic with
+the design as it stood at each step; "tt" and "ff_hot" name the corner.
+
+23. **M1p's drain was the largest capacitance at q** (blk_mirror, tt). The mirror pole with the CG
+    pair at q was 5.4 GHz; M1p at 40 um (0.2 mA) brought about as much drain capacitance to q as
+    the four mirror gates. Fix: M1p 24 um at the same current (gm/Id ~11 instead of ~13, its replica
+    in lna_bias scaled with it): mirror pole 6.2 GHz (tt, ff_hot), S21 +0.3 dB and NF -0.2 dB at
+    every corner, IIP3 -5.6 dBm (tt) and -4.6 dBm (ff_cold, from -6.2: the least over the corners
+    before). C_A's plates were swapped so that the bottom plate (Metal5, with its substrate
+    capacitance) sits on a, not q; the schematic's cap_cmim has no plate parasitic, so this shows
+    only once extracted.
+24. **M6 out of saturation at ss_hot, from a reference that moved the wrong way** (blk_aux: -22 mV
+    at ss_hot, M2c 56 mV at ff_hot). vb6, the DC level of s, was 50 uA into 11.4 kohm of rppd: it
+    rose with wcs resistors at the slow corners, where the supply is 1.14 V and M6 (referred to vdd,
+    below La's 0.3 V drop) has the least room, and fell at the fast corners, where M2c (referred to
+    vss) needs it. Fix: vb6 = VDD/2 from an rhigh divider (about 20 uA, cut in power-down): s at
+    0.54-0.61 V, least margins M6 51 mV (ss_hot), M2c 32 mV (ss_hot), M2 32 mV (ff_hot).
+25. **The specification's sizing rule, 1/(gm1(1+A)) = 50 ohm, broke the gain and noise rows**
+    (three attempts; first circuit 93 ohm, S21 least 10.3 dB and NF greatest 4.98 dB at ff_hot).
+    1. Boost transconductance (M3n 38 um, M3p 84 um, 1.4 mA): A 1.19 -> 1.80 at 5 GHz, 73 ohm;
+       tt S21 least 10.55 dB (from 11.49), NF greatest 4.77 dB (from 4.20), S11 -7.9 dB. The boost
+       pair's noise is not cancelled (entry 21) and its gates load x.
+    2. CG pair current 0.5 -> 0.8 mA (M1n 12 um at 0.45 mA with Rsn 467 ohm and Rb 1.47 kohm, M1p
+       70 um at 0.35 mA), boost 1.0-1.1 mA: 53-56 ohm. With M2 at the measured cancellation point
+       (144 um, 4.5 mA, gm2 45 mS): tt S21 8.3 dB, NF 6.0 dB; with M2 at 240 um: tt S21 10.1 dB,
+       NF 5.3 dB, mirror pole 4.2 GHz; with N = 4 as well: S21 9.8 dB, NF 5.4 dB.
+    3. The same current on a smaller M1p (30 um at 0.41 mA; entry 23): 56.5 ohm, tt S21 10.7 dB,
+       NF 4.9 dB, mirror pole 6.2 GHz, but ff_hot S21 9.5 dB and NF 5.8 dB: both binding rows
+       fail. M1n 16 um at 0.6 mA (48 ohm) or M1p 24 um at 0.5 mA (69 ohm) did no better.
+    Why: with a matched input the source gives v_x = v_s/2, and S21 = Gm Z_T with
+    Gm = gm2 + N_eff k gm1(1+A) and Z_T, the transimpedance from s to the 50 ohm load, measured at
+    41-43 ohm over the band (Lo's L-section is spoiled by M2c's drain, 270 fF equivalent at s, and
+    by 4 mS of loss at s in M2c, M5 and La's branch). The CG path's current reaches s as
+    N_eff k ~1.9 of gm1(1+A) at 3.1 GHz and less above the mirror pole (q's shunts: Rb through
+    C_A, M1p's output conductance and drain), so Gm falls short of the ~80 mS that 10 dB at 7 GHz
+    asks at ff_hot, and M2's share of F - 1, about 4 gamma gm2 / (Rs Gm^2), grows. An input
+    resistance near 100 ohm is matched by the pi network (pad, L1, C at x) just as well (S11
+    -8.3 dB) and gives v_x 1.5 dB more. Kept: 101 ohm (tt), with S21 and NF margin at every corner;
+    the row stays on `signoff/pending` with these figures.
+26. **Tried for S21 at ss_hot and ff_hot, no gain** (the design of entry 24; S21 least 10.87 and
+    10.90 dB): Lo 1.6, 2.4 nH (10.33, 10.40 dB at ff_hot); L1 0.7-1.0 nH (within 0.1 dB, S11 and
+    NF traded); M2 256 um at the same current (10.83 dB at ss_hot, S11 -7.9 dB); 0.45 mA into q
+    instead of 0.3 mA (no S21, NF +0.15 dB); N = 4 (mirror pole 5.5 GHz, S21 at 7 GHz -0.4 dB). The
+    schematic target of 11 dB at every corner is missed by 0.13 dB at ss_hot.
