@@ -1,15 +1,23 @@
 # ledcds: build, typical benches, CI.
 #   make          build the sequencer image, run every bench at the typical corner
-#   make check    CI: tcltest, the sequencer benches, signoff run (whole), the pending list
+#   make check    CI: tcltest, the sequencer benches, the layouts, signoff run of each drawn
+#                 block's analog configuration and of the whole (ledcds), the pending list
 #   make plots    the datasheet's curves (docs/*.png) from typical runs; needs gnuplot
+#   make layout   each drawn block, layout/<block>.tcl (Magic), into build/layout/<block>.gds
+#   make layout-png   docs/layout_<block>.png from each block's GDS (KLayout's module)
 SHELL   := /bin/bash
 CONFIG  := signoff/ledcds.toml
+# the analog configurations of the drawn blocks (signoff/lna_<block>.toml)
+ANALOG  := $(wildcard signoff/lna_*.toml)
+BLOCKS  := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 BENCHES := sp noise iip3 wake pd loops seq_rtl blk_cg_pair blk_boost blk_aux blk_mirror blk_bias blk_seq
 export TMPDIR := /tmp
 
-.PHONY: all build test typical check plots clean
+.PHONY: all build test typical check plots layout layout-png clean
 
-all: build typical
+all: build layout typical
 
 build: build/seq/ledcds_seq.vvp
 
@@ -21,6 +29,25 @@ build/seq/ledcds_seq.vvp: rtl/ledcds_seq.sv rtl/ledcds_seq_cosim.sv
 test:
 	tclsh tests/all.tcl
 
+# Each drawn block: Magic runs its script in batch (no stale GDS survives a failed run), then
+# the resistor layers that Magic leaves out of IHP's GDS are added (scripts/gds_fixup.py).
+# Magic's Tcl stops at start-up when HOME is unset: it then gets build/ as HOME.
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl scripts/gds_fixup.py
+	@mkdir -p build/layout
+	@rm -f $@
+	HOME="$${HOME:-$(CURDIR)/build}" magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	  || { tail -n 20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { grep -i -B2 -A5 error build/layout/$*.log; echo "no $@ written"; exit 1; }
+	@grep '^$*:' build/layout/$*.log || true
+	$(PYTHON_EXE) scripts/gds_fixup.py $@
+
+layout-png: $(BLOCKS:%=docs/layout_%.png)
+
+docs/layout_%.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
 # Every bench once at tt (no mismatch samples), with its wall time.
 typical: build
 	@for b in $(BENCHES); do \
@@ -31,8 +58,13 @@ typical: build
 
 # CI. signoff's verdict is its last line; only SIGNOFF PASS is signed off, and OPEN means that
 # everything failed is on signoff/pending. FAIL or ERROR fails the check.
-check: build test
+check: build test layout
 	sh tb/run.sh
+	@for c in $(ANALOG); do \
+	  echo "signoff run $$c"; \
+	  signoff run $$c 2>&1 | tee build/signoff-run-$$(basename $$c .toml).log; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
+	done
 	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log; test $${PIPESTATUS[0]} -eq 0
 	tclsh scripts/walltime.tcl build/signoff/ledcds
 	@echo "---- signoff/pending (unmet rows and parts not built yet) ----"

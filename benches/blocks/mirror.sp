@@ -12,9 +12,12 @@ ledcds block bench: lna_mirror with the real CG pair at q, current gain and its 
 *              gain with the CG pair's shunts at q (C_A into Rb, M1p's drain) included
 *   fq_ghz     frequency where |i_out / i_q| falls 3 dB below its 100 MHz value (0.1 to 100 GHz,
 *              40 points a decade, linear interpolation; the first falling crossing)
-*   n_dc       DC ratio I(M5a + M5b + M5c) / I(M4) (op)
-*   vdsat_margin_m4_mv   Vds - Vdsat of M4 (PSP op vds, vdss)
 .include design/ledcds.spice
+.include design/lna_cg_pair.spice
+.include design/lna_boost.spice
+.include design/lna_aux.spice
+.include design/lna_mirror.spice
+.include design/lna_bias.spice
 
 vvdd vdd 0 {vdd}
 
@@ -47,11 +50,6 @@ op
 let vs_dc = v(xtop.s)
 alter vs dc = vs_dc
 op
-let n_dc = (@n.xmir.xm5a.nsg13_lv_nmos[ids] + @n.xmir.xm5b.nsg13_lv_nmos[ids] + @n.xmir.xm5c.nsg13_lv_nmos[ids])/@n.xmir.xm4.nsg13_lv_nmos[ids]
-let m4_mv = 1e3*(@n.xmir.xm4.nsg13_lv_nmos[vds] - @n.xmir.xm4.nsg13_lv_nmos[vdss])
-* keep the op figures as variables (each analysis starts a new plot)
-set n_dc = "$&n_dc"
-set m4_mv = "$&m4_mv"
 ac dec 40 100e6 100e9
 * the output current leaves s through M5: it flows out of vs's + terminal, so i_out = -i(vs);
 * i(vmq) flows from q into the mirror pin
@@ -81,8 +79,6 @@ if kx > 0
 else
   echo "fq_ghz: no 3 dB crossing below 100 GHz"
 end
-echo "n_dc = $n_dc"
-echo "vdsat_margin_m4_mv = $m4_mv"
 rusage totalcputime
 .endc
 .end

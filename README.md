@@ -9,9 +9,10 @@ are each an NMOS and a PMOS biased where their third-order terms oppose. The top
 and Koringa), section 3. A SystemVerilog sequencer wakes the macro from power-down within 300 ns.
 
 This is a first cut on the schematic: all five blocks are transistors, the sequencer runs in the
-whole-circuit transient, and every row of the specification is run at five corners. No block is
-drawn yet, and the Verilog-A model and the sequencer's flow are not built yet (see
-`signoff/pending`).
+whole-circuit transient, and every row of the specification is run at five corners. One block is
+drawn so far, the current mirror `lna_mirror` (see Layout below), signed off alone; the whole
+circuit still simulates its schematic. The other blocks' layouts, the Verilog-A model and the
+sequencer's flow are not built yet (see `signoff/pending`).
 
 ```
                               ┌ C_INn ─ Pn ── M1n source (DC to VSS via Rsn)
@@ -71,6 +72,23 @@ flow, M6's headroom at ss_hot, the mirror pole).
 | en falling to clamp high: asynchronous, no clock in the path | at most 5 ns | 0.237 (ss_hot) | 0.163 to 0.237 | met on the schematic |
 | greatest bias_en during a 1.5-period en pulse, which must not wake the macro | at most 0.06 V | 4.53e-06 (ff_hot) | 1.44e-09 to 4.53e-06 | met on the schematic |
 
+## Layout
+
+`lna_mirror` (`layout/lna_mirror.tcl`): M4 and M5 as 4/0.13 um half units in one row
+D B B A B B A B B D (A = M4, B = M5, D = dummy), common centroid, neighbours sharing source or
+drain strips; q on Metal1 only over the gate pads, s on Metal2 over the vss bus, a p+ guard
+ring on vss. Figures from `signoff run signoff/lna_mirror.toml` (SIGNOFF PASS, on this branch's
+layout) and `signoff sim signoff/lna_mirror.toml blk_mirror`:
+
+| figure | extracted layout | schematic |
+|---|---|---|
+| area | 48.2 um2 (7.7 x 6.1 um) | |
+| wiring capacitance at q (to vss, to s) | 4.24 fF, 0.56 fF | |
+| n_ratio at 100 MHz, tt / ss_hot / ff_cold (row: at least 2.7) | 2.776 / 2.782 / 2.775 | 2.776 / 2.782 / 2.775 |
+| mirror pole fq_ghz with the CG pair at q, tt / ss_hot / ff_cold | 5.40 / 4.73 / 5.92 | 5.09 / 4.47 / 5.54 |
+
+![lna_mirror layout](docs/layout_lna_mirror.png)
+
 ## Use
 
 Two commands, from the project's root:
@@ -78,12 +96,14 @@ Two commands, from the project's root:
     make          # builds the sequencer image and runs every bench once at the typical corner
     make check    # CI: tcltest of the extractors, the sequencer benches, `signoff run`, the pending list
 
-`make plots` redraws the datasheet's curves (needs gnuplot). `.ci/run` installs what it needs
-and calls `make check`.
+`make plots` redraws the datasheet's curves (needs gnuplot). `make layout` runs each
+`layout/<block>.tcl` in Magic into `build/layout/<block>.gds` and adds the resistor layers that
+Magic leaves out of IHP's GDS (`scripts/gds_fixup.py`); `make layout-png` draws
+`docs/layout_<block>.png` from it. `.ci/run` installs what it needs and calls `make check`.
 
 The project needs the sign-off command **`signoff`** (installed on the machine, `signoff help`),
-with ngspice 45 (XSPICE d_cosim with Icarus), Icarus Verilog 13 and the IHP SG13G2 kit under
-`$PDK_ROOT`. `signoff run signoff/ledcds.toml` judges every row of the locked specification
+with ngspice 45 (XSPICE d_cosim with Icarus), Icarus Verilog 13, Magic 8.3, KLayout's Python
+module (under `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/ledcds.toml` judges every row of the locked specification
 (`signoff/ledcds.limits.toml`) and the project's own rows; its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed, with its
 reason, in `signoff/pending`, which CI prints.
@@ -95,7 +115,8 @@ reason, in `signoff/pending`, which CI prints.
 | `design/` | the five blocks as hand-written SPICE subcircuits (`lna_cg_pair`, `lna_boost`, `lna_aux`, `lna_mirror`, `lna_bias`) and the top `ledcds.spice` |
 | `rtl/`, `tb/` | the wake-up sequencer, its d_cosim wrapper, its self-checking and reset benches |
 | `benches/` | ngspice decks: `sp`, `noise`, `iip3`, `wake`, `pd`; `benches/blocks/` the block benches; `seq_drive.inc` the sequencer with its kit-cell drivers |
-| `scripts/` | Tcl: the NF, IIP3, wake-up and phase-margin extractors, the loop-gain bench, plots |
+| `layout/` | one Magic Tcl script a drawn block (`lna_mirror.tcl`): the kit's device generators, wired by hand |
+| `scripts/` | Tcl: the NF, IIP3, wake-up and phase-margin extractors, the loop-gain bench, plots; Python on KLayout's module: the GDS fix-up and the layout pictures |
 | `tests/` | tcltest files; `tests/cases/` own inputs; `tests/faults/` planted-bug patches |
-| `signoff/` | `ledcds.toml` (benches, cells, own rows, faults), the locked limits, `pending` |
+| `signoff/` | `ledcds.toml` (benches, cells, own rows, faults), the locked limits, `lna_mirror.toml` (the drawn mirror: DRC, LVS, extraction, its row, a layout fault), `corners.toml`, `pending` |
 | `docs/` | datasheet, review table, design failures, plots and the noise breakdown |

@@ -2,8 +2,9 @@
 
 Power-switched 3.1-7 GHz noise-cancelling LNA macro in IHP SG13G2 (sg13_lv devices) for an
 ultra-wideband ranging receiver, with a wake-up sequencer. Every figure on this page names the run
-that made it; all of them come from the **schematic** (the five blocks as transistors, no layout
-extracted yet: see `signoff/pending`). The model is not built yet.
+that made it; all of them come from the **schematic** (the five blocks as transistors), but for
+the Layout section, where the one drawn block's extracted figures are marked as such (see
+`signoff/pending`). The model is not built yet.
 
 ## Function
 
@@ -106,7 +107,18 @@ level of s stays within 20 mV of its final 0.58 V from 198 ns on, 117 ns after b
 
 ![Enable and disable](wake_tt.png)
 
+## Layout
+
+One block of four is drawn: the current mirror `lna_mirror`, 48.2 um2 (7.7 x 6.1 um, from
+`signoff run signoff/lna_mirror.toml`, which passed DRC, LVS and its row at tt, ss_hot and
+ff_cold). Its extracted layout keeps the ratio (n_ratio 2.776 at tt, the schematic's 2.776) and
+adds 4.8 fF of wiring at q; the mirror pole with the CG pair at q is 5.40 GHz extracted against
+5.09 GHz on the schematic (blk_mirror, tt; the schematic's figure carries the kit's pre_layout
+estimate). The whole-circuit figures above still use the mirror's schematic.
+
+![lna_mirror layout](layout_lna_mirror.png)
+
 ## Not yet characterised
 
-Area (no layout yet), wake-up against hold, IIP3 against frequency and blocker
-desensitisation (model targets), extracted figures: all on `signoff/pending`.
+Area of the core and the macro (one block drawn), wake-up against hold, IIP3 against frequency
+and blocker desensitisation (model targets), extracted figures: all on `signoff/pending`.

@@ -120,3 +120,26 @@ blocks with ideal bias sources, used for sizing before lna_bias existed.
     about -0.3 dBm; the output stage's headroom (M6, M2c at 30-60 mV) is the likelier limit now.
     Open, with the stretch row (0 dBm).
 
+
+## Layout
+
+23. **Half units lowered the mirror pole by 5-6 % on the schematic** (blk_mirror, signoff sim of
+    signoff/ledcds.toml at each corner: 4.47 to 5.54 GHz, against 4.75 to 5.86 GHz with the
+    8 um, 2-finger units). Cause: M4 as two 1-finger half units has two drains at q where the
+    2-finger unit shared one between its fingers: the model's junction geometry for the schematic
+    (as = ad = 0: from z1, z2) gives 2.72 um2 and 17.4 um of drain at q against 1.52 um2 and
+    8.8 um. The drawn row (B B A B B A B B) gives each A drain its own strip beside a diffusion
+    break, so the layout keeps it. The extracted mirror gives 4.73 to 5.92 GHz
+    (signoff/lna_mirror.toml, tt, ss_hot, ff_cold), above the schematic because extraction sets
+    pre_layout=0 (the kit's estimate of layout overlap capacitance) and adds only 4.8 fF of drawn
+    wiring at q: at tt the schematic gives 5.09 GHz, a scratch run of the schematic with
+    pre_layout=0 on every device (not kept) 5.65 GHz, the extracted mirror 5.40 GHz. Not mended:
+    an A half unit of 2 fingers round one drain would halve that junction, at a change of the
+    half unit.
+24. **The mirror's block bench gave no value on the extracted mirror** (signoff sim
+    signoff/lna_mirror.toml blk_mirror, tt: "no such device or model name
+    n.xmir.xm5a.nsg13_lv_nmos"). Cause: the bench read n_dc and M4's Vds - Vdsat from the devices'
+    operating points by instance name, and the extracted netlist numbers its devices X0, X1, ...
+    Fix: those lines dropped from benches/blocks/mirror.sp; n_ratio, nq_ratio and fq_ghz come from
+    the ammeters at q and s and survive extraction. M4's headroom is pending until it is read
+    from a schematic run.
