@@ -167,3 +167,26 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     NF traded); M2 256 um at the same current (10.83 dB at ss_hot, S11 -7.9 dB); 0.45 mA into q
     instead of 0.3 mA (no S21, NF +0.15 dB); N = 4 (mirror pole 5.5 GHz, S21 at 7 GHz -0.4 dB). The
     schematic target of 11 dB at every corner is missed by 0.13 dB at ss_hot.
+
+## Layout
+
+27. **Half units lowered the mirror pole by 5-6 % on the schematic** (blk_mirror, signoff sim of
+    signoff/ledcds.toml at each corner: 4.47 to 5.54 GHz, against 4.75 to 5.86 GHz with the
+    8 um, 2-finger units). Cause: M4 as two 1-finger half units has two drains at q where the
+    2-finger unit shared one between its fingers: the model's junction geometry for the schematic
+    (as = ad = 0: from z1, z2) gives 2.72 um2 and 17.4 um of drain at q against 1.52 um2 and
+    8.8 um. The drawn row (B B A B B A B B) gives each A drain its own strip beside a diffusion
+    break, so the layout keeps it. The extracted mirror gives 4.73 to 5.92 GHz
+    (signoff/lna_mirror.toml, tt, ss_hot, ff_cold), above the schematic because extraction sets
+    pre_layout=0 (the kit's estimate of layout overlap capacitance) and adds only 4.8 fF of drawn
+    wiring at q: at tt the schematic gives 5.09 GHz, a scratch run of the schematic with
+    pre_layout=0 on every device (not kept) 5.65 GHz, the extracted mirror 5.40 GHz. Not mended:
+    an A half unit of 2 fingers round one drain would halve that junction, at a change of the
+    half unit.
+28. **The mirror's block bench gave no value on the extracted mirror** (signoff sim
+    signoff/lna_mirror.toml blk_mirror, tt: "no such device or model name
+    n.xmir.xm5a.nsg13_lv_nmos"). Cause: the bench read n_dc and M4's Vds - Vdsat from the devices'
+    operating points by instance name, and the extracted netlist numbers its devices X0, X1, ...
+    Fix: those lines dropped from benches/blocks/mirror.sp; n_ratio, nq_ratio and fq_ghz come from
+    the ammeters at q and s and survive extraction. M4's headroom is pending until it is read
+    from a schematic run.
