@@ -19,7 +19,7 @@
 * Digital timing: XSPICE bridges and d_cosim default to 1 ns delays; here they are a few ps, so
 * the only delays of note are the kit cells' own and the 80 ps edges of the DACs.
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .subckt seq_drive en_in clk_in bias_en clamp ready vdd vss hold=6
 

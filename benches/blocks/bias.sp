@@ -2,8 +2,9 @@ ledcds block bench: lna_bias driving the blocks of the macro, bias lines on and 
 * The bias block with 50 uA into iref (1 Mohm source resistance) and clamp at 0, every line on
 * the block it drives, wired as in design/ledcds.spice: the CG pair (vb1n, vb1p), the boost
 * (vb3n, vb3p), the aux stage (vb2, vb2c, vb6, en), the mirror at q, and rfout on the output
-* network (Lo, C_OUT into 50 ohm || 100 fF). x sits on the 50 ohm port resistance (L1 is a short
-* at DC). lna_bias alone takes its supply through its own 0 V ammeter (vib).
+* network (Lo, C_OUT into 50 ohm || 100 fF). x sits behind L1 on the 50 ohm port resistance. L1,
+* La, Lo and C_OUT are the top's own subcircuits and values (design/ledcds_passives.spice).
+* lna_bias alone takes its supply through its own 0 V ammeter (vib).
 * en comes from ven: at {vdd} for the op (enabled figures), falling to 0 V at 100 ns in a 3 us
 * transient (power-down figures). Power-down figures are read from the transient only.
 * Figures:
@@ -13,6 +14,12 @@ ledcds block bench: lna_bias driving the blocks of the macro, bias lines on and 
 *   off_ibias_ua    supply current of lna_bias in power-down: mean over 2 to 3 us of the
 *                   transient, on a uniform 1 ns grid (the bench's 50 uA reference stays on and
 *                   is shunted to vss inside the block; it is not drawn from vdd)
+.include design/ledcds.spice
+.include design/lna_cg_pair.spice
+.include design/lna_boost.spice
+.include design/lna_aux.spice
+.include design/lna_mirror.spice
+.include design/lna_bias.spice
 
 vvdd vdd 0 {vdd}
 vib vdd vddb dc 0
@@ -23,16 +30,15 @@ riref iref 0 1meg
 xbias iref en 0 vb1n vb1p vb3n vb3p vb2 vb2c vb6 q rfout vddb 0 lna_bias
 
 * the blocks it drives, wired as in the macro
-rport x 0 50
+rport rfin 0 50
+xl1 rfin x ledcds_ind ind={ledcds_l1}
 xcg x r q vb1n vb1p vdd 0 lna_cg_pair
 xbst x r vb3n vb3p vdd 0 lna_boost
 xaux x s d6 vb2 vb2c vb6 en vdd 0 lna_aux
 xmir q s 0 lna_mirror
-la d6 lam 10n
-rla lam s 31.4
-lo s lom 2n
-rlo lom om 6.28
-xcout om rfout cap_cmim w=57.7u l=57.7u
+xla d6 s ledcds_ind ind={ledcds_la}
+xlo s om ledcds_ind ind={ledcds_lo}
+xcout om rfout ledcds_cout
 rload rfout 0 50
 cload rfout 0 100f
 

@@ -4,14 +4,20 @@ ledcds block bench: lna_boost driving the real CG-pair gates, gain and phase at 
 * drains on the real lna_mirror at q. Biases from the real lna_bias (50 uA into iref, en at
 * {vdd}, clamp at 0). The mirror output s is pinned: a 0 V AC ground (vs) at the DC level s has
 * in the whole macro (a copy, xtop, of design/ledcds.spice with 50 ohm at both ports, solved first).
+* Every figure comes from the block's ports, so that the bench runs unchanged on the extracted
+* block; Vds - Vdsat of M3n and M3p is in benches/blocks/headroom.sp (configuration
+* signoff/ledcds_sch.toml).
 * Figures:
 *   a_boost_3g      |v(r)/v(x)| at 3.1 GHz (lower band edge)
 *   a_boost_7g      |v(r)/v(x)| at 7 GHz (upper band edge)
 *   a_phase_7g_deg  phase of -v(r)/v(x) at 7 GHz: the lag of the inverter beyond its 180 deg
 *                   inversion (0 for an ideal inverter, negative for a lag)
-*   vdsat_margin_m3n_mv, vdsat_margin_m3p_mv   Vds - Vdsat (PSP op vds, vdss; PMOS values are
-*                   source-referred, positive)
 .include design/ledcds.spice
+.include design/lna_cg_pair.spice
+.include design/lna_boost.spice
+.include design/lna_aux.spice
+.include design/lna_mirror.spice
+.include design/lna_bias.spice
 
 vvdd vdd 0 {vdd}
 
@@ -40,12 +46,6 @@ rp2 rfout 0 50
 op
 let vs_dc = v(xtop.s)
 alter vs dc = vs_dc
-op
-let m3n_mv = 1e3*(@n.xbst.xm3n.nsg13_lv_nmos[vds] - @n.xbst.xm3n.nsg13_lv_nmos[vdss])
-let m3p_mv = 1e3*(@n.xbst.xm3p.nsg13_lv_pmos[vds] - @n.xbst.xm3p.nsg13_lv_pmos[vdss])
-* keep the op figures as variables (each analysis starts a new plot)
-set m3n_mv = "$&m3n_mv"
-set m3p_mv = "$&m3p_mv"
 ac lin 1 3.1e9 3.1e9
 let a3 = mag(v(r)/v(x))
 set a3 = "$&a3"
@@ -55,8 +55,6 @@ let ph7 = 180/pi*cph(-v(r)/v(x))
 echo "a_boost_3g = $a3"
 echo "a_boost_7g = $&a7"
 echo "a_phase_7g_deg = $&ph7"
-echo "vdsat_margin_m3n_mv = $m3n_mv"
-echo "vdsat_margin_m3p_mv = $m3p_mv"
 rusage totalcputime
 .endc
 .end

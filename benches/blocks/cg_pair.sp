@@ -5,22 +5,31 @@ ledcds block bench: lna_cg_pair under its real load, figures at 5 GHz
 * design/ledcds.spice, 50 ohm at both ports) is solved first and vs is set to its v(s).
 * x is driven by an ideal AC source (L1 absent): the boost input and the CG pair are both at x,
 * the aux stage is not (its M2 gate adds to cx in the macro).
+* Every figure comes from the block's ports and its labelled net a (M1n's drain), through 0 V
+* ammeters and node voltages, so that the bench runs unchanged on the extracted block. The
+* figures of the devices' operating points (gm1, Vds - Vdsat of M1n and M1p) are in
+* benches/blocks/headroom.sp (configuration signoff/ledcds_sch.toml).
 * Figures:
-*   gm1_ms       gm of M1n plus gm of M1p (op)
 *   a_boost      |v(r)/v(x)| at 5 GHz
 *   gin_ms       Re(Y_x) at 5 GHz, Y_x = current delivered by vx / v(x)
 *   cx_ff        Im(Y_x)/(2 pi f) at 5 GHz
-*   k_share      share of M1n's signal current that reaches q through C_A at 5 GHz. M1n's channel
+*   k_share      share of M1n's signal current that reaches the mirror at 5 GHz. M1n's channel
 *                current is taken as a Norton source at its drain a: a 1 A AC test current (ia)
-*                is injected into a with x at AC ground, and the current through C_A is read from
-*                the drop across the 55 mohm series resistor inside the kit's cap_cmim (between a
-*                and C_A's internal plate node xcg.xca.1). The rest of the test current is lost
-*                in Rb, the wire load at a and M1n's own drain admittance.
-*   vdsat_margin_m1n_mv, vdsat_margin_m1p_mv   Vds - Vdsat (PSP op vds, vdss; PMOS values are
-*                source-referred, positive)
+*                is injected into a with x at AC ground, and the current that leaves the CG
+*                pair's q pin for the mirror is read by the 0 V ammeter vmq between that pin and
+*                the mirror's input. The rest of the test current is lost in Rb, the wire load at
+*                a, M1n's own drain admittance and what loads q inside the pair (M1p's drain,
+*                C_A's plates, the wire load at q). This k is counted at the mirror's pin, so
+*                the mirror gain that goes with it is blk_mirror's n_ratio (current gain from
+*                the mirror's own pin), not nq_ratio (from node q, the pair's shunts included).
 *   vb1n_v, vb1p_v   CG gate bias lines from lna_bias
 *   vs_dc_v      the DC level at which s is pinned (from the whole macro)
 .include design/ledcds.spice
+.include design/lna_cg_pair.spice
+.include design/lna_boost.spice
+.include design/lna_aux.spice
+.include design/lna_mirror.spice
+.include design/lna_bias.spice
 
 vvdd vdd 0 {vdd}
 
@@ -30,8 +39,9 @@ riref iref 0 1meg
 xbias iref vdd 0 vb1n vb1p vb3n vb3p vb2 vb2c vb6 q rfo vdd 0 lna_bias
 rrfo rfo 0 50
 
-* the block and its real neighbours
-xcg x r q vb1n vb1p vdd 0 lna_cg_pair
+* the block and its real neighbours; the ammeter vmq from the pair's q pin to the mirror's
+xcg x r qcg vb1n vb1p vdd 0 lna_cg_pair
+vmq qcg q dc 0
 xbst x r vb3n vb3p vdd 0 lna_boost
 xmir q s 0 lna_mirror
 * s pinned: AC ground at the whole-macro DC level of s (set in .control before the AC runs)
@@ -52,21 +62,13 @@ op
 let vs_dc = v(xtop.s)
 alter vs dc = vs_dc
 op
-let gm1_ms = 1e3*(@n.xcg.xm1n.nsg13_lv_nmos[gm] + @n.xcg.xm1p.nsg13_lv_pmos[gm])
-let m1n_mv = 1e3*(@n.xcg.xm1n.nsg13_lv_nmos[vds] - @n.xcg.xm1n.nsg13_lv_nmos[vdss])
-let m1p_mv = 1e3*(@n.xcg.xm1p.nsg13_lv_pmos[vds] - @n.xcg.xm1p.nsg13_lv_pmos[vdss])
 let vb1n_v = v(vb1n)
 let vb1p_v = v(vb1p)
 let s_v = v(s)
-let rca = @r.xcg.xca.r1[resistance]
 * keep the op figures as variables (each analysis starts a new plot)
-set gm1_ms = "$&gm1_ms"
-set m1n_mv = "$&m1n_mv"
-set m1p_mv = "$&m1p_mv"
 set vb1n_v = "$&vb1n_v"
 set vb1p_v = "$&vb1p_v"
 set s_v = "$&s_v"
-set rca = "$&rca"
 * run A: 1 V AC at x
 ac lin 1 5e9 5e9
 let yx = -i(vx)/v(x)
@@ -76,19 +78,15 @@ let cx_ff = 1e15*imag(yx)/(2*pi*real(frequency))
 set a_boost = "$&a_boost"
 set gin_ms = "$&gin_ms"
 set cx_ff = "$&cx_ff"
-* run B: x at AC ground, 1 A AC into a
+* run B: x at AC ground, 1 A AC into a; i(vmq) flows from the pair's q pin into the mirror
 alter vx acmag = 0
 alter ia acmag = 1
 ac lin 1 5e9 5e9
-let ica = (v(xcg.a) - v(xcg.xca.1))/$rca
-let k_share = mag(ica)
-echo "gm1_ms = $gm1_ms"
+let k_share = mag(i(vmq))
 echo "a_boost = $a_boost"
 echo "gin_ms = $gin_ms"
 echo "cx_ff = $cx_ff"
 echo "k_share = $&k_share"
-echo "vdsat_margin_m1n_mv = $m1n_mv"
-echo "vdsat_margin_m1p_mv = $m1p_mv"
 echo "vb1n_v = $vb1n_v"
 echo "vb1p_v = $vb1p_v"
 echo "vs_dc_v = $s_v"

@@ -5,6 +5,9 @@ ledcds block bench: lna_mirror with the real CG pair at q, current gain and its 
 * pinned: a 0 V AC ground (vs) at the DC level s has in the whole macro (a copy, xtop, of
 * design/ledcds.spice with 50 ohm at both ports, solved first); i(vs) is the output current.
 * The mirror input pin has its own 0 V ammeter (vmq) between node q and the pin.
+* Every figure comes from the block's ports through 0 V ammeters, so that the bench runs
+* unchanged on the extracted block; Vds - Vdsat of M4 is in benches/blocks/headroom.sp
+* (configuration signoff/ledcds_sch.toml).
 * Figures:
 *   n_ratio    |i_out / i_pin| at 100 MHz: the mirror's own small-signal ratio, output current
 *              over the current entering its input pin
@@ -12,9 +15,15 @@ ledcds block bench: lna_mirror with the real CG pair at q, current gain and its 
 *              gain with the CG pair's shunts at q (C_A into Rb, M1p's drain) included
 *   fq_ghz     frequency where |i_out / i_q| falls 3 dB below its 100 MHz value (0.1 to 100 GHz,
 *              40 points a decade, linear interpolation; the first falling crossing)
-*   n_dc       DC ratio I(M5a + M5b + M5c) / I(M4) (op)
-*   vdsat_margin_m4_mv   Vds - Vdsat of M4 (PSP op vds, vdss)
+*   n_dc       DC current ratio: the current that the output s sinks (through vs) over the
+*              current into the input pin (through vmq), at the operating point: M5's drains
+*              over M4's, the gates drawing no DC current
 .include design/ledcds.spice
+.include design/lna_cg_pair.spice
+.include design/lna_boost.spice
+.include design/lna_aux.spice
+.include design/lna_mirror.spice
+.include design/lna_bias.spice
 
 vvdd vdd 0 {vdd}
 
@@ -47,11 +56,10 @@ op
 let vs_dc = v(xtop.s)
 alter vs dc = vs_dc
 op
-let n_dc = (@n.xmir.xm5a.nsg13_lv_nmos[ids] + @n.xmir.xm5b.nsg13_lv_nmos[ids] + @n.xmir.xm5c.nsg13_lv_nmos[ids])/@n.xmir.xm4.nsg13_lv_nmos[ids]
-let m4_mv = 1e3*(@n.xmir.xm4.nsg13_lv_nmos[vds] - @n.xmir.xm4.nsg13_lv_nmos[vdss])
-* keep the op figures as variables (each analysis starts a new plot)
+* the output current leaves s through M5: it flows out of vs's + terminal, hence the sign
+let n_dc = -i(vs)/i(vmq)
+* keep the op figure as a variable (each analysis starts a new plot)
 set n_dc = "$&n_dc"
-set m4_mv = "$&m4_mv"
 ac dec 40 100e6 100e9
 * the output current leaves s through M5: it flows out of vs's + terminal, so i_out = -i(vs);
 * i(vmq) flows from q into the mirror pin
@@ -82,7 +90,6 @@ else
   echo "fq_ghz: no 3 dB crossing below 100 GHz"
 end
 echo "n_dc = $n_dc"
-echo "vdsat_margin_m4_mv = $m4_mv"
 rusage totalcputime
 .endc
 .end
