@@ -1,7 +1,7 @@
 # nf.tcl -- noise figure of ledcds from the .noise bench.
 #
 #   tclsh scripts/nf.tcl [-rs 50] [-fmin 3.1e9] [-fmax 7e9] [-f0 5e9]
-#                        [-breakdown OUT [-sources FILE2]] [FILE]
+#                        [-breakdown OUT] [-blocks OUT2] [-sources FILE2] [FILE]
 #
 # FILE (default $SIGNOFF_DIR/noise.dat): wrdata of the noise1 plot, columns `frequency` and
 # `inoise_spectrum`, the input-referred noise voltage density S in V/sqrt(Hz) at the source
@@ -34,13 +34,30 @@
 # Each instance's share is its output noise power density over onoise_spectrum^2 at -fmin,
 # -f0 and -fmax, in percent; the shares must add up to 100 +/- 1 %, else the columns do not
 # describe the total (a missing source, a generator counted twice, squared densities) and the
-# script fails.
+# script fails. -depth N groups by the first N levels of the instance path instead.
+#
+# -blocks OUT2 writes the same shares grouped by block of the macro, from the same columns:
+# every source whose instance path begins with one of the top's block instances (xdut.xcg,
+# xdut.xbst, xdut.xaux, xdut.xmir, xdut.xbias) counts for that block, whatever the names of
+# the devices inside it (an extracted block renumbers them); any other source inside xdut is the
+# top's own (the losses of L1, La, Lo, C_OUT's plates, the wires between the blocks); a source
+# outside xdut is the bench's (its drivers). A block with no source at all fails (the top's
+# instance names and the record disagree), and so do shares that do not add up to 100 +/- 1 %.
 
 source [file join [file dirname [info script]] datafile.tcl]
 
 namespace eval ::nf {
     variable k 1.380649e-23
     variable T0 290.0
+    # the macro's instance in the noise bench, and its blocks: instance in the top, cell
+    variable top xdut
+    variable blocks {
+        xcg  lna_cg_pair
+        xbst lna_boost
+        xaux lna_aux
+        xmir lna_mirror
+        xbias lna_bias
+    }
 }
 
 # Noise factor at each point from the input-referred density S.
@@ -112,8 +129,34 @@ proc ::nf::instance {element depth} {
     return $inst
 }
 
-# Shares table: returns the text of the table.
-proc ::nf::breakdown {data freqs depth} {
+# Group of a noise column (its name without `onoise_`) by block of the macro: the block's
+# instance (xcg, ...) when the element's instance path runs through xdut.<block>, `top` for an
+# element of the top itself, `bench` for one outside the macro.
+proc ::nf::block {element} {
+    variable top
+    variable blocks
+    set parts [split $element .]
+    if {[llength $parts] < 3} {
+        # <name> or <type letter>.<name>: an element of the bench's own top level
+        return bench
+    }
+    # <type letter>.<path...>.<leaf>: the instance path that holds the leaf
+    set path [lrange $parts 1 end-1]
+    if {[lindex $path 0] ne $top} {
+        return bench
+    }
+    if {[llength $path] > 1 && [dict exists $blocks [lindex $path 1]]} {
+        return [lindex $path 1]
+    }
+    return top
+}
+
+# Every noise source of the record, grouped by `keycmd` (a command prefix that takes the column
+# name without `onoise_` and returns the group). Returns {groups sums ptot}: each group's share
+# in percent at each of `freqs`, the sums of the shares, and onoise_spectrum^2 at `freqs`.
+# Fails on a record that cannot describe the total (no element columns, a negative density,
+# shares that do not add up to 100 +/- 1 %).
+proc ::nf::shares {data freqs keycmd} {
     set path [dict get $data path]
     set f [::datafile::column $data frequency]
     ::datafile::checkRising "$path: frequency" $f 1
@@ -149,7 +192,7 @@ proc ::nf::breakdown {data freqs depth} {
         error "$path: no onoise_<element> columns; give the noise analysis its points per\
                summary argument and write the element vectors"
     }
-    # Power density per instance at each frequency.
+    # Power density per group at each frequency.
     set ptot {}
     foreach f1 $freqs {
         set p [::datafile::interp $f [lmap v $total {expr {$v * $v}}] $f1]
@@ -165,19 +208,19 @@ proc ::nf::breakdown {data freqs depth} {
                 error "$path: negative density in onoise_$el"
             }
         }
-        set inst [instance $el $depth]
+        set key [{*}$keycmd $el]
         set p2 [lmap v $col {expr {$v * $v}}]
         set shares {}
         foreach f1 $freqs pt $ptot {
             lappend shares [expr {100.0 * [::datafile::interp $f $p2 $f1] / $pt}]
         }
-        if {[dict exists $groups $inst]} {
-            set shares [lmap a [dict get $groups $inst] b $shares {expr {$a + $b}}]
+        if {[dict exists $groups $key]} {
+            set shares [lmap a [dict get $groups $key] b $shares {expr {$a + $b}}]
         }
-        dict set groups $inst $shares
+        dict set groups $key $shares
     }
-    set sums {0.0 0.0 0.0}
-    dict for {inst shares} $groups {
+    set sums [lrepeat [llength $freqs] 0.0]
+    dict for {key shares} $groups {
         set sums [lmap a $sums b $shares {expr {$a + $b}}]
     }
     foreach s $sums f1 $freqs {
@@ -187,21 +230,20 @@ proc ::nf::breakdown {data freqs depth} {
                    are squared (sqrnoise)"
         }
     }
-    # Sort by the share at the middle frequency (-f0), greatest first.
-    set rows {}
-    dict for {inst shares} $groups {
-        lappend rows [list $inst {*}$shares]
-    }
-    set rows [lsort -real -decreasing -index 2 $rows]
+    return [list $groups $sums $ptot]
+}
+
+# Text of a shares table: `rows` are lists {label share share share}, `what` names a row.
+proc ::nf::table {path freqs rows sums ptot what order} {
     set w 8
     foreach r $rows {
         set w [expr {max($w, [string length [lindex $r 0]])}]
     }
     set hdr [lmap f1 $freqs {format %.4g [expr {$f1 / 1e9}]}]
-    set text "# ledcds output noise: share of each instance in the output noise power\
+    set text "# ledcds output noise: share of each $what in the output noise power\
 density, percent\n"
-    append text "# from [file tail $path]; sorted by the share at [lindex $hdr 1] GHz\n"
-    append text [format "%-*s %10s %10s %10s\n" $w instance \
+    append text "# from [file tail $path]; $order\n"
+    append text [format "%-*s %10s %10s %10s\n" $w $what \
         "[lindex $hdr 0]GHz" "[lindex $hdr 1]GHz" "[lindex $hdr 2]GHz"]
     foreach r $rows {
         append text [format "%-*s %10.2f %10.2f %10.2f\n" $w {*}$r]
@@ -212,9 +254,50 @@ density, percent\n"
     return $text
 }
 
+# Shares table by instance: returns the text of the table.
+proc ::nf::breakdown {data freqs depth} {
+    lassign [shares $data $freqs [list apply {{depth el} {::nf::instance $el $depth}} $depth]] \
+        groups sums ptot
+    # Sort by the share at the middle frequency (-f0), greatest first.
+    set rows {}
+    dict for {inst shares} $groups {
+        lappend rows [list $inst {*}$shares]
+    }
+    set rows [lsort -real -decreasing -index 2 $rows]
+    set hdr [format %.4g [expr {[lindex $freqs 1] / 1e9}]]
+    return [table [dict get $data path] $freqs $rows $sums $ptot instance \
+        "sorted by the share at $hdr GHz"]
+}
+
+# Shares table by block of the macro (see -blocks): returns the text of the table.
+proc ::nf::blockTable {data freqs} {
+    variable top
+    variable blocks
+    lassign [shares $data $freqs ::nf::block] groups sums ptot
+    set rows {}
+    set legend {}
+    dict for {inst cell} $blocks {
+        if {![dict exists $groups $inst]} {
+            error "[dict get $data path]: no noise source under $top.$inst ($cell): the\
+                   record does not hold the macro's blocks under these instance names"
+        }
+        lappend rows [list $cell {*}[dict get $groups $inst]]
+        lappend legend "$cell = $top.$inst"
+    }
+    foreach key {top bench} {
+        if {[dict exists $groups $key]} {
+            lappend rows [list $key {*}[dict get $groups $key]]
+        }
+    }
+    lappend legend "top = the other sources in $top (L1, La, Lo, C_OUT, wires)" \
+        "bench = sources outside $top"
+    return [table [dict get $data path] $freqs $rows $sums $ptot block \
+        "blocks by instance path: [join $legend {; }]"]
+}
+
 proc ::nf::run {argv} {
     set opts [::datafile::options $argv {
-        rs 50 fmin 3.1e9 fmax 7e9 f0 5e9 breakdown {} sources {} depth 0
+        rs 50 fmin 3.1e9 fmax 7e9 f0 5e9 breakdown {} blocks {} sources {} depth 0
     }]
     set rs [::datafile::number $opts rs]
     set fmin [::datafile::number $opts fmin]
@@ -230,23 +313,36 @@ proc ::nf::run {argv} {
     set notes [list [format "greatest NF at %.4g GHz, band %.4g .. %.4g GHz, Rs %g ohm" \
         [expr {$fmaxat / 1e9}] [expr {$fmin / 1e9}] [expr {$fmax / 1e9}] $rs]]
     set out [dict get $opts breakdown]
-    if {$out ne ""} {
-        set src $data
+    set bout [dict get $opts blocks]
+    if {$out eq "" && $bout eq ""} {
         if {[dict get $opts sources] ne ""} {
-            set srcpath [dict get $opts sources]
-            if {[::datafile::isRaw $srcpath]} {
-                set src [::datafile::readRaw $srcpath]
-            } else {
-                set src [::datafile::read $srcpath]
-            }
+            error "option -sources needs -breakdown or -blocks"
         }
-        set text [breakdown $src [list $fmin $f0 $fmax] $depth]
-        set fd [open $out w]
+        return [list [list nf_max_db $nfmax nf_5g_db $nf0] $notes]
+    }
+    set src $data
+    if {[dict get $opts sources] ne ""} {
+        set srcpath [dict get $opts sources]
+        if {[::datafile::isRaw $srcpath]} {
+            set src [::datafile::readRaw $srcpath]
+        } else {
+            set src [::datafile::read $srcpath]
+        }
+    }
+    # Both tables are made before either file is written: a failed table writes nothing.
+    set freqs [list $fmin $f0 $fmax]
+    set files {}
+    if {$out ne ""} {
+        lappend files $out [breakdown $src $freqs $depth] "noise source table"
+    }
+    if {$bout ne ""} {
+        lappend files $bout [blockTable $src $freqs] "noise table by block"
+    }
+    foreach {file text what} $files {
+        set fd [open $file w]
         puts -nonewline $fd $text
         close $fd
-        lappend notes "noise source table written to $out"
-    } elseif {[dict get $opts sources] ne ""} {
-        error "option -sources needs -breakdown"
+        lappend notes "$what written to $file"
     }
     return [list [list nf_max_db $nfmax nf_5g_db $nf0] $notes]
 }

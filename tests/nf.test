@@ -300,4 +300,93 @@ test nf-breakdown-raw-count {a rawfile whose values disagree with its point coun
         [file join $::cases noise_cs.dat]
 } -result fails
 
+# ---- noise table by block ----
+# Sources under every block of the macro with device names of any form (renumbered, as an
+# extracted block has them), generators to skip, the top's own (the passives' losses, a wire),
+# the bench's (a kit buffer, the source). Powers per frequency {1 3.1 5 7 9 GHz} are set so
+# that the shares at 3.1 / 5 / 7 GHz read straight from them.
+set blkCols {
+    onoise_n.xdut.xcg.xm17.nsg13_lv_nmos        {10 10 20 10 10} 1
+    onoise_n.xdut.xcg.xm17.nsg13_lv_nmos_idid   {9 9 18 9 9}     0
+    onoise_n.xdut.xcg.x21.nr1                   {5 5 5 5 5}      1
+    onoise_n.xdut.xbst.x9.nsg13_lv_pmos         {5 5 10 20 5}    1
+    onoise_n.xdut.xaux.x104.nsg13_lv_nmos       {20 20 20 20 20} 1
+    onoise_m.xdut.xmir.m5_id                    {10 10 10 10 10} 1
+    onoise_m.xdut.xmir.m5_1overf                {5 5 5 5 5}      1
+    onoise_n.xdut.xbias.xq.nsg13_lv_nmos        {5 5 5 5 5}      1
+    onoise_r.xdut.xla.r1                        {10 10 5 5 10}   1
+    onoise_r.xdut.rw1                           {5 5 5 5 5}      1
+    onoise_n.xben.xn0.nsg13_lv_nmos             {5 5 0 0 5}      1
+    onoise_rs                                   {20 20 15 15 20} 1
+}
+proc blockRows {path} {
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)$} $line -> n a b c]} {
+            lappend rows [list $n [format %.2f $a] [format %.2f $b] [format %.2f $c]]
+        }
+    }
+    return $rows
+}
+
+test nf-blocks-table {shares by block whatever the device names, top and bench apart} -body {
+    set out [file join $::tmp blocks.txt]
+    figures {nf_max_db nf_5g_db} nf.tcl -blocks $out \
+        -sources [sourcesRecord blk.dat $blkCols] $flat
+    blockRows $out
+} -result {{lna_cg_pair 15.00 25.00 15.00} {lna_boost 5.00 10.00 20.00}\
+    {lna_aux 20.00 20.00 20.00} {lna_mirror 15.00 15.00 15.00} {lna_bias 5.00 5.00 5.00}\
+    {top 15.00 10.00 10.00} {bench 25.00 15.00 15.00} {total 100.00 100.00 100.00}}
+
+test nf-blocks-with-breakdown {-blocks and -breakdown together: both tables from one record} -body {
+    set a [file join $::tmp both_i.txt]
+    set b [file join $::tmp both_b.txt]
+    figures {nf_max_db nf_5g_db} nf.tcl -breakdown $a -blocks $b \
+        -sources [sourcesRecord blk2.dat $blkCols] $flat
+    list [lindex [blockRows $b] 2] [lsearch -inline -index 0 [blockRows $a] xdut.xaux.x104]
+} -result {{lna_aux 20.00 20.00 20.00} {xdut.xaux.x104 20.00 20.00 20.00}}
+
+# The mirror's instance renamed in the top (xmirror): its sources add up with the top's, the
+# sum holds, and the missing block is what fails.
+test nf-blocks-missing-block {a record with no source under one block fails} -body {
+    set cols [string map {.xmir. .xmirror.} $blkCols]
+    fails {*xdut.xmir*} nf.tcl -blocks [file join $::tmp b3.txt] \
+        -sources [sourcesRecord blk3.dat $cols] $flat
+} -result fails
+
+test nf-blocks-missing-source {a source missing from the columns fails the sum check} -body {
+    set cols [lreplace $blkCols end-2 end - {20 20 15 15 20} 1]
+    fails {*add up to*} nf.tcl -blocks [file join $::tmp b4.txt] \
+        -sources [sourcesRecord blk4.dat $cols] $flat
+} -result fails
+
+test nf-blocks-garbled {a garbled number in the source record fails, and writes no table} -body {
+    set p [sourcesRecord blk5.dat $blkCols]
+    set fd [open $p]
+    set text [read $fd]
+    close $fd
+    set lines [split $text \n]
+    lset lines 2 [regsub {\S+\s*$} [lindex $lines 2] "1.2e-9x "]
+    set fd [open $p w]
+    puts -nonewline $fd [join $lines \n]
+    close $fd
+    set out [file join $::tmp b5.txt]
+    list [fails {*not a finite number*} nf.tcl -blocks $out -sources $p $flat] [file exists $out]
+} -result {fails 0}
+
+test nf-blocks-no-table-on-failure {a failed block table writes neither table} -body {
+    set cols [string map {.xbias. .xbias2.} $blkCols]
+    set a [file join $::tmp b6_i.txt]
+    set b [file join $::tmp b6_b.txt]
+    list [fails {*xdut.xbias*} nf.tcl -breakdown $a -blocks $b \
+        -sources [sourcesRecord blk6.dat $cols] $flat] [file exists $a] [file exists $b]
+} -result {fails 0 0}
+
+test nf-blocks-sources-alone {-sources without -breakdown or -blocks fails} -body {
+    fails {*needs -breakdown or -blocks*} nf.tcl -sources [sourcesRecord blk7.dat $blkCols] $flat
+} -result fails
+
 finish
