@@ -1,7 +1,8 @@
 # ledcds: build, typical benches, CI.
 #   make          build the sequencer image, run every bench at the typical corner
 #   make check    CI: tcltest, the sequencer benches, the layouts, signoff run of each drawn
-#                 block's analog configuration and of the whole (ledcds), the pending list
+#                 block's analog configuration, of the schematic configuration and of the whole
+#                 (ledcds), the pending list
 #   make plots    the datasheet's curves (docs/*.png) from typical runs; needs gnuplot
 #   make layout   each drawn block, layout/<block>.tcl (Magic), into build/layout/<block>.gds
 #   make layout-png   docs/layout_<block>.png from each block's GDS (KLayout's module)
@@ -12,7 +13,9 @@ ANALOG  := $(wildcard signoff/lna_*.toml)
 BLOCKS  := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+SCHCONF := signoff/ledcds_sch.toml
 BENCHES := sp noise iip3 wake pd loops seq_rtl blk_cg_pair blk_boost blk_aux blk_mirror blk_bias blk_seq
+SCHBENCHES := headroom
 export TMPDIR := /tmp
 
 .PHONY: all build test typical check plots layout layout-png clean
@@ -55,11 +58,16 @@ typical: build
 	  signoff sim $(CONFIG) $$b --corner tt --samples 0 | head -n 1; \
 	  printf '    %s: %.1f s wall\n' $$b $$(echo "$$(date +%s.%N) - $$t0" | bc); \
 	done
+	@for b in $(SCHBENCHES); do \
+	  signoff sim $(SCHCONF) $$b --corner tt | head -n 1; \
+	done
 
 # CI. signoff's verdict is its last line; only SIGNOFF PASS is signed off, and OPEN means that
-# everything failed is on signoff/pending. FAIL or ERROR fails the check.
+# everything failed is on signoff/pending. FAIL or ERROR fails the check. The schematic
+# configuration (DC figures of the devices inside the blocks) is small and runs first.
 check: build test layout
 	sh tb/run.sh
+	signoff run $(SCHCONF) 2>&1 | tee build/signoff-sch-run.log; test $${PIPESTATUS[0]} -eq 0
 	@for c in $(ANALOG); do \
 	  echo "signoff run $$c"; \
 	  signoff run $$c 2>&1 | tee build/signoff-run-$$(basename $$c .toml).log; \

@@ -5,6 +5,9 @@ ledcds block bench: lna_mirror with the real CG pair at q, current gain and its 
 * pinned: a 0 V AC ground (vs) at the DC level s has in the whole macro (a copy, xtop, of
 * design/ledcds.spice with 50 ohm at both ports, solved first); i(vs) is the output current.
 * The mirror input pin has its own 0 V ammeter (vmq) between node q and the pin.
+* Every figure comes from the block's ports through 0 V ammeters, so that the bench runs
+* unchanged on the extracted block; Vds - Vdsat of M4 is in benches/blocks/headroom.sp
+* (configuration signoff/ledcds_sch.toml).
 * Figures:
 *   n_ratio    |i_out / i_pin| at 100 MHz: the mirror's own small-signal ratio, output current
 *              over the current entering its input pin
@@ -12,6 +15,9 @@ ledcds block bench: lna_mirror with the real CG pair at q, current gain and its 
 *              gain with the CG pair's shunts at q (C_A into Rb, M1p's drain) included
 *   fq_ghz     frequency where |i_out / i_q| falls 3 dB below its 100 MHz value (0.1 to 100 GHz,
 *              40 points a decade, linear interpolation; the first falling crossing)
+*   n_dc       DC current ratio: the current that the output s sinks (through vs) over the
+*              current into the input pin (through vmq), at the operating point: M5's drains
+*              over M4's, the gates drawing no DC current
 .include design/ledcds.spice
 .include design/lna_cg_pair.spice
 .include design/lna_boost.spice
@@ -50,6 +56,10 @@ op
 let vs_dc = v(xtop.s)
 alter vs dc = vs_dc
 op
+* the output current leaves s through M5: it flows out of vs's + terminal, hence the sign
+let n_dc = -i(vs)/i(vmq)
+* keep the op figure as a variable (each analysis starts a new plot)
+set n_dc = "$&n_dc"
 ac dec 40 100e6 100e9
 * the output current leaves s through M5: it flows out of vs's + terminal, so i_out = -i(vs);
 * i(vmq) flows from q into the mirror pin
@@ -79,6 +89,7 @@ if kx > 0
 else
   echo "fq_ghz: no 3 dB crossing below 100 GHz"
 end
+echo "n_dc = $n_dc"
 rusage totalcputime
 .endc
 .end
