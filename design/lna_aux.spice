@@ -29,11 +29,15 @@ XRs8 s s8 vss rhigh w=0.5u l=6.7u
 XCs8 s8 vss cap_cmim w=7u l=7u
 * pair 20/0.5 um at ~3 uA each, deep in weak inversion so that the tail keeps its Vds;
 * gm ~0.1 mS keeps the loop's crossover well below the pole of s (Ca with the M2c, M5 output
-* resistance); tail ~10 uA from the M2 replica line vb2
-* (0.5/2 um: long, for a small current at M2's gate voltage)
+* resistance)
 XM8a n9 s8 t8 vss sg13_lv_nmos w=20u l=0.5u ng=4
 XM8b g6 vb6 t8 vss sg13_lv_nmos w=20u l=0.5u ng=4
-XM8t t8 vb2 vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+* tail: 47 kohm of rhigh, ~7 uA at tt. The pair's common source t8 sits at vb6 less a weak-
+* inversion Vgs, 0.2-0.45 V over the corners: an NMOS tail biased from vb2 needed ~0.3 V and sat
+* in triode at most corners (docs/failures.md 29); a resistor needs no saturation. The current
+* follows t8 (4-10 uA over the corners), and the loop's margin was checked at every corner (loops).
+* In power-down vb6 and s are at their rails and the pair is off, so the tail carries nothing.
+XR8t t8 vss vss rhigh w=0.5u l=15.8u
 * start-up clamp: the pair's ~6 uA slews g6 (C6 with Cgs6, ~1.8 pF) at ~3 mV/ns, too slowly for
 * the ~0.6 V that g6 must fall after power-down while M2 and M5 pull s to the ground. M10
 * (PMOS, source and its own n-well at g6, gate s, drain vss) conducts only while g6 lies more

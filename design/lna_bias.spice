@@ -8,7 +8,7 @@
 *                                  current density, hence where its g3 sits against M1n's)
 *   vb3p: M3p/16                -> I3  = 16 x 50 uA = 0.8 mA
 *   vb2:  M2/160                -> I2  = 160 x 50 uA = 8 mA
-*   vb2c: M2c/133 plus 50 uA x 7 kohm -> Vds2 ~0.33 V, tracking the cascode
+*   vb2c: M2c/133 plus 50 uA x 6.5 kohm -> Vds2 ~0.3 V, tracking the cascode
 *   vb6:  0.5 VDD from a divider -> the DC level of s, held by the M6 gate loop
 * In power-down (en low) the iref pin (the reference diode) is shunted to vss, both
 * mirror gate lines go to their off rails, every bias goes to its off rail, q is pulled to vss,
@@ -64,8 +64,11 @@ XR6b vb6 vss vss rhigh w=0.5u l=9.1u
 XMr3p vb3p vb3p vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 * replica of M2 (240/0.13 over 160)
 XMr2 vb2 vb2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-* cascode bias: 50 uA x 7 kohm above a replica of M2c (320/0.13 over 133)
-XRr2c vb2c c2m vss rppd w=1u l=26.5u
+* cascode bias: 50 uA x 6.5 kohm above a replica of M2c (320/0.13 over 133). 6.5 kohm (from 7):
+* Mp3 kept its Vsd at ss_hot (1.14 V, wcs resistors) and M2 its Vds at ff_hot (bcs); a divider
+* from vdd instead followed the supply twice as fast as s does and squeezed M2c at ff_hot
+* (docs/failures.md 29)
+XRr2c vb2c c2m vss rppd w=1u l=24.6u
 XMr2c c2m c2m vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
 * off rails in power-down
 XMo1n vb1n enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -9,9 +9,9 @@ ledcds headroom: Vds - Vdsat of the devices inside the blocks, and the input siz
 *              positive), in mV, for
 *              the signal path: m1n m1p (lna_cg_pair), m3n m3p (lna_boost), m2 m2c m6 (lna_aux),
 *              m4 (lna_mirror);
-*              the M6 gate loop's pair and tail in lna_aux: m8a m8b m8t;
+*              the M6 gate loop's pair and tail in lna_aux: m8a m8b (the tail is a resistor);
 *              the bias bank's outputs in lna_bias (design review R15): mp1 (vb1n), mn2 (vb1p),
-*              mn3 (vb3p), mp2 (vb2), mp3 (vb2c), mp6 (vb6), mp4 (the extra current into q).
+*              mn3 (vb3p), mp2 (vb2), mp3 (vb2c), mp4 (the extra current into q).
 *              vb3n is a logic line, driven by an inverter whose on device sits in triode by
 *              design, and has no figure.
 *   gm1_ms     gm of M1n plus gm of M1p (op)
@@ -70,13 +70,11 @@ let m6 = 1e3*(@n.xdut.xaux.xm6.nsg13_lv_pmos[vds] - @n.xdut.xaux.xm6.nsg13_lv_pm
 let m4 = 1e3*(@n.xdut.xmir.xm4.nsg13_lv_nmos[vds] - @n.xdut.xmir.xm4.nsg13_lv_nmos[vdss])
 let m8a = 1e3*(@n.xdut.xaux.xm8a.nsg13_lv_nmos[vds] - @n.xdut.xaux.xm8a.nsg13_lv_nmos[vdss])
 let m8b = 1e3*(@n.xdut.xaux.xm8b.nsg13_lv_nmos[vds] - @n.xdut.xaux.xm8b.nsg13_lv_nmos[vdss])
-let m8t = 1e3*(@n.xdut.xaux.xm8t.nsg13_lv_nmos[vds] - @n.xdut.xaux.xm8t.nsg13_lv_nmos[vdss])
 let mp1 = 1e3*(@n.xdut.xbias.xmp1.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss])
 let mn2 = 1e3*(@n.xdut.xbias.xmn2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmn2.nsg13_lv_nmos[vdss])
 let mn3 = 1e3*(@n.xdut.xbias.xmn3.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmn3.nsg13_lv_nmos[vdss])
 let mp2 = 1e3*(@n.xdut.xbias.xmp2.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmp2.nsg13_lv_pmos[vdss])
 let mp3 = 1e3*(@n.xdut.xbias.xmp3.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmp3.nsg13_lv_pmos[vdss])
-let mp6 = 1e3*(@n.xdut.xbias.xmp6.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmp6.nsg13_lv_pmos[vdss])
 let mp4 = 1e3*(@n.xdut.xbias.xmp4.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmp4.nsg13_lv_pmos[vdss])
 * the op figures are printed before the AC run starts a new plot
 echo "vdsat_margin_m1n_mv = $&m1n"
@@ -89,13 +87,11 @@ echo "vdsat_margin_m6_mv = $&m6"
 echo "vdsat_margin_m4_mv = $&m4"
 echo "vdsat_margin_m8a_mv = $&m8a"
 echo "vdsat_margin_m8b_mv = $&m8b"
-echo "vdsat_margin_m8t_mv = $&m8t"
 echo "vdsat_margin_mp1_mv = $&mp1"
 echo "vdsat_margin_mn2_mv = $&mn2"
 echo "vdsat_margin_mn3_mv = $&mn3"
 echo "vdsat_margin_mp2_mv = $&mp2"
 echo "vdsat_margin_mp3_mv = $&mp3"
-echo "vdsat_margin_mp6_mv = $&mp6"
 echo "vdsat_margin_mp4_mv = $&mp4"
 echo "gm1_ms = $&gm1_ms"
 set gm1_ms = "$&gm1_ms"

@@ -168,6 +168,15 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     instead of 0.3 mA (no S21, NF +0.15 dB); N = 4 (mirror pole 5.5 GHz, S21 at 7 GHz -0.4 dB). The
     schematic target of 11 dB at every corner is missed by 0.13 dB at ss_hot.
 
+29. **The M6 loop's tail and the vb2c source out of saturation** (headroom, signoff run
+    signoff/ledcds_sch.toml: M8t -121 to -14 mV at four corners, Mp3 -16 mV at ss_hot). M8t, biased
+    from vb2 (~0.65 V), needed ~0.3 V where the pair's common source sits 0.2-0.45 V above vss.
+    Fix: a 47 kohm rhigh tail (4-10 uA over the corners; the loop's margin went to 61-68 degrees,
+    loops bench, five corners). For vb2c a divider from vdd was tried first: it followed the
+    supply at 0.6 while s follows it at 0.5, and left M2c 4 mV at ff_hot and M2 11 mV at ss_hot.
+    Kept: Mp3's 50 uA into 6.5 kohm (from 7) over the M2c replica; least margins M2 14 mV (ff_hot),
+    Mp3 3.6 mV and Mp1 17 mV (ss_hot).
+
 ## Layout
 
 27. **Half units lowered the mirror pole by 5-6 % on the schematic** (blk_mirror, signoff sim of
