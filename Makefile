@@ -4,6 +4,8 @@
 #                 block's analog configuration, of the schematic configuration and of the whole
 #                 (ledcds), the pending list
 #   make plots    the datasheet's curves (docs/*.png) from typical runs; needs gnuplot
+#   make crossings  block benches, sp, noise and headroom at the range crossings (outside CI),
+#                 recorded in docs/crossings.md
 #   make layout   each drawn block, layout/<block>.tcl (Magic), into build/layout/<block>.gds
 #   make layout-png   docs/layout_<block>.png from each block's GDS (KLayout's module)
 SHELL   := /bin/bash
@@ -18,7 +20,7 @@ BENCHES := sp noise iip3 wake pd loops seq_rtl blk_cg_pair blk_boost blk_aux blk
 SCHBENCHES := headroom
 export TMPDIR := /tmp
 
-.PHONY: all build test typical check plots layout layout-png clean
+.PHONY: all build test typical check plots layout layout-png crossings clean
 
 all: build layout typical
 
@@ -77,6 +79,13 @@ check: build test layout
 	tclsh scripts/walltime.tcl build/signoff/ledcds
 	@echo "---- signoff/pending (unmet rows and parts not built yet) ----"
 	@cat signoff/pending
+
+# The range crossings (design review R10): every block bench, sp and noise, and the headroom deck,
+# at the corners of crossings/corners.toml and at ss_cold; the table goes to docs/crossings.md.
+crossings: build
+	tclsh scripts/crossings.tcl docs/crossings.md \
+	  crossings/ledcds.toml:blk_cg_pair,blk_boost,blk_aux,blk_mirror,blk_bias,sp,noise \
+	  crossings/ledcds_sch.toml:headroom
 
 plots: build
 	tclsh scripts/plots.tcl
