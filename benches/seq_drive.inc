@@ -18,6 +18,12 @@
 *
 * Digital timing: XSPICE bridges and d_cosim default to 1 ns delays; here they are a few ps, so
 * the only delays of note are the kit cells' own and the 80 ps edges of the DACs.
+*
+* The kit's standard cells are included from $PDK_ROOT, the kit's own variable. Under signoff
+* (tried with blk_seq and wake at tt, PDK_ROOT set to another path to the same kit) this line
+* is dropped and the cells come from signoff, which takes them, and the models, from
+* $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice; signoff puts $PDK_ROOT in, as it puts in
+* $ROOT, in any other file that a deck includes. For a run by hand, replace it the same way.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

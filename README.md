@@ -71,12 +71,23 @@ flow, M6's headroom at ss_hot, the mirror pole).
 | en falling to clamp high: asynchronous, no clock in the path | at most 5 ns | 0.237 (ss_hot) | 0.163 to 0.237 | met on the schematic |
 | greatest bias_en during a 1.5-period en pulse, which must not wake the macro | at most 0.06 V | 4.53e-06 (ff_hot) | 1.44e-09 to 4.53e-06 | met on the schematic |
 
+The headroom rows of this table (M1n to M4) were judged by `signoff/ledcds.toml` at that commit.
+Read from the devices' operating points, which an extracted block renumbers, they now live in
+the schematic configuration `signoff/ledcds_sch.toml` (bench `headroom`, the whole macro at its
+operating point) with the same limits, beside new rows for the M6 loop's pair and tail (M8a,
+M8b, M8t), the bias bank's outputs (Mp1, Mn2, Mn3, Mp2, Mp3, Mp6, Mp4) and the specification's
+sizing rule 1/(gm1(1+A)) at tt. `signoff run signoff/ledcds_sch.toml` at commit 23c3332
+(schematic, five corners) ended SIGNOFF OPEN: M6 -22.8 mV (ss_hot), M8b -5.7 mV (ss_hot), M8t
+-82 mV (ss_cold; in triode at every corner but ff_hot), Mp3 -15.8 mV (ss_hot) and 93.4 ohm
+against 45 to 55 ohm are on `signoff/pending`; the other rows are met, the earlier ones with the
+figures of the table above.
+
 ## Use
 
 Two commands, from the project's root:
 
     make          # builds the sequencer image and runs every bench once at the typical corner
-    make check    # CI: tcltest of the extractors, the sequencer benches, `signoff run`, the pending list
+    make check    # CI: tcltest of the extractors, the sequencer benches, `signoff run` of both configurations, the pending list
 
 `make plots` redraws the datasheet's curves (needs gnuplot). `.ci/run` installs what it needs
 and calls `make check`.
@@ -86,16 +97,20 @@ with ngspice 45 (XSPICE d_cosim with Icarus), Icarus Verilog 13 and the IHP SG13
 `$PDK_ROOT`. `signoff run signoff/ledcds.toml` judges every row of the locked specification
 (`signoff/ledcds.limits.toml`) and the project's own rows; its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed, with its
-reason, in `signoff/pending`, which CI prints.
+reason, in `signoff/pending`, which CI prints. Once a block is drawn, `signoff/ledcds.toml`
+simulates its extracted netlist, so its benches read ports, labelled nets (`a` in lna_cg_pair,
+`d2` in lna_aux, `rf1` and `g3n` in lna_boost) and 0 V ammeters only; `signoff run
+signoff/ledcds_sch.toml` judges the DC figures of the devices inside the blocks on the schematic
+(extraction is C only, so the operating point does not move).
 
 ## Tree
 
 | path | what |
 |---|---|
-| `design/` | the five blocks as hand-written SPICE subcircuits (`lna_cg_pair`, `lna_boost`, `lna_aux`, `lna_mirror`, `lna_bias`) and the top `ledcds.spice` |
+| `design/` | the five blocks as hand-written SPICE subcircuits (`lna_cg_pair`, `lna_boost`, `lna_aux`, `lna_mirror`, `lna_bias`), the top `ledcds.spice`, and `ledcds_passives.spice`: L1, La, Lo (one inductor subcircuit with its Q = 10 loss) and C_OUT with their values, which the top and every bench share |
 | `rtl/`, `tb/` | the wake-up sequencer, its d_cosim wrapper, its self-checking and reset benches |
-| `benches/` | ngspice decks: `sp`, `noise`, `iip3`, `wake`, `pd`; `benches/blocks/` the block benches; `seq_drive.inc` the sequencer with its kit-cell drivers |
-| `scripts/` | Tcl: the NF, IIP3, wake-up and phase-margin extractors, the loop-gain bench, plots |
+| `benches/` | ngspice decks: `sp`, `noise`, `iip3`, `wake`, `pd`; `benches/blocks/` the block benches (each includes the top and all five blocks) and `headroom.sp` (device operating points, schematic only); `seq_drive.inc` the sequencer with its kit-cell drivers from `$PDK_ROOT` |
+| `scripts/` | Tcl: the NF (with noise tables by device and by block), IIP3, wake-up and phase-margin extractors, the loop-gain bench (loops opened by terminal nets), plots |
 | `tests/` | tcltest files; `tests/cases/` own inputs; `tests/faults/` planted-bug patches |
-| `signoff/` | `ledcds.toml` (benches, cells, own rows, faults), the locked limits, `pending` |
+| `signoff/` | `ledcds.toml` (benches, cells, own rows, faults), the locked limits, `ledcds_sch.toml` (DC figures of the devices on the schematic, with the corners files `corners.toml` and `corners_more.toml`), `pending` |
 | `docs/` | datasheet, review table, design failures, plots and the noise breakdown |

@@ -12,8 +12,9 @@ extracted yet: see `signoff/pending`). The model is not built yet.
   current mirror (1 : 3) adds the common-gate current to M2's at the output node s, where the
   common-gate and boost devices' channel noise cancels.
 - Input match: the CG pair and the resistors Rsn, Rsp give ~14 mS of input conductance at tt
-  (blk_cg_pair: gm1 = 4.9 mS, boost gain A = 1.19); the requirement's sizing rule
-  1/(gm1(1+A)) = 50 ohm is not met (93 ohm), see `signoff/pending`.
+  (bench `headroom` of signoff/ledcds_sch.toml, schematic: gm1 = 4.9 mS, boost gain A = 1.19
+  as blk_cg_pair measures it); the requirement's sizing rule 1/(gm1(1+A)) = 50 ohm is not met
+  (93 ohm, row `input_sizing`), see `signoff/pending`.
 - Complementary derivative superposition: M1n sits at moderate inversion, M1p nearer weak
   inversion (their third-order terms of opposite sign), each biased by a replica in lna_bias.
 - Power switching: `en` low cuts every branch (0.86 uA at ff, 85 C, 1.26 V); `clamp` high shorts
