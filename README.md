@@ -94,7 +94,7 @@ layout) and `signoff sim signoff/lna_mirror.toml blk_mirror`:
 Two commands, from the project's root:
 
     make          # builds the sequencer image and runs every bench once at the typical corner
-    make check    # CI: tcltest of the extractors, the sequencer benches, `signoff run`, the pending list
+    make check    # CI: tcltest of the extractors, the sequencer benches, `signoff run` of both configurations, the pending list
 
 `make plots` redraws the datasheet's curves (needs gnuplot). `make layout` runs each
 `layout/<block>.tcl` in Magic into `build/layout/<block>.gds` and adds the resistor layers that
@@ -106,13 +106,17 @@ with ngspice 45 (XSPICE d_cosim with Icarus), Icarus Verilog 13, Magic 8.3, KLay
 module (under `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/ledcds.toml` judges every row of the locked specification
 (`signoff/ledcds.limits.toml`) and the project's own rows; its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed, with its
-reason, in `signoff/pending`, which CI prints.
+reason, in `signoff/pending`, which CI prints. Once a block is drawn, `signoff/ledcds.toml`
+simulates its extracted netlist, so its benches read ports, labelled nets (`a` in lna_cg_pair,
+`d2` in lna_aux, `rf1` and `g3n` in lna_boost) and 0 V ammeters only; `signoff run
+signoff/ledcds_sch.toml` judges the DC figures of the devices inside the blocks on the schematic
+(extraction is C only, so the operating point does not move).
 
 ## Tree
 
 | path | what |
 |---|---|
-| `design/` | the five blocks as hand-written SPICE subcircuits (`lna_cg_pair`, `lna_boost`, `lna_aux`, `lna_mirror`, `lna_bias`) and the top `ledcds.spice` |
+| `design/` | the five blocks as hand-written SPICE subcircuits (`lna_cg_pair`, `lna_boost`, `lna_aux`, `lna_mirror`, `lna_bias`), the top `ledcds.spice`, and `ledcds_passives.spice`: L1, La, Lo (one inductor subcircuit with its Q = 10 loss) and C_OUT with their values, which the top and every bench share |
 | `rtl/`, `tb/` | the wake-up sequencer, its d_cosim wrapper, its self-checking and reset benches |
 | `benches/` | ngspice decks: `sp`, `noise`, `iip3`, `wake`, `pd`; `benches/blocks/` the block benches; `seq_drive.inc` the sequencer with its kit-cell drivers |
 | `layout/` | one Magic Tcl script a drawn block (`lna_mirror.tcl`): the kit's device generators, wired by hand |
