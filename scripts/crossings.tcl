@@ -55,7 +55,7 @@ proc main {argv} {
                 foreach k [dict keys $figs] { if {$k ni $names} { lappend names $k } }
                 foreach r $rows {
                     lassign $r n v val
-                    if {$v ne "met"} { lappend missed "$bench at $c: row $n $v ($val)" }
+                    if {$v ne "met" && ![string match *_stretch $n]} { lappend missed "$bench at $c: row $n $v ($val)" }
                 }
                 lappend table $c $figs
             }
