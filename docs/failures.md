@@ -175,7 +175,10 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     loops bench, five corners). For vb2c a divider from vdd was tried first: it followed the
     supply at 0.6 while s follows it at 0.5, and left M2c 4 mV at ff_hot and M2 11 mV at ss_hot.
     Kept: Mp3's 50 uA into 6.5 kohm (from 7) over the M2c replica; least margins M2 14 mV (ff_hot),
-    Mp3 3.6 mV and Mp1 17 mV (ss_hot).
+    Mp3 3.6 mV and Mp1 17 mV (ss_hot). The resistor tail first leaked in power-down: s (and so
+    M8a's gate) is pulled to vdd there, and 12.5 uA ran through M9a, M8a and the resistor (pd,
+    tt). Fix: an NMOS switch gated by en in series with the tail: 0.016 uA at tt, 0.81 uA at
+    ff_hot (pd), loops unchanged.
 
 ## Layout
 
