@@ -37,7 +37,7 @@ test:
 # Magic's Tcl stops at start-up when HOME is unset: it then gets build/ as HOME.
 layout: $(BLOCKS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl scripts/gds_fixup.py
+build/layout/%.gds: layout/%.tcl scripts/layout_util.tcl scripts/gds_fixup.py
 	@mkdir -p build/layout
 	@rm -f $@
 	HOME="$${HOME:-$(CURDIR)/build}" magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \

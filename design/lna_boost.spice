@@ -24,7 +24,4 @@ XRg3p g3p vb3p vss rhigh w=0.5u l=6.7u
 * AC load of r: 120 ohm through 3 pF (no DC current); sets A and the bandwidth of the boost
 XRL3 r rl3 vss rppd w=4u l=1.6u
 XCL3 rl3 vss cap_cmim w=44.7u l=44.7u
-* wire-load estimates (removed once the block is drawn and extracted)
-Cw_g3n g3n vss 3f
-Cw_g3p g3p vss 3f
 .ends lna_boost

@@ -36,16 +36,7 @@ set dev(A) [magic::gencell_makecell sg13g2::sg13_lv_nmos {*}$common topc 1 botc 
 set dev(B) [magic::gencell_makecell sg13g2::sg13_lv_nmos {*}$common topc 1 botc 0 viadrn 100]
 set dev(D) [magic::gencell_makecell sg13g2::sg13_lv_nmos {*}$common topc 0 botc 1 viadrn 0]
 
-# Bounding box of LAYER inside the window of cell CELL (um, cell coordinates).
-proc layer_bbox {cell layer x0 y0 x1 y1} {
-    load $cell
-    select clear
-    box values $x0 $y0 $x1 $y1
-    select area $layer
-    set bb [select bbox]
-    select clear
-    return $bb
-}
+source scripts/layout_util.tcl   ;# layer_bbox
 
 # Geometry read off the generated cells: the gate, the S/D strips' Metal1 and Metal2, the
 # gate pads. The top cell puts every gate from y = 0 to y = unit_w.

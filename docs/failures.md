@@ -199,3 +199,18 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     Fix: those lines dropped from benches/blocks/mirror.sp; n_ratio, nq_ratio and fq_ghz come from
     the ammeters at q and s and survive extraction. M4's headroom is pending until it is read
     from a schematic run.
+29. **The first lna_boost layout shorted every device** (signoff extract signoff/lna_boost.toml:
+    "the ports r and vdd are shorted", r, vdd and vss one net). Cause: the script read the
+    gate-pad row of the multi-finger devices from a Magic `select area` bounding box, which clips
+    to its window: the row read 0.27 um low and the painted gate bars lay over the tops of the
+    source and drain strips. Fix: layout/lna_boost.tcl takes the strip pitch and the strip and
+    pad ranges from the generator's rules (0.51 um pitch; strips 0.07 um inside the diffusion's
+    ends, pads 0.14 to 0.30 um beyond), as read off its GDS.
+30. **KLayout DRC refused the second lna_boost layout** (signoff run signoff/lna_boost.toml: M1.b
+    at the two turned switches Mpdr and Mpd3, M2.b and M2.d at the rhigh heads). Causes: with gate
+    contacts on one side only (topc 1 botc 0) the generator's origin sits 0.095 um off the
+    diffusion's centre, which becomes an x offset for a device turned by 90 degrees, so the gate
+    wire came 0.165 um from a drain strip; and the generator puts a Via1 with a small Metal2
+    island on each resistor head, under Metal2's least area and 0.025 um from the r bus. Fix:
+    each device placed by its diffusion's centre, read from the generated cell; the heads' Metal2
+    joined to the wires they feed.
