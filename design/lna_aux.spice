@@ -34,7 +34,7 @@ XM8a n9 s8 t8 vss sg13_lv_nmos w=20u l=0.5u ng=4
 XM8b g6 vb6 t8 vss sg13_lv_nmos w=20u l=0.5u ng=4
 * tail: 47 kohm of rhigh, ~7 uA at tt. The pair's common source t8 sits at vb6 less a weak-
 * inversion Vgs, 0.2-0.45 V over the corners: an NMOS tail biased from vb2 needed ~0.3 V and sat
-* in triode at most corners (docs/failures.md 29); a resistor needs no saturation. The current
+* in triode at most corners (docs/failures.md 27); a resistor needs no saturation. The current
 * follows t8 (4-10 uA over the corners), and the loop's margin was checked at every corner (loops).
 * In power-down s (so s8 and M8a's gate) goes to vdd: Msw8, gated by en, cuts the tail then
 * (~12 uA through M9a and M8a otherwise); on, it drops a few mV.

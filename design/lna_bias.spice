@@ -67,7 +67,7 @@ XMr2 vb2 vb2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 * cascode bias: 50 uA x 6.5 kohm above a replica of M2c (320/0.13 over 133). 6.5 kohm (from 7):
 * Mp3 kept its Vsd at ss_hot (1.14 V, wcs resistors) and M2 its Vds at ff_hot (bcs); a divider
 * from vdd instead followed the supply twice as fast as s does and squeezed M2c at ff_hot
-* (docs/failures.md 29)
+* (docs/failures.md 27)
 XRr2c vb2c c2m vss rppd w=1u l=24.6u
 XMr2c c2m c2m vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
 * off rails in power-down

@@ -168,7 +168,7 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     instead of 0.3 mA (no S21, NF +0.15 dB); N = 4 (mirror pole 5.5 GHz, S21 at 7 GHz -0.4 dB). The
     schematic target of 11 dB at every corner is missed by 0.13 dB at ss_hot.
 
-29. **The M6 loop's tail and the vb2c source out of saturation** (headroom, signoff run
+27. **The M6 loop's tail and the vb2c source out of saturation** (headroom, signoff run
     signoff/ledcds_sch.toml: M8t -121 to -14 mV at four corners, Mp3 -16 mV at ss_hot). M8t, biased
     from vb2 (~0.65 V), needed ~0.3 V where the pair's common source sits 0.2-0.45 V above vss.
     Fix: a 47 kohm rhigh tail (4-10 uA over the corners; the loop's margin went to 61-68 degrees,
@@ -182,7 +182,7 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
 
 ## Layout
 
-27. **Half units lowered the mirror pole by 5-6 % on the schematic** (blk_mirror, signoff sim of
+28. **Half units lowered the mirror pole by 5-6 % on the schematic** (blk_mirror, signoff sim of
     signoff/ledcds.toml at each corner: 4.47 to 5.54 GHz, against 4.75 to 5.86 GHz with the
     8 um, 2-finger units). Cause: M4 as two 1-finger half units has two drains at q where the
     2-finger unit shared one between its fingers: the model's junction geometry for the schematic
@@ -195,10 +195,25 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     pre_layout=0 on every device (not kept) 5.65 GHz, the extracted mirror 5.40 GHz. Not mended:
     an A half unit of 2 fingers round one drain would halve that junction, at a change of the
     half unit.
-28. **The mirror's block bench gave no value on the extracted mirror** (signoff sim
+29. **The mirror's block bench gave no value on the extracted mirror** (signoff sim
     signoff/lna_mirror.toml blk_mirror, tt: "no such device or model name
     n.xmir.xm5a.nsg13_lv_nmos"). Cause: the bench read n_dc and M4's Vds - Vdsat from the devices'
     operating points by instance name, and the extracted netlist numbers its devices X0, X1, ...
     Fix: those lines dropped from benches/blocks/mirror.sp; n_ratio, nq_ratio and fq_ghz come from
     the ammeters at q and s and survive extraction. M4's headroom is pending until it is read
     from a schematic run.
+30. **The first lna_boost layout shorted every device** (signoff extract signoff/lna_boost.toml:
+    "the ports r and vdd are shorted", r, vdd and vss one net). Cause: the script read the
+    gate-pad row of the multi-finger devices from a Magic `select area` bounding box, which clips
+    to its window: the row read 0.27 um low and the painted gate bars lay over the tops of the
+    source and drain strips. Fix: layout/lna_boost.tcl takes the strip pitch and the strip and
+    pad ranges from the generator's rules (0.51 um pitch; strips 0.07 um inside the diffusion's
+    ends, pads 0.14 to 0.30 um beyond), as read off its GDS.
+31. **KLayout DRC refused the second lna_boost layout** (signoff run signoff/lna_boost.toml: M1.b
+    at the two turned switches Mpdr and Mpd3, M2.b and M2.d at the rhigh heads). Causes: with gate
+    contacts on one side only (topc 1 botc 0) the generator's origin sits 0.095 um off the
+    diffusion's centre, which becomes an x offset for a device turned by 90 degrees, so the gate
+    wire came 0.165 um from a drain strip; and the generator puts a Via1 with a small Metal2
+    island on each resistor head, under Metal2's least area and 0.025 um from the r bus. Fix:
+    each device placed by its diffusion's centre, read from the generated cell; the heads' Metal2
+    joined to the wires they feed.
