@@ -62,8 +62,4 @@ XC6 g6 vdd cap_cmim w=18u l=18u
 * 195 ohm), and keeps the pole of s (Ca with M2c's and M5's output resistance) above the loop's
 * crossover
 XCa d6 vss cap_cmim w=25.8u l=25.8u
-* wire-load estimates (removed once the block is drawn and extracted)
-Cw_s s vss 10f
-Cw_d2 d2 vss 5f
-Cw_g2 g2 vss 5f
 .ends lna_aux
