@@ -199,3 +199,11 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     Fix: those lines dropped from benches/blocks/mirror.sp; n_ratio, nq_ratio and fq_ghz come from
     the ammeters at q and s and survive extraction. M4's headroom is pending until it is read
     from a schematic run.
+30. **lna_aux's first drawing failed LVS, then DRC** (signoff extract signoff/lna_aux.toml
+    lna_aux; signoff run signoff/lna_aux.toml). LVS: "17 nets in the layout, 16 in the
+    schematic": the s port's Metal3 stopped 0.1 um short of the s bus's Metal3, so the port and
+    the M6 loop's side of s were one net and M2c's drains another. Fix: the port's Metal3 overlaps
+    the bus. DRC: M1.b (the d2 bus 0.175 um from M2c's s strips, under 0.18), TV1.d (TopMetal1 on
+    the Metal5 islands drawn equal to the TopVia1 box, which encloses the cuts by less than 0.42),
+    M2.d (R8t's lower head alone on Metal2). Fix: the d2 bus 0.05 um lower, TopMetal1 0.45 um
+    round each island, a Metal2 patch on the head. The next run ended SIGNOFF PASS.
