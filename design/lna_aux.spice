@@ -37,9 +37,9 @@ XM8b g6 vb6 t8 vss sg13_lv_nmos w=20u l=0.5u ng=4
 * in triode at most corners (docs/failures.md 27); a resistor needs no saturation. The current
 * follows t8 (4-10 uA over the corners), and the loop's margin was checked at every corner (loops).
 * In power-down s (so s8 and M8a's gate) goes to vdd: Msw8, gated by en, cuts the tail then
-* (~12 uA through M9a and M8a otherwise); on, it drops a few mV.
-XMsw8 t8 en t8r vss sg13_lv_nmos w=2u l=0.13u ng=1
-XR8t t8r vss vss rhigh w=0.5u l=15.8u
+* (~12 uA through M9a and M8a otherwise); on, it drops a few mV. Its source on vss: full drive.
+XR8t t8 t8r vss rhigh w=0.5u l=15.8u
+XMsw8 t8r en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * start-up clamp: the pair's ~6 uA slews g6 (C6 with Cgs6, ~1.8 pF) at ~3 mV/ns, too slowly for
 * the ~0.6 V that g6 must fall after power-down while M2 and M5 pull s to the ground. M10
 * (PMOS, source and its own n-well at g6, gate s, drain vss) conducts only while g6 lies more

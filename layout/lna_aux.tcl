@@ -1,6 +1,6 @@
 # lna_aux layout (Magic, IHP SG13G2): the auxiliary common-source stage M2 with its cascode M2c,
 # the 1000 um PMOS bleed M6, the M6 gate loop (M8a/M8b pair, M9a/M9b load, M10 start-up clamp,
-# R8t tail, Rs8 with Cs8), the power-down pull-ups (Mpu6, Mpus), the gate resistors Rg2, Rg2c and
+# R8t tail with its switch Msw8, Rs8 with Cs8), the power-down pull-ups (Mpu6, Mpus), the gate resistors Rg2, Rg2c and
 # the five MIM capacitors, from the kit's generators, wired by hand with painted metal.
 # Floorplan (x right, y up; the MIM plates, on Metal5/TopMetal1, lie over the devices):
 #   bottom left   M6, one row of 100 fingers; vdd bus with n-well tap below, g6 gate bar above,
@@ -28,6 +28,7 @@ set m9_w 4.0;   set m9_l 0.5      ;# XM9a, XM9b w=4u l=0.5u
 set m10_w 4.0;  set m10_nf 2      ;# XM10 w=8u ng=2
 set mpu6_w 2.0                    ;# XMpu6 w=2u
 set mpus_w 1.0                    ;# XMpus w=1u
+set msw8_w 2.0                    ;# XMsw8 w=2u l=0.13u (tail switch)
 set lmin 0.13
 set c2_wl 44.7;  set cb2c_wl 51.6; set ca_wl 25.8; set c6_wl 18.0; set cs8_wl 7.0
 set rg2_l 19.0;  set rg2c_l 4.0;   set rppd_w 1.0   ;# rppd
@@ -254,7 +255,14 @@ foreach {x y} {5.745 42.5 9.745 44.0 19.56 44.0 14.0 44.0} {
 lassign [res rhigh $rhigh_w $r8t_l 3.0 55.0] r8b r8t
 rect metal1 2.77 45.8 3.23 [expr {$r8b+0.1}]
 rect metal2 2.7 [expr {$r8b-0.15}] 3.3 [expr {$r8b+0.15}]   ;# Metal2 area on the head
-stack 3.0 $r8t 1 5 0.25
+# R8t's top head to the tail switch Msw8 (t8r); Msw8's source on Cb2c's vss plate, gate on en
+set msw8 [mos nmos $msw8_w $lmin 1 3.0 67.5 0 100]     ;# left strip t8r, right strip vss
+rect metal1 2.6 [expr {$r8t-0.25}] 2.9 [expr {[dict get $msw8 m1b]+0.1}]
+rect metal2 2.7 [expr {$r8t-0.25}] 3.3 [expr {$r8t+0.25}]   ;# Metal2 area on the head
+rect metal2 3.105 [expr {[dict get $msw8 m2t]-0.1}] 3.405 70.6
+stack 3.255 70.3 2 5
+set y [gate_bar $msw8 1.0]; stack 1.3 $y 1 4
+vwire metal4 1.3 33.0 $y; stack 1.3 33.0 3 4
 lassign [res rhigh $rhigh_w $rs8_l 24.0 50.0] rsb rst
 stack 24.0 $rsb 2 4 0.25
 vwire metal4 24.0 42.5 $rsb; stack 24.0 42.5 3 4
