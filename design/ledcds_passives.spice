@@ -7,8 +7,8 @@
 *   ledcds_la     RF choke from d6 to s, above its 1.6 GHz resonance with Ca; carries ~10 mA
 *   ledcds_lo     series peaking from s into the output capacitance
 *   ledcds_cout_w side of C_OUT, the output DC block (cap_cmim, 5 pF: 6 ohm at 5 GHz)
-.param ledcds_l1 = 0.8n
-.param ledcds_la = 10n
+.param ledcds_l1 = 1n
+.param ledcds_la = 8n
 .param ledcds_lo = 2n
 .param ledcds_cout_w = 57.7u
 

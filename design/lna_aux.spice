@@ -3,13 +3,16 @@
 *        vb2/vb2c (M2 and M2c gate biases from lna_bias), vb6 (reference for the DC level of s,
 *        from lna_bias; 0 V in power-down), en (high = on), vdd, vss.
 * M2 converts v(x) into current at s in phase with the mirrored CG current. The cancellation
-* point gm2*Rs = N*k (N = 3, k ~0.83) asks for ~50 mS; M2 is at ~78 mS (blk_aux, tt), above it,
-* for gain at ff 85 C (docs/failures.md 5 and 21). M2c removes M2's Miller
+* point gm2*Rs = N_eff*k (n_ratio 2.78, k_share 0.74 at the mirror's pin) asks for ~41 mS; M2 has
+* ~78 mS of device gm (8 mA), ~64 mS from x to s through the gate coupling (blk_aux gm2_ms, tt),
+* above the point, for gain at the slow and fast hot corners (docs/failures.md 5, 21, 25). M2c removes M2's Miller
 * capacitance from x. M6 supplies the DC current of M2 and M5; La with Ca keeps M6's noise and
 * drain capacitance off s.
 .subckt lna_aux x s d6 vb2 vb2c vb6 en vdd vss
-* M2 gate coupling: 3 pF is 17 ohm at 3.1 GHz against the 5 kohm bias resistor
-XC2 x g2 cap_cmim w=44.7u l=44.7u
+* M2 gate coupling: 5 pF against M2's ~0.4 pF of gate: the divider passes 0.93 of v(x) to the
+* gate (0.88 with 3 pF, which cost 0.2 dB of S21 at ss_hot and ff_hot: docs/failures.md 33);
+* 10 ohm at 3.1 GHz against the 5 kohm bias resistor
+XC2 x g2 cap_cmim w=57.7u l=57.7u
 XRg2 g2 vb2 vss rppd w=1u l=19u
 * M2: ~8 mA set by the replica (vb2); 240 um in 30 fingers of 8 um, gm/Id ~9
 XM2 d2 g2 vss vss sg13_lv_nmos w=240u l=0.13u ng=30
