@@ -3,7 +3,7 @@
 *        en (bias enable, high = on), clamp (output clamp, high = clamped), vdd, vss.
 * Inductors L1, La and Lo are lumped, outside the drawn core: L with series R for Q = 10 at 5 GHz.
 * They and C_OUT are subcircuits of design/ledcds_passives.spice, which also holds their values
-* (ledcds_l1 0.8 nH, ledcds_la 10 nH, ledcds_lo 2 nH, ledcds_cout_w for 5 pF); the benches that build
+* (ledcds_l1 1 nH, ledcds_la 8 nH, ledcds_lo 2 nH, ledcds_cout_w for 5 pF); the benches that build
 * any of them take the same subcircuits and values from there.
 .include design/ledcds_passives.spice
 .subckt ledcds rfin rfout iref en clamp vdd vss

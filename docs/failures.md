@@ -225,3 +225,16 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     the Metal5 islands drawn equal to the TopVia1 box, which encloses the cuts by less than 0.42),
     M2.d (R8t's lower head alone on Metal2). Fix: the d2 bus 0.05 um lower, TopMetal1 0.45 um
     round each island, a Metal2 patch on the head. The next run ended SIGNOFF PASS.
+33. **S21 fell below its row once lna_aux was drawn** (signoff sim signoff/ledcds.toml sp with
+    lna_mirror, lna_boost and lna_aux extracted: 9.92 dB at ss_hot, 10.04 dB at ff_hot, least at
+    7 GHz; S11 -7.4 dB). Cause: the drawn aux block put ~58 fF more at s (blk_aux cs_ff 357 fF
+    against 299 fF on the schematic), mostly coupling between s and d2 along M2c's 40 fingers,
+    and C2's bottom plate ~30 fF at g2. Lo (1.4-2.3 nH), L1 (0.8-1.2 nH), La (8-12 nH) and
+    C_OUT (1-5 pF) moved the least S21 by 0.1-0.2 dB at most; less M2 width (180, 200 um) bought
+    S11 (-10.4 dB) and lost S21 at 3.1 GHz; more M2 current (9 mA) gave 0.16 dB and put M2 into
+    triode at ff_hot; less boost current raised S21 and lowered NF (0.2 mA: +0.3 dB, -0.2 dB) but
+    took A from 1.23 to 0.6 and the input pair further from the sizing rule, so it was not kept.
+    Kept, on the schematic: C2 5 pF (the divider into M2's gate 0.93 instead of 0.88: +0.22 dB at
+    ss_hot, +0.26 dB at ff_hot), L1 1 nH (S11 -0.3 dB), La 8 nH (25 ohm of loss: M6's margin at
+    ss_hot 87 -> 121 mV, +0.1 dB): S21 11.16 dB at ss_hot, 11.08 dB at ff_hot (schematic, sp);
+    the drawn block's capacitance at s is to be lowered in its layout.
