@@ -14,8 +14,10 @@
 * 10 ohm at 3.1 GHz against the 5 kohm bias resistor
 XC2 x g2 cap_cmim w=57.7u l=57.7u
 XRg2 g2 vb2 vss rppd w=1u l=19u
-* M2: ~8 mA set by the replica (vb2); 240 um in 30 fingers of 8 um, gm/Id ~9
-XM2 d2 g2 vss vss sg13_lv_nmos w=240u l=0.13u ng=30
+* M2: ~8 mA set by the replica (vb2); 224 um in 28 fingers of 8 um, gm/Id ~9; from 240 um: its
+* gate is most of the capacitance at x, and 224 um gave S11 0.6 dB lower for 0.05 dB of S21
+* (ss_hot, schematic; docs/failures.md 33)
+XM2 d2 g2 vss vss sg13_lv_nmos w=224u l=0.13u ng=28
 * M2c: cascode, 320 um so that 1/gm2c at d2 keeps M2's drain pole above 20 GHz
 XM2c s g2c d2 vss sg13_lv_nmos w=320u l=0.13u ng=40
 * cascode gate held at RF: 4 pF against Cgs2c ~0.4 pF, through 1 kohm from the bias line

@@ -62,8 +62,8 @@ XR6a vb6t vb6 vss rhigh w=0.5u l=9.2u
 XR6b vb6 vss vss rhigh w=0.5u l=9.1u
 * replica of M3p (48/0.13 over 16)
 XMr3p vb3p vb3p vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-* replica of M2 (240/0.13 over 160)
-XMr2 vb2 vb2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+* replica of M2 (224/0.13 over 160)
+XMr2 vb2 vb2 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1
 * cascode bias: 50 uA x 6.5 kohm above a replica of M2c (320/0.13 over 133). 6.5 kohm (from 7):
 * Mp3 kept its Vsd at ss_hot (1.14 V, wcs resistors) and M2 its Vds at ff_hot (bcs); a divider
 * from vdd instead followed the supply twice as fast as s does and squeezed M2c at ff_hot

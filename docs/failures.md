@@ -237,4 +237,7 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     Kept, on the schematic: C2 5 pF (the divider into M2's gate 0.93 instead of 0.88: +0.22 dB at
     ss_hot, +0.26 dB at ff_hot), L1 1 nH (S11 -0.3 dB), La 8 nH (25 ohm of loss: M6's margin at
     ss_hot 87 -> 121 mV, +0.1 dB): S21 11.16 dB at ss_hot, 11.08 dB at ff_hot (schematic, sp);
-    the drawn block's capacitance at s is to be lowered in its layout.
+    the drawn block's capacitance at s is to be lowered in its layout. S11 then had 0.6-0.7 dB
+    less margin once drawn (-7.5 dB at tt with three blocks extracted), so M2 went from 240 to
+    224 um at the same 8 mA: S11 -8.95 dB at ss_hot (from -8.40), S21 10.93 dB (from 10.96),
+    M2's margin at ff_hot 9 mV (from 14), on the schematic.
