@@ -241,3 +241,23 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     less margin once drawn (-7.5 dB at tt with three blocks extracted), so M2 went from 240 to
     224 um at the same 8 mA: S11 -8.95 dB at ss_hot (from -8.40), S21 10.93 dB (from 10.96),
     M2's margin at ff_hot 9 mV (from 14), on the schematic.
+34. **Two-finger half units raised the mirror pole on the schematic only** (blk_mirror, tt /
+    ss_hot / ff_cold). With every half unit two 2 um fingers round one drain (ng=2, drawn as one
+    diffusion in layout/lna_mirror.tcl) the schematic's pole rose from 5.83 / 5.11 / 6.36 to
+    6.11 / 5.37 / 6.65 GHz (signoff sim signoff/ledcds.toml blk_mirror --schematic), but the
+    extracted mirror's fell, from 6.25 / 5.45 / 6.86 to 6.21 / 5.43 / 6.80 GHz (signoff sim
+    signoff/lna_mirror.toml blk_mirror), and the whole macro with its three drawn blocks lost
+    0.03 dB of S21 at ss_hot (sp, least from 3.1 to 7 GHz: 9.97 to 9.94 dB). Causes, from a
+    scratch deck of one half unit at tt (not kept): the schematic's gain is the kit's
+    pre_layout estimate, which puts 0.8 fF less on each gate at ng=2 (5.77 against 6.58 fF at
+    5 GHz) and which extraction sets to 0. Extracted, M4's drain at q did halve (1.52 um2 and
+    9.5 um against 2.72 um2 and 17.4 um: 0.56 fF less a diode half unit), but a 2 um finger
+    carries 12 % less current than a 4 um one at equal Vgs (the model's narrow-width threshold):
+    at M4's current q sits 15 mV higher and gm falls about 2 %, which outweighs the junction
+    saved. The same shift lowered the ratio (n_ratio 2.760 / 2.718 / 2.809 against 2.777 /
+    2.737 / 2.826, 0.018 above the row's 2.7 at ss_hot) and the headroom at q (signoff sim
+    signoff/ledcds_sch.toml headroom, ss_hot: M1p 63 against 79 mV, Mp4 73 against 90 mV).
+    The drawing was kept with 1-finger half units. The 30-seed ratio spread is 0.0172 on the
+    extracted mirror (0.0177 before); on the schematic it read 0.0242 because the kit's draws change with ng, and 120 seeds gave
+    0.0193 against 0.0188 with ng=1. Not kept: the 1-finger drawing gave the higher extracted
+    pole, ratio and S21.
