@@ -31,9 +31,4 @@ XRb vdd a vss rppd w=1u l=8.3u
 * (first pin) on q, bottom plate (Metal5, with its capacitance to the substrate) on a, so that the
 * plate's parasitic stays off q, whose capacitance sets the mirror pole
 XCA q a cap_cmim w=36.5u l=36.5u
-* wire-load estimates (removed once the block is drawn and extracted)
-Cw_x x vss 10f
-Cw_a a vss 5f
-Cw_q q vss 5f
-Cw_r r vss 5f
 .ends lna_cg_pair
