@@ -39,10 +39,12 @@ snap internal
 
 # ---- generators. MOS: guard ring contacts and metal on the left and right sides only, so that
 # wires leave over the open top and bottom sides; gate pads at both ends (one pad row alone puts
-# the ring too close to the other gate ends, pSD.i/pSD.j), the gate wired at the bottom; every
-# source and drain strip has its Via1: drains (the inner strips) leave upward on Metal2,
-# sources downward to a Metal2 bar across the gate pads.
-set fet {guard 1 full_metal 0 gtc 0 gbc 0 topc 1 botc 1 viagate 0 viasrc 100 viadrn 100}
+# the ring too close to the other gate ends, pSD.i/pSD.j), the gate wired at the bottom. The
+# drains (the inner strips, the generator's "source") have their Via1 at the top end only and
+# leave upward on Metal2; the sources have theirs at the bottom end only and go down to a Metal2
+# bar across the gate pads: no drain Metal2 runs beside a source strip (full-length vias on both
+# put 8.1 fF between q and pp, against 4.0 fF so).
+set fet {guard 1 full_metal 0 gtc 0 gbc 0 topc 1 botc 1 viagate 0 viasrc -15 viadrn +15}
 set c_cin [magic::gencell_makecell sg13g2::cap_cmim w $cin_w l $cin_w]
 set c_cg  [magic::gencell_makecell sg13g2::cap_cmim w $cg_w l $cg_w]
 set c_rs  [magic::gencell_makecell sg13g2::rppd {*}$rs bar 0]
@@ -135,7 +137,7 @@ rect metal3 [expr {$Xn - 1.7}] $sb0 [expr {$Xn - 1.1}] [lindex $pn_y 1]
 rect metal1 [expr {$Xn - 1.1}] [lindex $vss_y 0] [expr {$Xn - 0.94}] [expr {$Ym - 2.2}]
 # a: drain strip up, the Metal2 wire from Rb, the stack to C_A's plate (a Metal5 tab)
 set a_y {26.6 27.6}
-rect metal2 [expr {$Xn - 0.1}] [expr {$Ym + 1.9}] [expr {$Xn + 0.1}] [lindex $a_y 0]
+rect metal2 [expr {$Xn - 0.1}] [expr {$Ym + 1.5}] [expr {$Xn + 0.1}] [lindex $a_y 0]
 stack 2 5 [expr {$Xn - 0.5}] [lindex $a_y 0] [expr {$Xn + 0.5}] [lindex $a_y 1]
 rect metal5 [expr {$Xn - 0.6}] [lindex $a_y 0] [expr {$Xn + 0.6}] $rowA
 rect metal2 [expr {$xRb - 0.43}] [expr {$yRb + 4.2}] [expr {$xRb + 0.43}] [expr {[lindex $a_y 0] + 0.4}]
@@ -158,7 +160,7 @@ set pp_y {28.5 29.1}
 stack 2 4 [expr {$Xp - 3.1}] $sb0 [expr {$Xp - 2.5}] [expr {$sb0 + 0.6}]
 rect metal4 [expr {$Xp - 3.1}] $sb0 [expr {$Xp - 2.5}] [lindex $pp_y 1]
 set q_y {23.8 24.2}
-foreach dx {-1.02 0 1.02} {rect metal2 [expr {$Xp + $dx - 0.1}] [expr {$Ym + 1.9}] [expr {$Xp + $dx + 0.1}] [lindex $q_y 1]}
+foreach dx {-1.02 0 1.02} {rect metal2 [expr {$Xp + $dx - 0.1}] [expr {$Ym + 1.5}] [expr {$Xp + $dx + 0.1}] [lindex $q_y 1]}
 rect metal2 [expr {$Xp - 1.12}] [lindex $q_y 0] $xr [lindex $q_y 1]
 stack 2 5 [expr {$Xp + 2.6}] [lindex $q_y 0] [expr {$Xp + 3.2}] [expr {[lindex $q_y 0] + 0.6}]
 rect metal5 [expr {$Xp + 2.5}] [lindex $q_y 0] [expr {$Xp + 3.5}] 26.0

@@ -199,3 +199,29 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     Fix: those lines dropped from benches/blocks/mirror.sp; n_ratio, nq_ratio and fq_ghz come from
     the ammeters at q and s and survive extraction. M4's headroom is pending until it is read
     from a schematic run.
+30. **lna_cg_pair: KLayout DRC pSD.i and pSD.j at M1p's and M1n's gate ends** (signoff run
+    signoff/lna_cg_pair.toml, first layout). Cause: the MOS generator with its guard ring and the
+    gate pads at the bottom only (topc 0) puts the ring's tap within 0.3 um of the other gate ends.
+    Fix: gate pads at both ends (topc 1 botc 1), the top row bridged on Metal1 for M1.d (a lone
+    pad is 0.04 um2); the gate is wired at the bottom.
+31. **lna_cg_pair: Magic's netlist writer never returned** (signoff run and signoff extract of
+    signoff/lna_cg_pair.toml, stopped after 10 minutes; the same GDS extracted and wrote its
+    netlist once `ext2spice cthresh 0` was left out). Cause: the drains' Metal2 began 0.03 um
+    above the end of the generator's Metal2 once the gate pads moved (topc 1), leaving M1p's and
+    M1n's drain diffusions on nets of their own. Fix: the drain wires overlap the generator's
+    strips. A layout that stalls in extraction is first checked for floating diffusion.
+32. **lna_cg_pair: 8.1 fF between q and pp inside M1p** (signoff extract, Cw lines of
+    build/extracted/lna_cg_pair.spice). Cause: Via1 and Metal2 over the whole length of every
+    source and drain strip, each drain Metal2 strip between two source strips. Fix: the drains'
+    Via1 at the top end only (viasrc -15) and the sources' at the bottom end only (viadrn +15):
+    q to pp 3.9 fF, q in all 14.9 fF (2.8 fF of it to a, beside C_A).
+33. **The drawn CG pair costs 1.1 to 1.2 dB of S11 and 1.55 GHz of mirror pole at tt** (signoff
+    sim signoff/ledcds.toml with the extracted lna_cg_pair against `--schematic`, which has no
+    wire-load capacitors any more: S11 -7.49 against -8.63 dB at tt, -7.32 against -8.53 dB at
+    ss_hot, -7.50 against -8.61 dB at ff_hot; blk_mirror fq_ghz 4.91 against 6.47 GHz at tt;
+    blk_cg_pair at tt: cx_ff 158 against 127 fF, k_share 0.688 against 0.763, gin_ms 12.3 against
+    13.1). Cause: the MIM bottom plates (Metal5) and their wiring to the substrate, 16.7 fF on
+    pn, 19.0 fF on pp, 14.8 fF on a, 11.9 and 13.4 fF on g1n and g1p. C_IN and C_A are 16 ohm at
+    5 GHz, so pn's and pp's plates load x, and a's plate loads q as much as a plate on q would:
+    scratch runs of blk_mirror at tt on the schematic (not kept) gave 5.56 GHz with 15 fF added
+    at a and 5.82 GHz with 10 fF at q. Not mended: the plates are the sizes of the schematic.
