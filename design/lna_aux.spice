@@ -9,10 +9,10 @@
 * capacitance from x. M6 supplies the DC current of M2 and M5; La with Ca keeps M6's noise and
 * drain capacitance off s.
 .subckt lna_aux x s d6 vb2 vb2c vb6 en vdd vss
-* M2 gate coupling: 5 pF against M2's ~0.4 pF of gate: the divider passes 0.93 of v(x) to the
-* gate (0.88 with 3 pF, which cost 0.2 dB of S21 at ss_hot and ff_hot: docs/failures.md 33);
-* 10 ohm at 3.1 GHz against the 5 kohm bias resistor
-XC2 x g2 cap_cmim w=57.7u l=57.7u
+* M2 gate coupling: 3 pF against M2's ~0.3 pF of gate passes 0.9 of v(x) to the gate; 5 pF gave
+* 0.2 dB more S21 on the schematic, but its bottom plate (~1 % of C, at RF on x) cost S11 once
+* drawn (docs/failures.md 33, 39); 17 ohm at 3.1 GHz against the 5 kohm bias resistor
+XC2 x g2 cap_cmim w=44.7u l=44.7u
 XRg2 g2 vb2 vss rppd w=1u l=19u
 * M2: ~8 mA set by the replica (vb2); 224 um in 28 fingers of 8 um, gm/Id ~9; from 240 um: its
 * gate is most of the capacitance at x, and 224 um gave S11 0.6 dB lower for 0.05 dB of S21

@@ -6,9 +6,10 @@
 * tt): set by gm3 ~15 mS into the 120 ohm AC load RL3, which puts the pole at r (~130 fF) near
 * 7 GHz; without RL3 the pole sat near 3 GHz and -A lagged 60-80 degrees in band.
 .subckt lna_boost x r vb3n vb3p vdd vss
-* AC coupling from x: 1 pF is 51 ohm at 3.1 GHz against 20 kohm
-XC3n x g3n cap_cmim w=25.8u l=25.8u
-XC3p x g3p cap_cmim w=25.8u l=25.8u
+* AC coupling from x: 0.5 pF against ~30-60 fF of gate passes 0.9-0.95 of v(x); each bottom
+* plate's capacitance sits on g3n or g3p, which at RF is x (docs/failures.md 39)
+XC3n x g3n cap_cmim w=18.3u l=18.3u
+XC3p x g3p cap_cmim w=18.3u l=18.3u
 * M3n: self-biased from r through Rf; 22 um at ~0.9 mA (gm/Id ~8) keeps Cgs ~30 fF at x
 XM3n r g3n vss vss sg13_lv_nmos w=22u l=0.13u ng=4
 * M3p: current set by the replica bias vb3p (0.8 mA nominal); 48 um, gm/Id ~8

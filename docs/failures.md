@@ -287,3 +287,13 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     5 GHz, so pn's and pp's plates load x, and a's plate loads q as much as a plate on q would:
     scratch runs of blk_mirror at tt on the schematic (not kept) gave 5.56 GHz with 15 fF added
     at a and 5.82 GHz with 10 fF at q. Not mended: the plates are the sizes of the schematic.
+39. **S11 below its row with all four blocks drawn** (signoff sim signoff/ledcds.toml sp, the
+    four blocks extracted, C2 still 3 pF in lna_aux's drawing: S11 -6.70 dB at tt, -6.63 dB at
+    ss_hot, -6.78 dB at ff_hot; S21 9.95 dB at ss_hot, 9.92 dB at ff_hot). Cause: every coupling
+    capacitor from x (C_INn, C_INp, C3n, C3p, C2) has its top plate on x and its bottom plate on
+    the device side, and the bottom plate's capacitance to the substrate (about 1 % of C, 17-19 fF
+    for 2 pF) is, at RF, capacitance at x; C_A's plate is at RF capacitance at q. L1 from 0.7 to
+    1.15 nH did not restore S11 (-6.1 to -6.8 dB). Fix: each coupling capacitor cut to what its
+    node's impedance needs: C_INn, C_INp 2 -> 1 pF, C_A 2 -> 1 pF, Cg1n, Cg1p 1 -> 0.5 pF, C3n,
+    C3p 1 -> 0.5 pF, C2 back to 3 pF. On the schematic (no plate capacitance): S11 -9.0 to
+    -9.2 dB (from -8.5), S21 10.84 dB at ss_hot, 10.70 dB at ff_hot.
