@@ -297,3 +297,15 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     node's impedance needs: C_INn, C_INp 2 -> 1 pF, C_A 2 -> 1 pF, Cg1n, Cg1p 1 -> 0.5 pF, C3n,
     C3p 1 -> 0.5 pF, C2 back to 3 pF. On the schematic (no plate capacitance): S11 -9.0 to
     -9.2 dB (from -8.5), S21 10.84 dB at ss_hot, 10.70 dB at ff_hot.
+40. **S11 still below its row with the redrawn CG pair** (signoff sim signoff/ledcds.toml sp, the
+    four drawn blocks extracted, lna_boost's drawing still with C3n, C3p at 1 pF and lna_aux's
+    with C2 at 3 pF: S11 -6.83 dB at tt, -6.85 dB at ss_hot, -6.88 dB at ff_hot; S21 11.04,
+    10.11, 10.10 dB). The redrawn pair (1 and 0.5 pF plates, 55 x 77.5 um) costs 0.47 dB of S11 at
+    tt, against 1.1-1.2 dB for the first drawing (entry 38): scratch copies of
+    signoff/ledcds.toml with one block's layout key left out (not kept) gave -7.30 dB with the pair
+    on its schematic, -7.10 dB with lna_boost on its, -8.00 dB with lna_aux on its, and `--schematic`
+    -9.04 dB. blk_mirror's fq_ghz at tt is 5.20 GHz with the drawn pair, 6.36 GHz with the pair on
+    its schematic. Cause: the largest entries left in the pair's extraction are the plates' own
+    capacitance to the substrate (to vss: pn 9.7 fF, pp 9.0 fF, a 8.4 fF; signoff extract), and
+    lna_aux's drawing holds the largest share of the rest (C2's bottom plate at g2, entry 33). Not
+    mended in this block.
