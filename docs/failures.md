@@ -297,3 +297,9 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     node's impedance needs: C_INn, C_INp 2 -> 1 pF, C_A 2 -> 1 pF, Cg1n, Cg1p 1 -> 0.5 pF, C3n,
     C3p 1 -> 0.5 pF, C2 back to 3 pF. On the schematic (no plate capacitance): S11 -9.0 to
     -9.2 dB (from -8.5), S21 10.84 dB at ss_hot, 10.70 dB at ff_hot.
+40. **KLayout DRC refused the first column drawing of lna_boost** (signoff run
+    signoff/lna_boost.toml, redrawn for the 0.5 pF C3n and C3p: M2.d at Rf's lower head, M1.b at
+    the ring's foot). Causes: Rf's lower head kept the generator's Metal2 island alone (0.13 um2,
+    as in entry 31), and Mpd3's source wire ran down to the ring 0.17 um from the Metal1 pad of
+    M3n's source stack there. Fix: a Metal2 patch on the head; Mpd3's source joined to that pad
+    (both vss). The next run ended SIGNOFF PASS.
