@@ -309,3 +309,9 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     capacitance to the substrate (to vss: pn 9.7 fF, pp 9.0 fF, a 8.4 fF; signoff extract), and
     lna_aux's drawing holds the largest share of the rest (C2's bottom plate at g2, entry 33). Not
     mended in this block.
+40. **KLayout DRC refused the first column drawing of lna_boost** (signoff run
+    signoff/lna_boost.toml, redrawn for the 0.5 pF C3n and C3p: M2.d at Rf's lower head, M1.b at
+    the ring's foot). Causes: Rf's lower head kept the generator's Metal2 island alone (0.13 um2,
+    as in entry 31), and Mpd3's source wire ran down to the ring 0.17 um from the Metal1 pad of
+    M3n's source stack there. Fix: a Metal2 patch on the head; Mpd3's source joined to that pad
+    (both vss). The next run ended SIGNOFF PASS.
