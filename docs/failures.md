@@ -225,3 +225,40 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     the Metal5 islands drawn equal to the TopVia1 box, which encloses the cuts by less than 0.42),
     M2.d (R8t's lower head alone on Metal2). Fix: the d2 bus 0.05 um lower, TopMetal1 0.45 um
     round each island, a Metal2 patch on the head. The next run ended SIGNOFF PASS.
+33. **The lna_aux redrawn for the 5 pF C2 failed LVS, then DRC; the earlier drawing had exceeded
+    the kit's current densities** (signoff extract and signoff run signoff/lna_aux.toml). LVS:
+    "18 nets in the layout, 17 in the schematic": the wire from the s bus to the port began at the
+    bus's end, but the bus's Metal3 exists only where its Via2 is drawn, 0.1 um short of that end
+    (the cause of entry 32 again). Fix: the bus and the port wire drawn as one Metal2 + Metal3
+    piece. DRC: M1.b, 74 notches 0.02 um wide at the lower end of each strip whose vias sit at
+    that end (the generator's via pad is 0.3 um wide, the strip's contact Metal1 0.26 um), and
+    M3.b, the s8 via stack 0.175 um from the g6 line. Fix: Metal1 and Metal2 0.3 um wide over the
+    via-covered length; a smaller stack. Current density, read against the kit's tech LEF
+    (sg13g2_tech.lef: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA a Via1 to Via4 cut; signoff
+    checks no current): the earlier drawing took M2c's ~8 mA from the s bus to the port on 1.6 um
+    of Metal3, left M2's vss strips and M2c's d2 strips on Metal1 alone (0.4 to 0.53 mA on 0.26 um),
+    fed M6's 10 mA from the vdd port on 1.4 um of Metal3 and 12 Via2 cuts, and took it through 16
+    Via3 and 16 Via4 cuts at the d6 island. Fix: s bus and port wire Metal2 + Metal3 2.6 um each;
+    Via1 and Metal2 over the 40 % (M2c) or 55 % (M2) of each strip at the end it leaves by; vdd bus
+    and port Metal2 + Metal3 2.7 um; 28 Via3 and 28 Via4 cuts at the d6 island. The strip ends and
+    the wider s wiring cost 4.5 fF of cs_ff (blk_aux, tt, extracted), 1.6 fF of which a lower M2/M2c
+    stack and a tapered s bus won back.
+34. **S11 missed at ss_hot and ff_hot with lna_aux drawn** (signoff sim signoff/ledcds.toml sp,
+    lna_aux, lna_boost and lna_mirror extracted: -6.94 and -6.91 dB against at most -7; with
+    lna_aux from its schematic -7.97 and -7.86 dB; at commit 38b4e9a, the 3 pF C2 drawn, -7.44 and
+    -7.59 dB). Cause: the capacitance at g2, which reaches x through C2: 53 fF of extracted wiring,
+    41 fF of it to vss, mostly C2's bottom plate (Metal5, 58.9 um square) over the substrate, which
+    the schematic's cap_cmim does not carry (41 fF, 30 to vss, with the 3 pF plate). A scratch run
+    of the ff_hot sp deck with the extracted wiring capacitors at x and g2 taken out gave S11 -7.86
+    dB and S21 10.79 dB (10.31 dB with them); with those at x alone taken out, -7.07 dB. Not mended
+    in the layout: the plate is the capacitor, and its order (top plate on x) is the schematic's.
+    Open: the input network (L1, C2) is to be sized with ~45 fF from g2 to vss. Scratch runs of the
+    blk_aux deck (tt) explain cs_ff at s, 349.7 fF extracted against 303.1 fF on the schematic: the
+    wiring adds 27.8 fF (321.9 fF with every wiring capacitor taken out), of which the 54.6 fF from
+    s to d2 inside M2c adds only 8.7 fF, since M2c returns to s most of what that coupling puts
+    into d2; and M2c as 40 extracted one-finger devices carries 17.8 fF more than the schematic's
+    40-finger instance (304.1 fF with it put back). In a scratch bench 40 one-finger devices have
+    62 fF more drain capacitance than one 40-finger device of the same width and junctions, with
+    the device on or off and with no junctions: 1.6 fF a finger, what the kit's outer fringe term
+    gives when it is divided by ng (cfrw = 2e-16/ng in sg13g2_moslv_parm.lib); the schematic's
+    pre_layout=1 estimate covers part of it.
