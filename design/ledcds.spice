@@ -18,14 +18,21 @@ Xbias iref en clamp vb1n vb1p vb3n vb3p vb2 vb2c vb6 q rfout vdd vss lna_bias
 XLa d6 s ledcds_ind ind={ledcds_la}
 * Lo: series peaking into the output capacitance
 XLo s om ledcds_ind ind={ledcds_lo}
-* Inter-block wiring: estimates from a 140 um core floorplan (about 0.15 fF per um of a
-* 2 um upper-metal wire). They stay in this netlist when the blocks are drawn, since each block
-* is extracted alone and its layout holds none of the wires between blocks.
-Cwx x vss 20f
-Cwr r vss 10f
-Cwq q vss 10f
-Cws s vss 15f
-Cwd6 d6 vss 10f
+* Inter-block wiring, from the core floorplan of docs/floorplan.md (the drawn blocks' sizes and
+* port positions; upper-metal wires at 0.07-0.10 fF per um, the kit's Magic extraction values for
+* Metal4 1 um and TopMetal1 2-3 um wide over substrate), each with the run to the inductor's
+* terminal where the net has one. They stay in this netlist when the blocks are drawn, since each
+* block is extracted alone and its layout holds none of the wires between blocks.
+* x: boost, CG pair and aux ports and L1, ~36 um on core + ~20 um to L1
+Cwx x vss 6f
+* r: boost top to the CG pair's r, ~46 um of Metal4
+Cwr r vss 4f
+* q: CG pair to the mirror, ~5 um, and to lna_bias's Mp4 and Mq, ~20 um
+Cwq q vss 3f
+* s: aux's right edge to the mirror, ~100 um of 2.6 um TopMetal1 (10 mA), + ~20 um to Lo
+Cws s vss 14f
+* d6: aux's bottom edge to La, ~20 um of 5 um TopMetal1 (10 mA)
+Cwd6 d6 vss 4f
 * C_OUT: output DC block
 XCout om rfout ledcds_cout
 .ends ledcds
