@@ -8,11 +8,12 @@ are each an NMOS and a PMOS biased where their third-order terms oppose. The top
 *Linearity Enhanced Noise Cancelling Low Noise Amplifier for Ultra-Wideband Application* (Patel
 and Koringa), section 3. A SystemVerilog sequencer wakes the macro from power-down within 300 ns.
 
-This is a first cut on the schematic: all five blocks are transistors, the sequencer runs in the
-whole-circuit transient, and every row of the specification is run at five corners. One block is
-drawn so far, the current mirror `lna_mirror` (see Layout below), signed off alone; the whole
-circuit still simulates its schematic. The other blocks' layouts, the Verilog-A model and the
-sequencer's flow are not built yet (see `signoff/pending`).
+The four gain stages (`lna_cg_pair`, `lna_boost`, `lna_aux`, `lna_mirror`) are drawn in Magic from
+the kit's device generators, each signed alone (DRC, LVS, extraction, its block bench) by its
+analog configuration, and every row of `signoff/ledcds.toml` simulates their extracted netlists
+with `lna_bias`, the inductors and C_OUT on their schematics. The sequencer runs in the
+whole-circuit transient through d_cosim. The Verilog-A model and the sequencer's flow are not
+built yet (see `signoff/pending`).
 
 ```
                               ┌ C_INn ─ Pn ── M1n source (DC to VSS via Rsn)
@@ -74,27 +75,35 @@ flow, M6's headroom at ss_hot, the mirror pole).
 
 ## Layout
 
-`lna_mirror` (`layout/lna_mirror.tcl`): M4 and M5 as 4/0.13 um half units in one row
-D B B A B B A B B D (A = M4, B = M5, D = dummy), common centroid, neighbours sharing source or
-drain strips; q on Metal1 only over the gate pads, s on Metal2 over the vss bus, a p+ guard
-ring on vss. Figures from `signoff run signoff/lna_mirror.toml` (SIGNOFF PASS, on this branch's
-layout) and `signoff sim signoff/lna_mirror.toml blk_mirror`:
+One Magic Tcl script a block in `layout/` (`make layout`, into `build/layout/`, never committed),
+each with its analog configuration `signoff/lna_<block>.toml` (tt, ss_hot, ff_cold from
+`signoff/corners.toml`). Areas from `signoff run signoff/lna_<block>.toml` in `make check` at
+commit f4b6d3c (DRC zero, LVS match, each block's row met at its three corners):
 
-| figure | extracted layout | schematic |
-|---|---|---|
-| area | 48.2 um2 (7.7 x 6.1 um) | |
-| wiring capacitance at q (to vss, to s) | 4.24 fF, 0.56 fF | |
-| n_ratio at 100 MHz, tt / ss_hot / ff_cold (row: at least 2.7) | 2.776 / 2.782 / 2.775 | 2.776 / 2.782 / 2.775 |
-| mirror pole fq_ghz with the CG pair at q, tt / ss_hot / ff_cold | 5.40 / 4.73 / 5.92 | 5.09 / 4.47 / 5.54 |
+| block | area | size | row of its analog configuration |
+|---|---|---|---|
+| `lna_cg_pair` | 4263 um2 | 55.0 x 77.5 um | gin_ms at least 10 mS (the input conductance with the boost at its gates) |
+| `lna_boost` | 3445 um2 | 75.1 x 45.9 um | a_boost_7g at least 1.0 (the boost gain at 7 GHz) |
+| `lna_aux` | 10287 um2 | 119.2 x 86.2 um | rs_ohm at least 60 ohm (the impedance at s at 5 GHz) |
+| `lna_mirror` | 48 um2 | 7.7 x 6.1 um | n_ratio at least 2.7; its planted layout fault (a B unit drawn as a dummy) is caught by LVS |
+| four blocks | 18043 um2 | | |
+| core, estimated | ~23000 um2 | ~140 x 165 um | placement of docs/floorplan.md with lna_bias beside the mirror |
 
-![lna_mirror layout](docs/layout_lna_mirror.png)
+Most of the area is MIM (C2 3 pF, Cb2c 4 pF, CL3 3 pF, Ca 1 pF, C_A and the input couplings 1 pF
+each); the plates' capacitance to the substrate, about 1 % of each capacitor, was what the
+drawn blocks cost in S11 and in the mirror pole (docs/failures.md 38-43). The wires between the
+blocks are capacitors in `design/ledcds.spice`, sized from the floorplan in `docs/floorplan.md`.
+
+![lna_cg_pair](docs/layout_lna_cg_pair.png) ![lna_boost](docs/layout_lna_boost.png)
+![lna_aux](docs/layout_lna_aux.png) ![lna_mirror](docs/layout_lna_mirror.png)
 
 ## Use
 
 Two commands, from the project's root:
 
     make          # builds the sequencer image and runs every bench once at the typical corner
-    make check    # CI: tcltest of the extractors, the sequencer benches, `signoff run` of both configurations, the pending list
+    make check    # CI: tcltest of the extractors, the sequencer benches, the layouts, `signoff run` of every configuration in signoff/, the pending list
+    make crossings  # block benches, sp, noise and headroom at the range crossings, into docs/crossings.md (outside CI)
 
 `make plots` redraws the datasheet's curves (needs gnuplot). `make layout` runs each
 `layout/<block>.tcl` in Magic into `build/layout/<block>.gds` and adds the resistor layers that
@@ -118,9 +127,10 @@ signoff/ledcds_sch.toml` judges the DC figures of the devices inside the blocks 
 |---|---|
 | `design/` | the five blocks as hand-written SPICE subcircuits (`lna_cg_pair`, `lna_boost`, `lna_aux`, `lna_mirror`, `lna_bias`), the top `ledcds.spice`, and `ledcds_passives.spice`: L1, La, Lo (one inductor subcircuit with its Q = 10 loss) and C_OUT with their values, which the top and every bench share |
 | `rtl/`, `tb/` | the wake-up sequencer, its d_cosim wrapper, its self-checking and reset benches |
-| `benches/` | ngspice decks: `sp`, `noise`, `iip3`, `wake`, `pd`; `benches/blocks/` the block benches; `seq_drive.inc` the sequencer with its kit-cell drivers |
-| `layout/` | one Magic Tcl script a drawn block (`lna_mirror.tcl`): the kit's device generators, wired by hand |
-| `scripts/` | Tcl: the NF, IIP3, wake-up and phase-margin extractors, the loop-gain bench, plots; Python on KLayout's module: the GDS fix-up and the layout pictures |
+| `benches/` | ngspice decks: `sp`, `noise`, `iip3` (and `iip3_mm`, its two-level variant for the mismatch row, both on `iip3_body.inc`), `wake`, `pd`; `benches/blocks/` the block benches and `headroom.sp` (operating points, schematic); `seq_drive.inc` the sequencer with its kit-cell drivers |
+| `layout/` | one Magic Tcl script a drawn block (`lna_cg_pair.tcl`, `lna_boost.tcl`, `lna_aux.tcl`, `lna_mirror.tcl`): the kit's device generators, wired by hand |
+| `scripts/` | Tcl: the NF, IIP3, wake-up, noise-cancellation and phase-margin extractors, the loop-gain bench, the crossings runner, plots; Python on KLayout's module: the GDS fix-up and the layout pictures |
 | `tests/` | tcltest files; `tests/cases/` own inputs; `tests/faults/` planted-bug patches |
-| `signoff/` | `ledcds.toml` (benches, cells, own rows, faults), the locked limits, `lna_mirror.toml` (the drawn mirror: DRC, LVS, extraction, its row, a layout fault), `corners.toml`, `pending` |
-| `docs/` | datasheet, review table, design failures, plots and the noise breakdown |
+| `signoff/` | `ledcds.toml` (benches, cells and their layouts, own rows, faults), the locked limits, `ledcds_sch.toml` (operating-point rows on the schematic), `lna_cg_pair.toml`, `lna_boost.toml`, `lna_aux.toml`, `lna_mirror.toml` (each drawn block alone: DRC, LVS, extraction, its row; the mirror's with a layout fault), `corners.toml` and `corners_more.toml`, `pending` |
+| `crossings/` | configurations with the range crossings' corners, outside `signoff/` so that CI does not run them (`make crossings`) |
+| `docs/` | datasheet, review table, design failures, crossings record, floorplan estimate, plots, layout pictures and the noise breakdown |
