@@ -8,8 +8,8 @@
 *                                  current density, hence where its g3 sits against M1n's)
 *   vb3p: M3p/16                -> I3  = 16 x 50 uA = 0.8 mA
 *   vb2:  M2/160                -> I2  = 160 x 50 uA = 8 mA
-*   vb2c: M2c/133 plus 50 uA x 6.5 kohm -> Vds2 ~0.3 V, tracking the cascode
-*   vb6:  0.5 VDD from a divider -> the DC level of s, held by the M6 gate loop
+*   vb2c: M2c/133 under a 0.63 divider from vdd -> Vds2 ~0.35 V at tt, tracking the cascode
+*   vb6:  0.54 VDD from a divider -> the DC level of s, held by the M6 gate loop
 * In power-down (en low) the iref pin (the reference diode) is shunted to vss, both
 * mirror gate lines go to their off rails, every bias goes to its off rail, q is pulled to vss,
 * vb3n goes to VDD (opening the boost self-bias loop), vb6 to VSS, and no branch conducts.
@@ -29,13 +29,12 @@ XMr0 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1
 XMn1 pg iref vss vss sg13_lv_nmos w=4u l=1u ng=1
 XMn2 vb1p iref vss vss sg13_lv_nmos w=4u l=1u ng=1
 XMn3 vb3p iref vss vss sg13_lv_nmos w=4u l=1u ng=1
-* PMOS diode and its mirror outputs: unit 64/1 um at 50 uA (weak inversion, Vdsat ~0.1 V: the vb1n and vb2c
-* branches have 0.2 V of headroom at 1.14 V, -40 C)
+* PMOS diode and its mirror outputs: unit 64/1 um at 50 uA (weak inversion, Vdsat ~0.1 V: the vb1n
+* branch has 0.2 V of headroom at 1.14 V, -40 C)
 XMp0 pg pg vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 XMpup pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMp1 vb1n pg vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 XMp2 vb2 pg vdd vdd sg13_lv_pmos w=64u l=1u ng=16
-XMp3 vb2c pg vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 * extra current into q (0.3 mA): raises M4's current density and the mirror pole. A 16/0.26 um
 * device (drain ~12 fF at q, gm well below gm4, so its noise stays small) mirrored 6:1 from its
 * own 2.67/0.26 um diode, fed by a 50 uA NMOS output
@@ -52,23 +51,27 @@ XRr1n rs1n vss vss rppd w=1u l=15.9u
 * replica of M1p (24/0.13 over 4) with 4 x Rsp (2.8 kohm)
 XRr1p vdd rs1p vss rppd w=1u l=10.6u
 XMr1p vb1p vb1p rs1p vdd sg13_lv_pmos w=6u l=0.13u ng=1
-* vb6: reference for the DC level of s, a supply divider (0.5 VDD: 0.57 V at 1.14 V, 0.63 V at
-* 1.26 V). M6's need is referred to vdd (Vsd6 plus La's drop), M2c's and M2's to vss, so s must
+* vb6: reference for the DC level of s, a supply divider (0.54 VDD: 0.62 V at 1.14 V, 0.68 V at
+* 1.26 V; 0.5 VDD before La went to 8 nH and vb2c to a divider, docs/failures.md 44). M6's need is referred to vdd (Vsd6 plus La's drop), M2c's and M2's to vss, so s must
 * follow the supply; a current into a resistor moved it the wrong way (up at wcs resistors and low
 * supply, where M6 had no room). Two rhigh of one width ratio well; ~25 uA, cut by Mpe6 in
 * power-down, when R6b takes vb6 to vss.
 XMpe6 vb6t enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XR6a vb6t vb6 vss rhigh w=0.5u l=9.2u
-XR6b vb6 vss vss rhigh w=0.5u l=9.1u
+XR6b vb6 vss vss rhigh w=0.5u l=10.8u
 * replica of M3p (48/0.13 over 16)
 XMr3p vb3p vb3p vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 * replica of M2 (224/0.13 over 160)
 XMr2 vb2 vb2 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1
-* cascode bias: 50 uA x 6.5 kohm above a replica of M2c (320/0.13 over 133). 6.5 kohm (from 7):
-* Mp3 kept its Vsd at ss_hot (1.14 V, wcs resistors) and M2 its Vds at ff_hot (bcs); a divider
-* from vdd instead followed the supply twice as fast as s does and squeezed M2c at ff_hot
-* (docs/failures.md 27)
-XRr2c vb2c c2m vss rppd w=1u l=24.6u
+* cascode bias: a replica of M2c (320/0.13 over 133) under a divider from vdd, cut in power-down
+* by Mpe2c: vb2c = Vgs(Mr2c) + a (vdd - Vgs(Mr2c)), a = R2cb/(R2ct + R2cb), a ratio of two rppd,
+* so the resistors' corner spread cancels. A PMOS mirror output feeding a fixed resistor left
+* M2's Vds short with bcs resistors (ff_hot, and the crossings at 1.14 V) and had no Vsd left at
+* ss_hot (docs/failures.md 27, 44); s follows the supply at the same time (vb6), so M2c keeps its
+* Vds while d2 follows the supply.
+XMpe2c vb2ct enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XR2ct vb2ct vb2c vss rppd w=1u l=15.5u
+XRr2c vb2c c2m vss rppd w=1u l=26.5u
 XMr2c c2m c2m vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
 * off rails in power-down
 XMo1n vb1n enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

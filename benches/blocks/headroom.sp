@@ -11,7 +11,7 @@ ledcds headroom: Vds - Vdsat of the devices inside the blocks, and the input siz
 *              m4 (lna_mirror);
 *              the M6 gate loop's pair and tail in lna_aux: m8a m8b (the tail is a resistor);
 *              the bias bank's outputs in lna_bias (design review R15): mp1 (vb1n), mn2 (vb1p),
-*              mn3 (vb3p), mp2 (vb2), mp3 (vb2c), mp4 (the extra current into q).
+*              mn3 (vb3p), mp2 (vb2), mp4 (the extra current into q).
 *              vb3n is a logic line, driven by an inverter whose on device sits in triode by
 *              design, and has no figure.
 *   gm1_ms     gm of M1n plus gm of M1p (op)
@@ -74,7 +74,6 @@ let mp1 = 1e3*(@n.xdut.xbias.xmp1.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmp1.nsg13_
 let mn2 = 1e3*(@n.xdut.xbias.xmn2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmn2.nsg13_lv_nmos[vdss])
 let mn3 = 1e3*(@n.xdut.xbias.xmn3.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmn3.nsg13_lv_nmos[vdss])
 let mp2 = 1e3*(@n.xdut.xbias.xmp2.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmp2.nsg13_lv_pmos[vdss])
-let mp3 = 1e3*(@n.xdut.xbias.xmp3.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmp3.nsg13_lv_pmos[vdss])
 let mp4 = 1e3*(@n.xdut.xbias.xmp4.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmp4.nsg13_lv_pmos[vdss])
 * the op figures are printed before the AC run starts a new plot
 echo "vdsat_margin_m1n_mv = $&m1n"
@@ -91,7 +90,6 @@ echo "vdsat_margin_mp1_mv = $&mp1"
 echo "vdsat_margin_mn2_mv = $&mn2"
 echo "vdsat_margin_mn3_mv = $&mn3"
 echo "vdsat_margin_mp2_mv = $&mp2"
-echo "vdsat_margin_mp3_mv = $&mp3"
 echo "vdsat_margin_mp4_mv = $&mp4"
 echo "gm1_ms = $&gm1_ms"
 set gm1_ms = "$&gm1_ms"

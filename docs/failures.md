@@ -352,3 +352,15 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     the device on or off and with no junctions: 1.6 fF a finger, what the kit's outer fringe term
     gives when it is divided by ng (cfrw = 2e-16/ng in sg13g2_moslv_parm.lib); the schematic's
     pre_layout=1 estimate covers part of it.
+44. **M2 out of saturation at two crossings, and S21 below its row at one** (make crossings, four
+    blocks extracted: M2 -1.3 mV at ff, 85 C, 1.14 V; -5.8 mV and S21 9.97 dB at ss devices with
+    bcs passives, 85 C, 1.14 V). Cause: M2's Vds was 50 uA from the PMOS mirror output Mp3 into
+    6.5 kohm of rppd, which is 10 % low with bcs resistors, and Mp3, referred to vdd, had only
+    3.6 mV of Vsd left at ss_hot, so vb2c could not rise. Fix: Mp3 removed; vb2c from a divider
+    over the M2c replica, vdd - 15.5 um - vb2c - 26.5 um - c2m (rppd, a ratio, so the resistors'
+    corner cancels), cut in power-down by Mpe2c; s raised with it to 0.54 vdd (La at 8 nH left M6
+    the room). Headroom, schematic, the five corners: M2 15 mV at least (ss_hot), M2c 44 mV
+    (ff_hot), M6 62 mV (ff_hot); crossings: M2 16 mV at ss_bcs_hot, M6 31 mV at ff, 85 C,
+    1.14 V. Gain and noise rose with M2's Vds at the fast corners (sp, noise, four blocks
+    extracted: S21 11.12 dB at ff_hot from 10.55, NF 4.59 dB from 4.91; 10.41 dB at the
+    ss_bcs_hot crossing); power-down 0.80 uA at ff_hot.

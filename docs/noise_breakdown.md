@@ -8,12 +8,12 @@ Output noise power density of each pair, in (nV)^2/Hz, with the auxiliary path a
 
 | pair | | 3.1 GHz | 5 GHz | 7 GHz |
 |---|---|---|---|---|
-| CG pair M1n, M1p | with | 0.0191 | 0.0355 | 0.0515 |
-| | without | 0.133 | 0.123 | 0.1 |
-| | cancelled by | 8.4 dB | 5.4 dB | 2.9 dB |
-| boost pair M3n, M3p | with | 0.107 | 0.238 | 0.332 |
-| | without | 0.0749 | 0.056 | 0.036 |
-| | cancelled by | -1.6 dB | -6.3 dB | -9.7 dB |
+| CG pair M1n, M1p | with | 0.0201 | 0.0449 | 0.0726 |
+| | without | 0.125 | 0.12 | 0.102 |
+| | cancelled by | 7.9 dB | 4.3 dB | 1.5 dB |
+| boost pair M3n, M3p | with | 0.0841 | 0.21 | 0.326 |
+| | without | 0.0657 | 0.0542 | 0.0367 |
+| | cancelled by | -1.1 dB | -5.9 dB | -9.5 dB |
 
 Read off this run: the auxiliary path cancels most of the CG pair's noise at 3.1 GHz and less towards 7 GHz. The boost pair's noise is larger with the auxiliary path than without it across the band: at the output the two paths carry it in the same sense, not in opposite senses. The pair's share is 3-7 % of the output noise; finding its cause and cancelling it is open (docs/failures.md, docs/review.md).
 
@@ -23,25 +23,30 @@ Share of the output noise power density, percent (instances above 0.5 % at 5 GHz
 
 | instance | 3.1 GHz | 5 GHz | 7 GHz |
 |---|---|---|---|
-| xdut.xaux.xm2 | 42.57 | 43.56 | 43.34 |
-| xdut.xmir.xm4 | 10.77 | 8.95 | 7.16 |
-| xdut.xbias.xmp4 | 8.97 | 7.50 | 6.05 |
-| xdut.xcg.xrsn | 6.93 | 6.37 | 5.73 |
-| xdut.xcg.xrsp | 6.75 | 6.22 | 5.60 |
-| xdut | 5.33 | 4.59 | 4.34 |
-| xdut.xbst.xm3p | 1.87 | 3.37 | 4.55 |
-| xdut.xaux.xm2c | 1.60 | 3.21 | 5.38 |
-| xdut.xbst.xrl3 | 1.48 | 2.69 | 3.62 |
-| xdut.xmir.xm5a | 2.19 | 2.37 | 2.52 |
-| xdut.xmir.xm5b | 2.19 | 2.37 | 2.52 |
-| xdut.xmir.xm5c | 2.19 | 2.37 | 2.52 |
-| xdut.xbst.xm3n | 1.11 | 1.99 | 2.68 |
-| xdut.xcg.xrb | 1.72 | 1.43 | 1.15 |
-| xdut.xaux.xrg2 | 1.08 | 0.97 | 0.86 |
-| xdut.xcg.xm1p | 0.32 | 0.49 | 0.69 |
-| xdut.xcg.xm1n | 0.21 | 0.31 | 0.43 |
+| xdut.xaux.xm2 | 40.36 | 40.48 | 39.20 |
+| xdut.xbias.xmp4 | 9.28 | 8.17 | 6.87 |
+| xdut.xcg.xrsn | 7.04 | 7.12 | 6.94 |
+| xdut.xcg.xrsp | 6.88 | 6.97 | 6.79 |
+| xdut.xl1 | 5.60 | 5.11 | 4.34 |
+| xdut.xmir.xm4 | 5.55 | 4.85 | 4.05 |
+| xdut.xmir.xm4b | 5.55 | 4.85 | 4.05 |
+| xdut.xaux.xm2c | 1.53 | 3.08 | 5.21 |
+| xdut.xbst.xm3p | 1.55 | 2.94 | 4.18 |
+| xdut.xbst.xrl3 | 1.22 | 2.33 | 3.28 |
+| xdut.xbst.xm3n | 0.92 | 1.74 | 2.46 |
+| xdut.xcg.xrb | 1.78 | 1.56 | 1.31 |
+| xdut.xmir.xm5a | 1.05 | 1.11 | 1.16 |
+| xdut.xmir.xm5b | 1.05 | 1.11 | 1.16 |
+| xdut.xmir.xm5c | 1.05 | 1.11 | 1.16 |
+| xdut.xmir.xm5d | 1.05 | 1.11 | 1.16 |
+| xdut.xmir.xm5e | 1.05 | 1.11 | 1.16 |
+| xdut.xmir.xm5f | 1.05 | 1.11 | 1.16 |
+| xdut.xaux.xrg2 | 1.00 | 1.01 | 0.99 |
+| xdut.xaux.xm6 | 2.75 | 0.64 | 0.20 |
+| xdut.xcg.xm1p | 0.35 | 0.57 | 0.83 |
+| xdut.xcg.xm1n | 0.24 | 0.43 | 0.65 |
 
-Total output noise density: 1.896, 2.106, 2.144 nV/sqrt(Hz).
+Total output noise density: 1.845, 2.118, 2.215 nV/sqrt(Hz).
 
 ## Without the auxiliary path
 
@@ -49,19 +54,25 @@ Share of the output noise power density, percent (instances above 0.5 % at 5 GHz
 
 | instance | 3.1 GHz | 5 GHz | 7 GHz |
 |---|---|---|---|
-| xdut.xaux.xm2c | 55.88 | 62.28 | 67.29 |
-| xdut.xmir.xm4 | 8.60 | 7.14 | 5.59 |
-| xdut.xbias.xmp4 | 7.16 | 5.99 | 4.72 |
-| xdut.xcg.xm1p | 4.78 | 4.58 | 4.24 |
-| xdut.xcg.xm1n | 2.97 | 2.89 | 2.72 |
-| xdut.xmir.xm5a | 2.09 | 2.30 | 2.46 |
-| xdut.xmir.xm5b | 2.09 | 2.30 | 2.46 |
-| xdut.xmir.xm5c | 2.09 | 2.30 | 2.46 |
-| xdut.xbst.xm3p | 2.72 | 2.12 | 1.55 |
-| xdut.xbst.xrl3 | 2.38 | 1.89 | 1.39 |
-| xdut | 1.84 | 1.50 | 1.70 |
-| xdut.xbst.xm3n | 1.65 | 1.29 | 0.95 |
-| xdut.xcg.xrb | 1.37 | 1.14 | 0.89 |
+| xdut.xaux.xm2c | 54.55 | 60.49 | 65.06 |
+| xdut.xbias.xmp4 | 7.70 | 6.93 | 5.82 |
+| xdut.xmir.xm4 | 4.60 | 4.12 | 3.43 |
+| xdut.xmir.xm4b | 4.60 | 4.12 | 3.43 |
+| xdut.xcg.xm1p | 4.30 | 4.09 | 3.83 |
+| xdut.xcg.xm1n | 3.06 | 2.97 | 2.83 |
+| xdut.xbst.xm3p | 2.41 | 1.98 | 1.49 |
+| xdut.xbst.xrl3 | 2.11 | 1.77 | 1.33 |
+| xdut.xcg.xrb | 1.46 | 1.32 | 1.10 |
+| xdut.xbst.xm3n | 1.46 | 1.21 | 0.91 |
+| xdut.xmir.xm5a | 1.03 | 1.13 | 1.20 |
+| xdut.xmir.xm5b | 1.03 | 1.13 | 1.20 |
+| xdut.xmir.xm5c | 1.03 | 1.13 | 1.20 |
+| xdut.xmir.xm5d | 1.03 | 1.13 | 1.20 |
+| xdut.xmir.xm5e | 1.03 | 1.13 | 1.20 |
+| xdut.xmir.xm5f | 1.03 | 1.13 | 1.20 |
+| xdut.xlo | 0.83 | 0.86 | 1.23 |
+| xdut.xaux.xm6 | 2.69 | 0.65 | 0.20 |
+| xdut.xcg.xrsn | 0.62 | 0.55 | 0.45 |
 
-Total output noise density: 1.309, 1.281, 1.2 nV/sqrt(Hz).
+Total output noise density: 1.303, 1.303, 1.237 nV/sqrt(Hz).
 

@@ -41,7 +41,7 @@ Its cases, how each was checked and what was done, are in `doc/design_review.rst
 | R12 | the input pair carries half the specified conductance | row `input_sizing` of `signoff/ledcds_sch.toml` at tt (bench `headroom`: gm1 of M1n and M1p from the operating point, A as blk_cg_pair measures it) | open, on signoff/pending: 101 ohm (schematic). Three recorded attempts (docs/failures.md 25: boost transconductance, CG pair current at 0.8 mA with M2 at and above the cancellation point and with N = 4, the current on a smaller M1p) reached 48-56 ohm and each broke the binding S21 or NF row at ff_hot; the analysis there gives the reason. S11 is met through the pi network |
 | R13 | gain bought with auxiliary current | rows `s21`, `nf`, `power` (locked); `blk_aux` prints gm2 from x to s through an ammeter (`gm2_ms`), `blk_cg_pair` k at the mirror's pin, `blk_mirror` n_ratio | S21 10.52 dB (ss_hot) to 12.27 dB, NF at most 4.91 dB (ff_hot), power 15.2 mW at tt, extracted. M2 stays above the cancellation point (64 mS from x to s against N_eff k / Rs ~ 41 mS): margin won over the 12 mW target (docs/failures.md 25, 26, 33). On the schematic before drawing, S21 reached 10.9 dB at ss_hot (11 dB target missed by 0.1 dB) and NF at most 4.95 dB |
 | R14 | the plan's 13.8 GHz mirror pole is above the plain mirror's ceiling | row `mirror_pole`; the noise bench's `cg_cancel_3g1_db`, `cg_cancel_5g_db`, `cg_cancel_7g_db` | open, on signoff/pending with its attempts (see R4) |
-| R15 | bias devices out of saturation, and a bench that no row runs | headroom rows of `signoff/ledcds_sch.toml` for M6, M8a, M8b and every bias-bank output (Mp1, Mn2, Mn3, Mp2, Mp3, Mp4), from the deck `headroom` (the whole macro at its operating point), which took over what `blk_bias` could not judge | met at the five corners (schematic): s referred to half the supply (docs/failures.md 24), a resistor tail for the M6 loop's pair (27), vb2c from 6.5 kohm (27); least margins M2 9 mV (ff_hot), Mp3 3.6 mV and M1n 14 mV (ss_hot). At the crossing of ss devices with bcs passives at 85 C, M2 is 0.45 mV in triode: pending `crossings/ss_bcs_hot` |
+| R15 | bias devices out of saturation, and a bench that no row runs | headroom rows of `signoff/ledcds_sch.toml` for M6, M8a, M8b and every bias-bank output (Mp1, Mn2, Mn3, Mp2, Mp4), from the deck `headroom` (the whole macro at its operating point), which took over what `blk_bias` could not judge | met at the five corners (schematic): s referred to the supply (docs/failures.md 24, 44), a resistor tail for the M6 loop's pair (27), vb2c from a supply divider over the M2c replica (44: the PMOS mirror output that fed it, Mp3, had no Vsd left at ss_hot and is gone); least margins M1n 14 mV, M2 15 mV (ss_hot), M2c 44 mV (ff_hot). At the crossings (docs/crossings.md) every headroom row holds |
 | R16 | the mismatch run misses the CDS bias | rows `iip3_mismatch` (bench `iip3_mm`), `s21_mismatch`, `mirror_ratio_spread` (sigma/mean) beside the locked `nf_mismatch`, 30 fixed seeds at tt | met, extracted: IIP3 at least -5.7 dBm, S21 at least 11.0 dB, ratio spread 1.83 % against 2 %, NF at most 4.18 dB |
 | R17 | the CDS technique has no recorded figure | (moved to the model's work order by R25) | not in this work |
 | R18 | drawn blocks would fail LVS; the mirror has no common centroid | wire-load capacitors removed from the four drawn schematics; `lna_mirror` as half units D B B A B B A B B D; the four analog configurations `signoff/lna_*.toml` | met: zero DRC errors and an LVS match for each block in CI; planted layout fault `mirror_b_unit_as_dummy` caught by LVS |
