@@ -1,10 +1,10 @@
-# ledcds datasheet (first cut, schematic)
+# ledcds datasheet (drawn core, extracted)
 
 Power-switched 3.1-7 GHz noise-cancelling LNA macro in IHP SG13G2 (sg13_lv devices) for an
 ultra-wideband ranging receiver, with a wake-up sequencer. Every figure on this page names the run
-that made it; all of them come from the **schematic** (the five blocks as transistors), but for
-the Layout section, where the one drawn block's extracted figures are marked as such (see
-`signoff/pending`). The model is not built yet.
+that made it. The four gain stages are drawn; the whole-circuit figures simulate their extracted
+netlists with lna_bias, the inductors and C_OUT on their schematics ("four blocks extracted");
+operating-point figures are from the schematic. The model is not built yet (`signoff/pending`).
 
 ## Function
 
@@ -12,13 +12,13 @@ the Layout section, where the one drawn block's extracted figures are marked as 
   matches the input, the auxiliary common-source M2 senses the input voltage, and an NMOS
   current mirror (1 : 3) adds the common-gate current to M2's at the output node s, where the
   common-gate and boost devices' channel noise cancels.
-- Input match: the CG pair and the resistors Rsn, Rsp give ~14 mS of input conductance at tt
-  (bench `headroom` of signoff/ledcds_sch.toml, schematic: gm1 = 4.9 mS, boost gain A = 1.19
-  as blk_cg_pair measures it); the requirement's sizing rule 1/(gm1(1+A)) = 50 ohm is not met
-  (93 ohm, row `input_sizing`), see `signoff/pending`.
+- Input match: the CG pair with the boost at its gates and the resistors Rsn, Rsp give ~12 mS
+  of input conductance at tt (blk_cg_pair gin_ms, lna_cg_pair extracted), matched to 50 ohm by
+  the pad, L1 and the capacitance at x; the requirement's sizing rule 1/(gm1(1+A)) = 50 ohm is
+  not met (103 ohm, row `input_sizing`, schematic), see `signoff/pending` and docs/failures.md 25.
 - Complementary derivative superposition: M1n sits at moderate inversion, M1p nearer weak
   inversion (their third-order terms of opposite sign), each biased by a replica in lna_bias.
-- Power switching: `en` low cuts every branch (0.86 uA at ff, 85 C, 1.26 V); `clamp` high shorts
+- Power switching: `en` low cuts every branch (0.80 uA at ff, 85 C, 1.26 V, four blocks extracted); `clamp` high shorts
   the output while the biases settle. The sequencer `ledcds_seq` drives both from the duty-cycle
   controller's `en`.
 
@@ -34,7 +34,7 @@ the Layout section, where the one drawn block's extracted figures are marked as 
 | vdd, vss | | 1.14-1.26 V supply |
 | sequencer: clk, rst_n, en, hold[3:0] -> bias_en, clamp, ready | | 50 MHz clock, hold default 6 |
 
-L1 (0.8 nH), La (10 nH) and Lo (2 nH) are lumped inductors outside the core, each with series
+L1 (1 nH), La (8 nH) and Lo (2 nH) are lumped inductors outside the core, each with series
 resistance for Q = 10 at 5 GHz.
 
 ## Operating range
@@ -102,24 +102,34 @@ path and without it: [noise_breakdown.md](noise_breakdown.md).
 
 Enable and disable with the sequencer in the loop (`wake` bench): en rises at 22 ns, bias_en
 follows within three clock periods, the clamp is released after the hold of 6 periods, and
-en falling at 400 ns clamps the output and cuts the biases at once. Read off the same run (tt, schematic): while clamp
-is high the output stays 11.5 dB below its settled amplitude (the 40 um clamp at rfout), and the DC
-level of s stays within 20 mV of its final 0.58 V from 198 ns on, 117 ns after bias_en rises.
+en falling at 400 ns clamps the output and cuts the biases at once. The plot is from `make plots` (tt, four blocks extracted).
 
 ![Enable and disable](wake_tt.png)
 
 ## Layout
 
-One block of four is drawn: the current mirror `lna_mirror`, 48.2 um2 (7.7 x 6.1 um, from
-`signoff run signoff/lna_mirror.toml`, which passed DRC, LVS and its row at tt, ss_hot and
-ff_cold). Its extracted layout keeps the ratio (n_ratio 2.776 at tt, the schematic's 2.776) and
-adds 4.8 fF of wiring at q; the mirror pole with the CG pair at q is 5.40 GHz extracted against
-5.09 GHz on the schematic (blk_mirror, tt; the schematic's figure carries the kit's pre_layout
-estimate). The whole-circuit figures above still use the mirror's schematic.
+The four gain stages are drawn (`layout/*.tcl`, Magic with the kit's generators) and each is signed
+alone by `signoff run signoff/lna_<block>.toml` at tt, ss_hot and ff_cold (zero DRC errors, LVS
+match, its row met; `make check`):
 
-![lna_mirror layout](layout_lna_mirror.png)
+| block | area | size |
+|---|---|---|
+| lna_cg_pair | 4263 um2 | 55.0 x 77.5 um |
+| lna_boost | 3445 um2 | 75.1 x 45.9 um |
+| lna_aux | 10287 um2 | 119.2 x 86.2 um |
+| lna_mirror | 48 um2 | 7.7 x 6.1 um |
+| the four blocks | 18043 um2 | |
+| core, estimated (docs/floorplan.md, with lna_bias) | ~23000 um2 | ~140 x 165 um |
+| macro without inductors, estimated (core and C_OUT, 5 pF of MIM, ~60 x 60 um) | ~26600 um2 | |
+
+The wires between blocks are estimated from that floorplan (docs/floorplan.md); no top cell is
+drawn.
+
+![lna_cg_pair](layout_lna_cg_pair.png) ![lna_boost](layout_lna_boost.png)
+![lna_aux](layout_lna_aux.png) ![lna_mirror](layout_lna_mirror.png)
 
 ## Not yet characterised
 
-Area of the core and the macro (one block drawn), wake-up against hold, IIP3 against frequency
-and blocker desensitisation (model targets), extracted figures: all on `signoff/pending`.
+Wake-up against hold, IIP3 against frequency and blocker desensitisation (model targets), the
+model, the sequencer's flow: all on `signoff/pending`. The core's floorplan is an estimate, not a
+drawing.
