@@ -20,7 +20,7 @@ extracted, the working tree of this repository on 8 cores), those marked "schema
 | R8 | the IIP3 slope check fails where CDS works best | scripts/iip3.tcl: floor measured in the same deck with one tone, lowest extrapolation among levels 20 dB above it, else the floor's bound with a note; tcltest cases on a known cubic and a below-floor record | met: tests pass; row `iip3` met at every corner, extracted (least -6.6 dBm at ss_cold, -5.1 dBm at tt); the mismatch row on a two-level variant (`iip3_mm`, -25 and -20 dBm, both above the floor) |
 | R9 | en low returning to OFF at once bypasses the synchroniser | en low clears both synchroniser flops, the state and the counter; `seq_rtl` pulses of 0.3, 1, 2, 3 clocks at 5 phases; `blk_seq` row `seq_short_pulse` (a 1.5-period pulse on transistors) and `seq_pd_clamp_time`; planted fault `seq_one_sync_flop` fails `seq_bench` | met. The flow's named timing exception for en comes with the flow (pending `flow/seq`) |
 | R10 | internal loops' stability and start-up not shown | `loops` command bench (scripts/loops.tcl): Middlebrook double injection at each DC loop (M6 gate loop, opened at La's end at s in the top; Rf self-bias, opened at the switch between rf1 and g3n in lna_boost, found by its terminal nets), row `loops`; the wake row starts every block from power-down at every corner | met, extracted: least phase margin 52 degrees (ff_cold); the M6 loop's pair now has a resistor tail (docs/failures.md 27). The wake run found a start-up fault (s held at ground for 300 ns at tt) that the loops bench could not show; a smaller C6 and Ca with a start-up clamp fixed it (docs/failures.md 12). The sf and fs crossings at both temperature ends are in docs/crossings.md (`make crossings`) |
-| R11 | CI time of faults and long benches | CI prints each bench's wall time at tt (scripts/walltime.tcl) and its own; faults aimed at `pd` and `seq_rtl` | extracted (commit f4b6d3c, `make check`, 8 cores): 30 min in all, of which `signoff run signoff/ledcds.toml` 29 min; one extracted wake run 683 s at tt (228 s on the schematic) and one iip3 run 229 s. The IIP3 mismatch row then moved to a two-level variant (`iip3_mm`, 122 s a run at tt); the clean-clone figure is in the README |
+| R11 | CI time of faults and long benches | CI prints each bench's wall time at tt (scripts/walltime.tcl) and its own; faults aimed at `pd` and `seq_rtl` | extracted (commit f4b6d3c, `make check`, 8 cores): 30 min in all, of which `signoff run signoff/ledcds.toml` 29 min; one extracted wake run 683 s at tt (228 s on the schematic) and one iip3 run 229 s. The IIP3 mismatch row then moved to a two-level variant (`iip3_mm`, 122 s a run at tt); in a clean clone with an empty HOME (commit f7148c0) `.ci/run` took 1424 s in all, the extracted wake 723 s at tt |
 
 Among the review's findings checked as sound, "CG and boost-pair noise cancels when gm2 Rs = N k"
 holds for the CG pair only: the noise bench shows the boost pair's noise adding, not cancelling
