@@ -45,49 +45,60 @@ Supply 1.14 to 1.26 V, temperature -40 to 85 C, no trim. Corners of the sign-off
 
 ## Performance
 
-Copied from the table that `signoff run signoff/ledcds.toml` (`make check`) wrote in a clean
-clone at commit 239b9f7 (2026-12-23): every figure is from the **schematic** (no block is
-drawn yet), at the five corners tt, ss_hot, ss_cold, ff_hot, ff_cold unless the row names
-fewer; the noise row with a mismatch sample is the 30-seed run at tt. The verdict of that run
-was SIGNOFF OPEN: everything that failed is on `signoff/pending` (the model, the sequencer's
-flow, M6's headroom at ss_hot, the mirror pole).
+Copied from the tables that `signoff run` wrote in `.ci/run` (`make check`) in a clean clone at
+commit f7148c0 (2026-12-23): rows of `signoff/ledcds.toml` with the four drawn blocks extracted
+(lna_bias, the inductors and C_OUT on their schematics), rows of `signoff/ledcds_sch.toml`
+(operating points) on the schematic; five corners unless a row names fewer, mismatch rows at tt
+with 30 fixed seeds. Everything that failed is on `signoff/pending`.
 
 | row | limit | worst (corner) | range over the corners | status |
 |---|---|---|---|---|
-| S21, least from 3.1 to 7 GHz, extracted | at least 10 dB | 10.3 (ff_hot) | 10.3 to 12.6 | met on the schematic |
-| noise figure (source at 290 K), greatest from 3.1 to 7 GHz, from .noise, extracted | at most 5.5 dB | 4.98 (ff_hot) | 3.41 to 4.98 | met on the schematic |
-| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.32 (tt sample 3) | 4.14 to 4.32 | met on the schematic |
-| S11, greatest from 3.1 to 7 GHz, extracted | at most -7 dB | -8.29 (ss_hot) | -8.43 to -8.29 | met on the schematic |
-| IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -6.17 (ff_cold) | -6.17 to -2.73 | met on the schematic |
-| supply power, enabled and settled, twice the 9 mW budget | at most 18 mW | 15.4 (tt) | 15.4 | met on the schematic |
-| from the enable edge until the 5 GHz output is within 1 dB of its settled amplitude | at most 300 ns | 208 (ss_hot) | 179 to 208 | met on the schematic |
-| supply current in power-down, bench reference off | at most 2 uA | 0.861 (ff_hot) | 0.861 | met on the schematic |
-| Rollett K, least from 0.1 to 20 GHz | at least 1 | 3.86 (ss_cold) | 3.86 to 4.46 | met on the schematic |
-| mu stability factor, least from 0.1 to 20 GHz | at least 1 | 1.05 (ss_hot) | 1.05 to 1.05 | met on the schematic |
-| least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 51.7 (ss_cold) | 51.7 to 68.4 | met on the schematic |
-| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 12.2 (tt) | 12.2 | met on the schematic |
-| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.1 (ff_hot) | 11.1 to 13.0 | met on the schematic |
-| model: abs(S21 of the Verilog-A model - S21 of the extracted transistors) at 5 GHz | at most 1 dB | not measured | | not measured (model not built) |
+| S21, least from 3.1 to 7 GHz, extracted | at least 10 dB | 10.7 (ss_hot) | 10.7 to 12.7 | met, four blocks extracted |
+| noise figure (source at 290 K), greatest from 3.1 to 7 GHz, from .noise, extracted | at most 5.5 dB | 4.77 (ss_hot) | 3.32 to 4.77 | met, four blocks extracted |
+| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.12 (tt sample 6) | 3.95 to 4.12 | met, four blocks extracted |
+| S11, greatest from 3.1 to 7 GHz, extracted | at most -7 dB | -7.49 (ff_cold) | -7.74 to -7.49 | met, four blocks extracted |
+| IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -5.79 (ff_cold) | -5.79 to -3.99 | met, four blocks extracted |
+| supply power, enabled and settled, twice the 9 mW budget | at most 18 mW | 15.6 (tt) | 15.6 | met, four blocks extracted |
+| from the enable edge until the 5 GHz output is within 1 dB of its settled amplitude | at most 300 ns | 231 (ss_cold) | 179 to 231 | met, four blocks extracted |
+| supply current in power-down, bench reference off | at most 2 uA | 0.799 (ff_hot) | 0.799 | met, four blocks extracted |
+| Rollett K, least from 0.1 to 20 GHz | at least 1 | 2.89 (ff_cold) | 2.89 to 3.21 | met, four blocks extracted |
+| mu stability factor, least from 0.1 to 20 GHz | at least 1 | 1.04 (ss_hot) | 1.04 to 1.05 | met, four blocks extracted |
+| least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 51.6 (ff_cold) | 51.6 to 61.2 | met, four blocks extracted |
+| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 12.7 (tt) | 12.7 | met, four blocks extracted |
+| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.5 (ss_hot) | 11.5 to 13.6 | met, four blocks extracted |
+| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | not measured | | not measured |
 | self-checking sequencer bench: failed checks | at most 0 | 0 (tt) | 0 | met |
 | Icarus reset test: output bits unknown after reset | at most 0 | 0 (tt) | 0 | met |
 | worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | not measured | | not measured |
 | worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | not measured | | not measured |
 | routing violations of the sequencer after the stock flow | at most 0 | not measured | | not measured |
-| iip3_stretch | at least 0 dBm | -6.17 (ff_cold) | -6.17 to -2.73 | missed on the schematic (stretch) |
-| s11_stretch | at most -10 dB | -8.29 (ss_hot) | -8.43 to -8.29 | missed on the schematic (stretch) |
-| supply current in power-down, bench reference on | at most 2 uA | 0.918 (ff_hot) | 0.918 | met on the schematic |
-| M1n Vds - Vdsat (design review R1: the DC-separate CG pair keeps both devices saturated) | at least 0 mV | 14.3 (ss_hot) | 14.3 to 200 | met on the schematic |
-| M1p Vds - Vdsat (design review R1) | at least 0 mV | 94.9 (ss_hot) | 94.9 to 303 | met on the schematic |
-| M3n Vds - Vdsat | at least 0 mV | 329 (ff_hot) | 329 to 510 | met on the schematic |
-| M3p Vds - Vdsat | at least 0 mV | 249 (ss_hot) | 249 to 435 | met on the schematic |
-| M2 Vds - Vdsat | at least 0 mV | 28.0 (ff_hot) | 28.0 to 71.8 | met on the schematic |
-| M2c Vds - Vdsat | at least 0 mV | 56.4 (ff_hot) | 56.4 to 126 | met on the schematic |
-| M6 Vsd - Vdsat (the stack M6, La, M2c, M2 at 1.14 V) | at least 0 mV | -22.6 (ss_hot) | -22.6 to 168 | missed on the schematic |
-| M4 Vds - Vdsat | at least 0 mV | 363 (ff_hot) | 363 to 543 | met on the schematic |
-| mirror pole with the CG pair at q: 13.8 GHz keeps the CG path within 1 dB at 7 GHz (design review R4) | at least 13.8 GHz | 4.75 (ss_hot) | 4.75 to 5.86 | missed on the schematic |
-| en to bias_en, at most 3 periods of the 50 MHz clock | at most 60 ns | 59.3 (ss_hot) | 59.2 to 59.3 | met on the schematic |
-| en falling to clamp high: asynchronous, no clock in the path | at most 5 ns | 0.237 (ss_hot) | 0.163 to 0.237 | met on the schematic |
-| greatest bias_en during a 1.5-period en pulse, which must not wake the macro | at most 0.06 V | 4.53e-06 (ff_hot) | 1.44e-09 to 4.53e-06 | met on the schematic |
+| iip3_stretch | at least 0 dBm | -5.79 (ff_cold) | -5.79 to -3.99 | missed, four blocks extracted (stretch) |
+| s11_stretch | at most -10 dB | -7.49 (ff_cold) | -7.74 to -7.49 | missed, four blocks extracted (stretch) |
+| supply current in power-down, bench reference on | at most 2 uA | 0.857 (ff_hot) | 0.857 | met, four blocks extracted |
+| mirror pole with the CG pair at q: 13.8 GHz keeps the CG path within 1 dB at 7 GHz (design review R4) | at least 13.8 GHz | 4.5 (ss_hot) | 4.5 to 5.71 | missed, four blocks extracted |
+| en to bias_en, at most 3 periods of the 50 MHz clock | at most 60 ns | 59.3 (ss_hot) | 59.2 to 59.3 | met, four blocks extracted |
+| en falling to clamp high: asynchronous, no clock in the path | at most 5 ns | 0.237 (ss_hot) | 0.163 to 0.237 | met, four blocks extracted |
+| greatest bias_en during a 1.5-period en pulse, which must not wake the macro | at most 0.06 V | 4.53e-06 (ff_hot) | 1.44e-09 to 4.53e-06 | met, four blocks extracted |
+| S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.6 (ff_hot vdd=1.14) | 10.6 | met, four blocks extracted |
+| IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -5.16 (tt sample 7) | -5.16 to -4.35 | met, four blocks extracted |
+| S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.5 (tt sample 6) | 11.5 to 12.2 | met, four blocks extracted |
+| spread of the mirror's current ratio (sigma/mean) across the fixed-seed mismatch run, the plan's 2 % | at most 0.02 | 0.0196 (tt, sigma/mean of 30 samples) | 0.0196 | met, four blocks extracted |
+| M1n Vds - Vdsat (design review R1: the DC-separate CG pair keeps both devices saturated) | at least 0 mV | 14.3 (ss_hot) | 14.3 to 200 | met, schematic |
+| M1p Vds - Vdsat (design review R1) | at least 0 mV | 78.5 (ss_hot) | 78.5 to 287 | met, schematic |
+| M3n Vds - Vdsat | at least 0 mV | 329 (ff_hot) | 329 to 510 | met, schematic |
+| M3p Vds - Vdsat | at least 0 mV | 249 (ss_hot) | 249 to 435 | met, schematic |
+| M2 Vds - Vdsat | at least 0 mV | 14.9 (ss_hot) | 14.9 to 126 | met, schematic |
+| M2c Vds - Vdsat | at least 0 mV | 44.5 (ff_hot) | 44.5 to 179 | met, schematic |
+| M6 Vsd - Vdsat (the stack M6, La, M2c, M2 at 1.14 V) | at least 0 mV | 61.9 (ff_hot) | 61.9 to 110 | met, schematic |
+| M4 Vds - Vdsat | at least 0 mV | 362 (ff_hot) | 362 to 542 | met, schematic |
+| M8a Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 220 (ss_hot) | 220 to 343 | met, schematic |
+| M8b Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 29.9 (ss_hot) | 29.9 to 202 | met, schematic |
+| lna_bias Mp1 Vsd - Vdsat (vb1n output, design review R15) | at least 0 mV | 17.1 (ss_hot) | 17.1 to 257 | met, schematic |
+| lna_bias Mn2 Vds - Vdsat (vb1p output, design review R15) | at least 0 mV | 91.4 (ss_hot) | 91.4 to 386 | met, schematic |
+| lna_bias Mn3 Vds - Vdsat (vb3p output, design review R15) | at least 0 mV | 181 (ss_hot) | 181 to 468 | met, schematic |
+| lna_bias Mp2 Vsd - Vdsat (vb2 output, design review R15) | at least 0 mV | 264 (ss_hot) | 264 to 488 | met, schematic |
+| lna_bias Mp4 Vsd - Vdsat (the extra bias current into q, design review R15) | at least 0 mV | 89.6 (ss_hot) | 89.6 to 313 | met, schematic |
+| 1/(gm1(1+A)): gm1 of M1n plus M1p from the operating point, A = \|v(r)/v(x)\| at 5 GHz as blk_cg_pair measures it | at least 45, at most 55 ohm | 103 (tt) | 103 | missed, schematic |
 
 ## Curves at typical
 
