@@ -81,6 +81,18 @@ namespace eval ::cds {
     variable signals {x r q a d2 s d6 out cg mir aux la}
 }
 
+# Every record is read many times (once for each signal's node intercept by the iip3 extractor,
+# once for each stage figure): ::datafile::read keeps what it has read in this process.
+rename ::datafile::read ::datafile::readUncached
+proc ::datafile::read {path} {
+    variable ::cds::cache
+    set key [file normalize $path]
+    if {![info exists cache($key)]} {
+        set cache($key) [::datafile::readUncached $path]
+    }
+    return $cache($key)
+}
+
 # ---- complex numbers as {re im}
 proc ::cds::c {re {im 0.0}} { return [list [expr {double($re)}] [expr {double($im)}]] }
 proc ::cds::add {a b} {
@@ -265,7 +277,7 @@ proc ::cds::branch {manifest acfile n margin} {
             if {$o > 0} {
                 lappend figs [expr {$P + ([::datafile::db20 $F] - [::datafile::db20 $o]) / 2.0}]
             }
-            lappend bnds [expr {$P + ([::datafile::db20 $F] - [::datafile::db20 [expr {$o + $fo}]]) / 2.0}]
+            lappend bnds [expr {$P + ([::datafile::db20 $F] - [::datafile::db20 [expr {$o + $fo + 1e-300}]]) / 2.0}]
         }
         if {$counts} {
             set fig [tcl::mathfunc::min {*}$figs]
@@ -359,8 +371,8 @@ proc ::cds::compute {dir margin} {
                 set fig [expr {min($P + ([::datafile::db20 [mag $Flo]] - [::datafile::db20 $cl]) / 2.0,
                                    $P + ([::datafile::db20 [mag $Fhi]] - [::datafile::db20 $ch]) / 2.0)}]
             }
-            set b [expr {min($P + ([::datafile::db20 [mag $Flo]] - [::datafile::db20 [expr {$cl + $fl}]]) / 2.0,
-                             $P + ([::datafile::db20 [mag $Fhi]] - [::datafile::db20 [expr {$ch + $fh}]]) / 2.0)}]
+            set b [expr {min($P + ([::datafile::db20 [mag $Flo]] - [::datafile::db20 [expr {$cl + $fl + 1e-300}]]) / 2.0,
+                             $P + ([::datafile::db20 [mag $Fhi]] - [::datafile::db20 [expr {$ch + $fh + 1e-300}]]) / 2.0)}]
             set shLo [expr {[lindex [mul [dict get $Clo $n] [list [lindex $Ilo 0] [expr {-[lindex $Ilo 1]}]]] 0] / pow([mag $Ilo], 2)}]
             set shHi [expr {[lindex [mul [dict get $Chi $n] [list [lindex $Ihi 0] [expr {-[lindex $Ihi 1]}]]] 0] / pow([mag $Ihi], 2)}]
             set share [expr {($shLo + $shHi) / 2.0}]
