@@ -6,6 +6,8 @@
 #   make plots    the datasheet's curves (docs/*.png) from typical runs; needs gnuplot
 #   make crossings  block benches, sp, noise and headroom at the range crossings (outside CI),
 #                 recorded in docs/crossings.md
+#   make cds-record  IIP3 with and without the CDS bias and the stage that limits it, at tt on the
+#                 extracted core, each case in a copy under $(CDS_WORK) (outside CI); docs/cds.md
 #   make layout   each drawn block, layout/<block>.tcl (Magic), into build/layout/<block>.gds
 #   make layout-png   docs/layout_<block>.png from each block's GDS (KLayout's module)
 SHELL   := /bin/bash
@@ -20,7 +22,7 @@ BENCHES := sp noise iip3 wake pd loops seq_rtl blk_cg_pair blk_boost blk_aux blk
 SCHBENCHES := headroom
 export TMPDIR := /tmp
 
-.PHONY: all build test typical check plots layout layout-png crossings clean
+.PHONY: all build test typical check plots layout layout-png crossings cds-record clean
 
 all: build layout typical
 
@@ -86,6 +88,13 @@ crossings: build
 	tclsh scripts/crossings.tcl docs/crossings.md \
 	  crossings/ledcds.toml:blk_cg_pair,blk_boost,blk_aux,blk_mirror,blk_bias,sp,noise \
 	  crossings/ledcds_sch.toml:headroom
+
+# The CDS record (design review R17): IIP3 at tt with the design's CDS bias and with the patches of
+# records/cds/ (M1p and M3p at their NMOS partners' gm/Id), each applied to a temporary copy of
+# the project under CDS_WORK, and the stage that limits IIP3; written to docs/cds.md.
+CDS_WORK ?= /tmp/cds_record
+cds-record:
+	tclsh scripts/cds_record.tcl docs/cds.md -work $(CDS_WORK)
 
 plots: build
 	tclsh scripts/plots.tcl

@@ -1,0 +1,462 @@
+# cds_record.tcl -- the CDS record of ledcds (make cds-record; outside CI): IIP3 with the
+# design's CDS bias and with M1p and M3p at their NMOS partners' inversion level, and the stage
+# that limits IIP3, written to docs/cds.md.
+#
+#   tclsh scripts/cds_record.tcl OUT.md [-work /tmp/cds_record]
+#
+# Each case is a temporary copy of the project under WORK/<case>/root (the tracked files as
+# they stand in the work tree, and the GDS that `make layout` makes there); the comparison
+# cases apply their patch from records/cds/ to that copy, never to the project. In each copy,
+# one run at a time, at tt:
+#   schematic   signoff sim records/cds_sch.toml cds_op        gm, Id, gm/Id of the CDS pairs
+#               signoff sim signoff/ledcds_sch.toml headroom   the boost gain A, 1/(gm1(1+A))
+#   extracted   signoff sim signoff/ledcds.toml iip3           the IIP3 row's bench
+#               signoff sim signoff/ledcds.toml sp             S21, S11
+#               signoff sim signoff/ledcds.toml noise          NF
+#               signoff sim records/cds.toml cds_stages        each stage's own intercept
+# (each with --corner tt --samples 0 --out WORK/<case>/<bench>). A run's figures are read from
+# the `name = number` lines of its logs under WORK/<case>/<bench>/spec/<bench>/tt/; whether it ran
+# on the schematic or on the drawn blocks' extracted netlists is read from signoff's closing
+# line ("Schematic of ..."). A run that fails or prints no figure is tabulated as failed with
+# its last lines; the record is still written, and the script then exits non-zero.
+
+namespace eval ::rec {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable drawn {lna_cg_pair lna_boost lna_aux lna_mirror}
+    # name, patch (relative to the project, {} for none), what the case is
+    variable cases {
+        design {} "the design's CDS bias (the replicas of lna_bias as drawn)"
+        equal records/cds/equal_inversion.patch "M1p and M3p at the gm/Id of M1n and M3n (no derivative superposition)"
+        equal_m1p records/cds/equal_inversion_m1p.patch "M1p alone at M1n's gm/Id, the boost pair as designed"
+    }
+    # config, bench, what it is
+    variable runs {
+        records/cds_sch.toml cds_op schematic
+        signoff/ledcds_sch.toml headroom schematic
+        signoff/ledcds.toml iip3 extracted
+        signoff/ledcds.toml sp extracted
+        signoff/ledcds.toml noise extracted
+        records/cds.toml cds_stages extracted
+    }
+    variable numRe {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# The text of a file.
+proc ::rec::slurp {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# A copy of the project's tracked files (as they stand in the work tree) at dest.
+proc ::rec::copyProject {dest} {
+    variable root
+    file delete -force $dest
+    file mkdir $dest
+    set files [split [string trimright [exec git -C $root ls-files] \n] \n]
+    foreach f $files {
+        set src [file join $root $f]
+        if {![file exists $src]} {
+            continue
+        }
+        file mkdir [file dirname [file join $dest $f]]
+        file copy -force $src [file join $dest $f]
+    }
+}
+
+# Figures from a run's logs: every `name = number` line of command.log, run.log and post.log
+# (a measure's `name = number at= number` too).
+proc ::rec::figures {dir} {
+    variable numRe
+    set figs [dict create]
+    foreach log {run.log post.log command.log} {
+        set p [file join $dir $log]
+        if {![file exists $p]} {
+            continue
+        }
+        foreach line [split [slurp $p] \n] {
+            if {[regexp {^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)(\s+at=\s*\S+)?\s*$} $line -> k v]
+                    && [regexp $numRe $v]} {
+                dict set figs $k $v
+            }
+        }
+    }
+    return $figs
+}
+
+# One bench at tt in the copy at `croot`, into `out`. Returns a dict: cmd, ok, figs, netlist
+# ("extracted" or "schematic", with the cells signoff ran from their schematic), dir (the run's
+# folder), tail (the last lines of the output when it failed).
+proc ::rec::run {croot out config bench} {
+    variable drawn
+    set cmd "signoff sim $config $bench --corner tt --samples 0 --out $out"
+    set here [pwd]
+    cd $croot
+    set status [catch {exec signoff sim $config $bench --corner tt --samples 0 --out $out 2>@1} text]
+    cd $here
+    set dir [file join $out spec $bench tt]
+    set figs [figures $dir]
+    set schem {}
+    regexp -line {^Not a sign-off\. Schematic of ([^;]*);} $text -> schem
+    set netlist extracted
+    foreach d $drawn {
+        if {[string first $d $schem] >= 0} {
+            set netlist schematic
+        }
+    }
+    if {$schem eq "" || [string match "*and * more*" $schem]} {
+        # signoff names only a few cells: judge by the extraction folders instead
+        set netlist [expr {[llength [glob -nocomplain -directory [file join $out cells] *]] \
+            ? "extracted" : "schematic"}]
+    }
+    set ok [expr {!$status && [dict size $figs] > 0}]
+    set tail [join [lrange [split [string trim $text] \n] end-5 end] \n]
+    return [dict create cmd $cmd ok $ok figs $figs netlist $netlist dir $dir tail $tail \
+        status $status]
+}
+
+# ---- The model's IIP3 in each case.
+# The Verilog-A model (model/ledcds.va) and its `model` bench are built apart from this record.
+# THIS IS THE PLACE where the model's IIP3 in each case is to be added: once signoff/ledcds.toml
+# has a `model` bench that prints the model's IIP3, run it here in the case's copy (`croot`,
+# patched for the comparison cases) as the other benches are run in ::rec::main, e.g.
+#     return [run $croot [file join $work $case model] signoff/ledcds.toml model]
+# and tabulate its IIP3 figure in the section "On the model" of docs/cds.md (::rec::markdown).
+# Until then it returns {} and the record says that the model was not run.
+proc ::rec::modelIip3 {croot work case} {
+    return {}
+}
+
+# ---- docs/cds.md
+
+# A figure of a run for the tables: "failed" for a run that failed, "none" where the run did not
+# print that figure.
+proc ::rec::fig {res name {fmt %.2f}} {
+    if {$res eq "" || ![dict get $res ok]} {
+        return "failed"
+    }
+    if {![dict exists [dict get $res figs] $name]} {
+        return "none"
+    }
+    return [format $fmt [dict get [dict get $res figs] $name]]
+}
+
+proc ::rec::table {header rows} {
+    set out [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
+    foreach r $rows {
+        lappend out "| [join $r { | }] |"
+    }
+    return [join $out \n]
+}
+
+# The stage that limits IIP3 in one case, from its cds_stages figures: the stage with the
+# largest share of the output IM3; where that is the M2 branch or the mirror and its own
+# intercept (in its own current) rises by 3 dB or more once s is held at AC ground, the swing at
+# s through that branch's drain.
+proc ::rec::limiting {res} {
+    if {$res eq "" || ![dict get $res ok]} {
+        return "not named: the stage run failed"
+    }
+    set f [dict get $res figs]
+    set best {}
+    foreach n {x r cg mir aux s out} {
+        if {[dict exists $f stage_${n}_share]} {
+            set sh [dict get $f stage_${n}_share]
+            if {$best eq "" || $sh > [lindex $best 1]} {
+                set best [list $n $sh]
+            }
+        }
+    }
+    if {$best eq ""} {
+        return "not named: no level's output IM3 clears the numerical floor"
+    }
+    lassign $best n sh
+    set names {x "the input node x" r "the boost" cg "the input pair" mir "the mirror (M5)"
+        aux "M2 through M2c" s "the load at s" out "the output network"}
+    set text [format "%s, with %.0f %% of the output IM3 (own intercept %.1f dBm)" \
+        [dict get $names $n] [expr {100 * $sh}] [dict get $f stage_${n}_iip3_dbm]]
+    if {$n in {aux mir}} {
+        set free [dict get $f branch_${n}_iip3_dbm]
+        set held [dict get $f branch_${n}_held_iip3_dbm]
+        set dev [dict get {aux M2c mir M5} $n]
+        if {$held - $free >= 3} {
+            set text [format "the swing at s, through %s's drain: %s; in its own current the\
+                branch's own intercept is %.1f dBm with s free and %.1f dBm with s held at AC\
+                ground" $dev $text $free $held]
+        } else {
+            set text [format "%s; in its own current the branch's own intercept is %.1f dBm with\
+                s free and %.1f dBm with s held at AC ground (the swing at s is not what limits)" \
+                $text $free $held]
+        }
+    }
+    return $text
+}
+
+proc ::rec::markdown {commit dirty work results failures} {
+    variable cases
+    set L {}
+    lappend L "# The CDS record of ledcds" ""
+    lappend L "IIP3 of the macro with the design's CDS bias and with the CDS pairs' PMOS devices at their NMOS\
+partners' inversion level, and the stage that limits IIP3 (design review R17). Written by\
+`make cds-record` (`tclsh scripts/cds_record.tcl docs/cds.md`, outside CI) at commit $commit$dirty,\
+typical corner (tt, 1.2 V, 27 C), one run at a time, runs kept under `$work`. Technique:\
+complementary derivative superposition in the CG pair and the gm-boosting pair, after *Linearity\
+Enhanced Noise Cancelling Low Noise Amplifier for Ultra-Wideband Application* (Patel, Koringa),\
+section 3-1 and section 3-4 \"Distortion Cancellation\"." ""
+    lappend L "Every figure names its run below its table and says whether it comes from the schematic\
+(all five blocks as drawn in \`design/\`) or from the extracted core (lna_cg_pair, lna_boost,\
+lna_aux and lna_mirror from their layouts' extracted netlists, lna_bias and the top from their\
+schematics)." ""
+    lappend L "## Cases" ""
+    set rows {}
+    foreach {c patch what} $cases {
+        lappend rows [list "`$c`" $what [expr {$patch eq "" ? "none" : "`$patch`"}]]
+    }
+    lappend L [table {case what patch} $rows] ""
+    lappend L "Each comparison case is the patch applied by the record to a temporary copy of the project;\
+only \`design/lna_bias.spice\` (schematic) changes, never a drawn block. The patch sizes come from the\
+schematic operating points (\`records/cds_op.sp\`) and its first lines say what each is." ""
+
+    # operating points
+    lappend L "## Operating points (schematic)" ""
+    set rows {}
+    foreach {k label fmt} {
+        gmid_m1n "M1n gm/Id (1/V)" %.2f  gmid_m1p "M1p gm/Id (1/V)" %.2f
+        gmid_m3n "M3n gm/Id (1/V)" %.2f  gmid_m3p "M3p gm/Id (1/V)" %.2f
+        id_m1n_ua "M1n Id (uA)" %.0f  id_m1p_ua "M1p Id (uA)" %.0f
+        id_m3n_ua "M3n Id (uA)" %.0f  id_m3p_ua "M3p Id (uA)" %.0f
+        gm_m1n_ms "M1n gm (mS)" %.2f  gm_m1p_ms "M1p gm (mS)" %.2f
+        gm_m3n_ms "M3n gm (mS)" %.2f  gm_m3p_ms "M3p gm (mS)" %.2f
+        gm1_ms "gm1 = gm1n + gm1p (mS)" %.2f
+        id_m4_ua "M4 Id (uA)" %.0f
+        vdsat_margin_m1p_mv "M1p Vds - Vdsat (mV)" %.0f
+        vdsat_margin_m3p_mv "M3p Vds - Vdsat (mV)" %.0f
+        gmid_mr1p "replica Mr1p gm/Id (1/V)" %.2f  gmid_mr3p "replica Mr3p gm/Id (1/V)" %.2f
+        idd_op_ma "supply current at the operating point (mA)" %.2f
+    } {
+        set r [list $label]
+        foreach {c - -} $cases {
+            lappend r [fig [dict get $results $c cds_op] $k $fmt]
+        }
+        lappend rows $r
+    }
+    foreach {k label fmt} {a_boost "boost gain A at 5 GHz" %.3f rin_sizing_ohm "1/(gm1(1+A)) (ohm)" %.1f} {
+        set r [list $label]
+        foreach {c - -} $cases {
+            lappend r [fig [dict get $results $c headroom] $k $fmt]
+        }
+        lappend rows $r
+    }
+    lappend L [table [concat figure [lmap {c - -} $cases {set c}]] $rows] ""
+    lappend L "Runs (schematic): \`[dict get $results design cds_op cmd]\` and\
+\`[dict get $results design headroom cmd]\`; the comparison cases ran the same commands in their\
+patched copies, into \`$work/<case>/\`." ""
+
+    # whole-circuit figures
+    lappend L "## The macro (extracted core)" ""
+    set rows {}
+    foreach {b k label fmt} {
+        iip3 iip3_dbm "IIP3 (dBm), the iip3 row's bench" %.2f
+        cds_stages iip3_dbm "IIP3 (dBm) at -25 and -20 dBm, the stage bench" %.2f
+        sp s21_5g_db "S21 at 5 GHz (dB)" %.2f
+        sp s21_min_db "S21, least 3.1-7 GHz (dB)" %.2f
+        sp s11_max_db "S11, greatest 3.1-7 GHz (dB)" %.2f
+        noise nf_5g_db "NF at 5 GHz (dB)" %.2f
+        noise nf_max_db "NF, greatest 3.1-7 GHz (dB)" %.2f
+    } {
+        set r [list $label]
+        foreach {c - -} $cases {
+            set res [dict get $results $c $b]
+            set v [fig $res $k $fmt]
+            if {$v ne "failed" && [dict get $res netlist] ne "extracted"} {
+                append v " (schematic)"
+            }
+            lappend r $v
+        }
+        lappend rows $r
+    }
+    lappend L [table [concat figure [lmap {c - -} $cases {set c}]] $rows] ""
+    set d [dict get $results design]
+    lappend L "Runs (extracted): \`[dict get $d iip3 cmd]\`, \`[dict get $d sp cmd]\`,\
+\`[dict get $d noise cmd]\`, \`[dict get $d cds_stages cmd]\`; the comparison cases ran the same\
+commands in their patched copies, into \`$work/<case>/\`." ""
+    set ds [fig [dict get $d iip3] iip3_dbm]
+    foreach {c - what} $cases {
+        if {$c eq "design"} {
+            continue
+        }
+        set v [fig [dict get $results $c iip3] iip3_dbm]
+        if {$v ne "failed" && $ds ne "failed"} {
+            lappend L [format "- IIP3 with the design's CDS bias less IIP3 of \`%s\` (%s): %+.2f dB\
+                (extracted, the iip3 row's bench)." $c $what [expr {$ds - $v}]]
+        }
+    }
+    lappend L ""
+
+    # stages
+    lappend L "## The stage that limits IIP3 (extracted core)" ""
+    foreach {c - -} $cases {
+        lappend L "- \`$c\`: [limiting [dict get $results $c cds_stages]]."
+    }
+    lappend L ""
+    set rows {}
+    foreach {n label} {x "input node x" r "boost (M3n, M3p)" cg "input pair (M1n, M1p)"
+            mir "mirror (M4, M5)" aux "M2 through M2c" s "load at s" out "output network"} {
+        set r [list $label]
+        foreach {c - -} $cases {
+            set res [dict get $results $c cds_stages]
+            lappend r "[fig $res stage_${n}_iip3_dbm %.1f] / [fig $res stage_${n}_share %.2f]"
+        }
+        lappend rows $r
+    }
+    lappend L "Each stage's own intercept referred to the input (dBm) / its share of the output IM3\
+(at -20 dBm per tone):" ""
+    lappend L [table [concat stage [lmap {c - -} $cases {set c}]] $rows] ""
+    set rows {}
+    foreach {k label} {
+        branch_aux_iip3_dbm "M2 branch, s free" branch_aux_held_iip3_dbm "M2 branch, s held"
+        branch_mir_iip3_dbm "mirror branch, s free" branch_mir_held_iip3_dbm "mirror branch, s held"
+        node_x_iip3_dbm "node x" node_r_iip3_dbm "node r" node_a_iip3_dbm "node a"
+        node_q_iip3_dbm "node q" node_d2_iip3_dbm "node d2" node_s_iip3_dbm "node s"
+        node_out_iip3_dbm "node rfout" node_cg_iip3_dbm "current cg (into q)"
+        node_mir_iip3_dbm "current mir (M5)" node_aux_iip3_dbm "current aux (M2c)"
+        node_la_iip3_dbm "current la (M6 branch)"
+    } {
+        set r [list $label]
+        foreach {c - -} $cases {
+            lappend r [fig [dict get $results $c cds_stages] $k %.1f]
+        }
+        lappend rows $r
+    }
+    lappend L "The two branches into s in their own currents (own intercept, dBm), and each signal's\
+cumulative intercept P + (F - IM3)/2 (dBm):" ""
+    lappend L [table [concat signal [lmap {c - -} $cases {set c}]] $rows] ""
+    lappend L "Run (extracted): \`[dict get $d cds_stages cmd]\` and the same in each patched copy;\
+the per-level table is \`stages.tsv\` in each run's folder." ""
+    lappend L "### How the stage figures are derived" ""
+    lappend L "The stage bench (\`scripts/cds_stages.tcl\`, command bench of \`records/cds.toml\`) runs the\
+iip3 row's two-tone bench (4.95 and 5.05 GHz, -25 and -20 dBm per tone, the floor at -20 dBm with\
+one tone) on a copy of the top with 0 V ammeters where the blocks meet: the current from the CG\
+pair into q (cg), from the mirror into s (mir), from lna_aux into s (aux) and from La into s (la);\
+and it records the voltages at x, r, q, s, d6, rfout and the labelled nets a and d2. The ammeters\
+live in the record's copy, never in the product. Complex IM3 phasors at 2f1-f2 and 2f2-f1 come\
+from the last 20 ns of each record (whole periods of all four tones). The stages form a\
+feed-forward graph x -> r (boost), {x, r} -> cg (input pair), cg -> mir (mirror), x -> aux\
+(M2 through M2c), mir + aux -> s (the load at s), s -> rfout; each edge's linear transfer at the\
+IM3 frequencies comes from two .ac runs (the source driven; a current injected into r), and a\
+stage's own IM3 is its output's IM3 less what its inputs' IM3 explains through those transfers.\
+Carried to rfout by the graph's gain downstream, the stages' contributions add up to the\
+output's IM3 exactly (the bench checks it). A stage's intercept is P + (F_out - C)/2 in dB: the\
+IIP3 the macro would have if that stage made its only IM3; its share is the part of the output's\
+IM3 phasor it carries (shares add up to 1, a negative one cancels). A figure counts where the\
+contribution is 20 dB above the same algebra applied to the one-tone floor record (design review\
+R8); where none does, the floor's bound is given, as the iip3 extractor does. The branch figures\
+read the M2 branch and the mirror branch in their own currents (own IM3 against the x or cg\
+current), once with s free and once with s held at AC ground by 1 nF in the bench, which takes\
+the swing at s off M2c's and M5's drains: the difference is what the swing at s costs." ""
+
+    # model
+    lappend L "## On the model" ""
+    set rows {}
+    foreach {c - -} $cases {
+        set m [dict get $results $c model]
+        if {$m eq ""} {
+            lappend rows [list "`$c`" "not run"]
+        } else {
+            lappend rows [list "`$c`" [fig $m iip3_dbm]]
+        }
+    }
+    lappend L "The Verilog-A model's IIP3 in each case (its cubic coefficient from the block gains and\
+their derivatives, paper section 3-4, eq. 21)." ""
+    lappend L [table {case "model IIP3 (dBm)"} $rows] ""
+    if {[lsearch -exact [lmap {c - -} $cases {dict get $results $c model}] {}] >= 0} {
+        lappend L "Not run: the model and its \`model\` bench are not wired into this record yet;\
+\`::rec::modelIip3\` in \`scripts/cds_record.tcl\` is where they are to be added." ""
+    }
+
+    lappend L "## Failures" ""
+    if {[llength $failures] == 0} {
+        lappend L "None: every run printed its figures." ""
+    } else {
+        foreach f $failures {
+            lappend L "- $f"
+        }
+        lappend L ""
+    }
+    return [join $L \n]
+}
+
+proc ::rec::main {argv} {
+    variable root
+    variable cases
+    variable runs
+    if {[llength $argv] < 1} {
+        error "usage: tclsh scripts/cds_record.tcl OUT.md \[-work DIR\]"
+    }
+    set outfile [lindex $argv 0]
+    set work /tmp/cds_record
+    foreach {k v} [lrange $argv 1 end] {
+        switch -- $k {
+            -work { set work [file normalize $v] }
+            default { error "unknown option $k" }
+        }
+    }
+    set commit [exec git -C $root rev-parse --short HEAD]
+    set dirty ""
+    if {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""} {
+        set dirty " with uncommitted changes"
+    }
+    set results [dict create]
+    set failures {}
+    foreach {c patch what} $cases {
+        set croot [file join $work $c root]
+        puts "case $c: copying the project to $croot"
+        copyProject $croot
+        set ok 1
+        if {$patch ne ""} {
+            if {[catch {exec patch -p1 --batch --forward -d $croot -i [file join $root $patch] 2>@1} msg]} {
+                lappend failures "\`$c\`: the patch \`$patch\` did not apply: [string map {\n { }} $msg]"
+                set ok 0
+            }
+        }
+        if {$ok && [catch {exec make -C $croot layout 2>@1} msg]} {
+            lappend failures "\`$c\`: \`make layout\` failed in the copy: [string range $msg end-300 end]"
+            set ok 0
+        }
+        foreach {config bench kind} $runs {
+            if {!$ok} {
+                dict set results $c $bench [dict create cmd "signoff sim $config $bench --corner tt\
+                    --samples 0 --out [file join $work $c $bench]" ok 0 figs {} netlist $kind \
+                    dir {} tail {} status 1]
+                continue
+            }
+            puts "case $c: $bench"
+            set res [run $croot [file join $work $c $bench] $config $bench]
+            dict set results $c $bench $res
+            if {![dict get $res ok]} {
+                lappend failures "\`$c\` $bench ([dict get $res netlist]): `[dict get $res cmd]`\
+                    [expr {[dict get $res status] ? "failed" : "printed no figure"}]:\
+                    [string map {\n { / }} [dict get $res tail]]"
+            } elseif {[dict get $res netlist] ne $kind} {
+                lappend failures "\`$c\` $bench ran on the [dict get $res netlist], not on the $kind"
+            }
+        }
+        dict set results $c model [expr {$ok ? [modelIip3 $croot $work $c] : {}}]
+    }
+    set fh [open $outfile w]
+    puts -nonewline $fh [markdown $commit $dirty $work $results $failures]
+    close $fh
+    puts "wrote $outfile"
+    if {[llength $failures]} {
+        puts stderr "[llength $failures] failure(s), listed in $outfile"
+        exit 1
+    }
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {::rec::main $::argv} msg]} {
+        puts stderr "error: $msg"
+        exit 1
+    }
+}
