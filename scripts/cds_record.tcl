@@ -85,9 +85,10 @@ proc ::rec::figures {dir} {
     return $figs
 }
 
-# One bench at tt in the copy at `croot`, into `out`. Returns a dict: cmd, ok, figs, netlist
-# ("extracted" or "schematic", with the cells signoff ran from their schematic), dir (the run's
-# folder), tail (the last lines of the output when it failed).
+# One bench at tt in the copy at `croot`, into `out`. Returns a dict: cmd, ok (figures printed,
+# no error), figs, netlist ("extracted" or "schematic"), dir (the run's folder), tail (the last
+# lines of the output), status (signoff's exit status, non-zero also when a row is missed) and
+# missed (the rows that signoff judged missed, "row: what").
 proc ::rec::run {croot out config bench} {
     variable drawn
     set cmd "signoff sim $config $bench --corner tt --samples 0 --out $out"
@@ -110,10 +111,16 @@ proc ::rec::run {croot out config bench} {
         set netlist [expr {[llength [glob -nocomplain -directory [file join $out cells] *]] \
             ? "extracted" : "schematic"}]
     }
-    set ok [expr {!$status && [dict size $figs] > 0}]
+    # signoff exits non-zero when a row is missed; the run itself failed only where it printed
+    # no figure (a failed simulation or command prints none)
+    set ok [expr {[dict size $figs] > 0 && ![regexp {exited with} $text]}]
+    set missed {}
+    foreach {- row what} [regexp -all -inline -line {^row (\S+), missed[^:]*: (.*)$} $text] {
+        lappend missed "$row: $what"
+    }
     set tail [join [lrange [split [string trim $text] \n] end-5 end] \n]
     return [dict create cmd $cmd ok $ok figs $figs netlist $netlist dir $dir tail $tail \
-        status $status]
+        status $status missed $missed]
 }
 
 # ---- The model's IIP3 in each case.
@@ -193,6 +200,53 @@ proc ::rec::limiting {res} {
     return $text
 }
 
+# What the design case's figures say of the CDS bias: the share of the output IM3 that the
+# stages it sets carry, the swing at s against M2c's headroom, and the IIP3 differences.
+proc ::rec::reading {results} {
+    variable cases
+    set st [dict get $results design cds_stages]
+    if {$st eq "" || ![dict get $st ok]} {
+        return {}
+    }
+    set f [dict get $st figs]
+    set cds 0.0
+    set out 0.0
+    foreach n {x r cg} {
+        if {[dict exists $f stage_${n}_share]} {
+            set cds [expr {$cds + [dict get $f stage_${n}_share]}]
+        }
+    }
+    foreach n {mir aux} {
+        if {[dict exists $f stage_${n}_share]} {
+            set out [expr {$out + [dict get $f stage_${n}_share]}]
+        }
+    }
+    set L {}
+    lappend L [format "In \`design\`, the stages whose devices the CDS bias sets (the input node x, which\
+the CG pair loads; the input pair; the boost) carry together %.0f %% of the output IM3 at -20 dBm\
+per tone, and the two branches into s (M2 through M2c, the mirror) %.0f %% (extracted)." \
+        [expr {100 * $cds}] [expr {100 * $out}]]
+    set hr [dict get $results design headroom]
+    if {[fig $st s_tone_mv %.0f] ni {failed none} && [fig $hr vdsat_margin_m2c_mv %.0f] ni {failed none}} {
+        lappend L [format "There s swings %s mV per tone (%s mV at the two tones' peak, extracted) against\
+M2c's Vds - Vdsat of %s mV and M6's Vsd - Vdsat of %s mV at the operating point (schematic)." \
+            [fig $st s_tone_mv %.0f] [format %.0f [expr {2 * [dict get $f s_tone_mv]}]] \
+            [fig $hr vdsat_margin_m2c_mv %.0f] [fig $hr vdsat_margin_m6_mv %.0f]]
+    }
+    set ds [fig [dict get $results design iip3] iip3_dbm]
+    foreach {c - what} $cases {
+        if {$c eq "design"} {
+            continue
+        }
+        set v [fig [dict get $results $c iip3] iip3_dbm]
+        if {$v ni {failed none} && $ds ni {failed none}} {
+            lappend L [format "IIP3 with the design's CDS bias less IIP3 of \`%s\` (%s): %+.2f dB\
+                (extracted, the iip3 row's bench)." $c $what [expr {$ds - $v}]]
+        }
+    }
+    return $L
+}
+
 proc ::rec::markdown {commit dirty work results failures} {
     variable cases
     set L {}
@@ -241,7 +295,9 @@ schematic operating points (\`records/cds_op.sp\`) and its first lines say what 
         }
         lappend rows $r
     }
-    foreach {k label fmt} {a_boost "boost gain A at 5 GHz" %.3f rin_sizing_ohm "1/(gm1(1+A)) (ohm)" %.1f} {
+    foreach {k label fmt} {a_boost "boost gain A at 5 GHz" %.3f rin_sizing_ohm "1/(gm1(1+A)) (ohm)" %.1f
+            vdsat_margin_m2_mv "M2 Vds - Vdsat (mV)" %.0f vdsat_margin_m2c_mv "M2c Vds - Vdsat (mV)" %.0f
+            vdsat_margin_m6_mv "M6 Vsd - Vdsat (mV)" %.0f} {
         set r [list $label]
         foreach {c - -} $cases {
             lappend r [fig [dict get $results $c headroom] $k $fmt]
@@ -259,6 +315,7 @@ patched copies, into \`$work/<case>/\`." ""
     foreach {b k label fmt} {
         iip3 iip3_dbm "IIP3 (dBm), the iip3 row's bench" %.2f
         cds_stages iip3_dbm "IIP3 (dBm) at -25 and -20 dBm, the stage bench" %.2f
+        cds_stages s_tone_mv "swing at s, each tone, at -20 dBm per tone (mV)" %.0f
         sp s21_5g_db "S21 at 5 GHz (dB)" %.2f
         sp s21_min_db "S21, least 3.1-7 GHz (dB)" %.2f
         sp s11_max_db "S11, greatest 3.1-7 GHz (dB)" %.2f
@@ -281,25 +338,16 @@ patched copies, into \`$work/<case>/\`." ""
     lappend L "Runs (extracted): \`[dict get $d iip3 cmd]\`, \`[dict get $d sp cmd]\`,\
 \`[dict get $d noise cmd]\`, \`[dict get $d cds_stages cmd]\`; the comparison cases ran the same\
 commands in their patched copies, into \`$work/<case>/\`." ""
-    set ds [fig [dict get $d iip3] iip3_dbm]
-    foreach {c - what} $cases {
-        if {$c eq "design"} {
-            continue
-        }
-        set v [fig [dict get $results $c iip3] iip3_dbm]
-        if {$v ne "failed" && $ds ne "failed"} {
-            lappend L [format "- IIP3 with the design's CDS bias less IIP3 of \`%s\` (%s): %+.2f dB\
-                (extracted, the iip3 row's bench)." $c $what [expr {$ds - $v}]]
-        }
-    }
-    lappend L ""
-
     # stages
     lappend L "## The stage that limits IIP3 (extracted core)" ""
     foreach {c - -} $cases {
         lappend L "- \`$c\`: [limiting [dict get $results $c cds_stages]]."
     }
     lappend L ""
+    set r [reading $results]
+    if {[llength $r]} {
+        lappend L [join $r " "] ""
+    }
     set rows {}
     foreach {n label} {x "input node x" r "boost (M3n, M3p)" cg "input pair (M1n, M1p)"
             mir "mirror (M4, M5)" aux "M2 through M2c" s "load at s" out "output network"} {
@@ -375,6 +423,24 @@ their derivatives, paper section 3-4, eq. 21)." ""
 \`::rec::modelIip3\` in \`scripts/cds_record.tcl\` is where they are to be added." ""
     }
 
+    lappend L "## Rows missed in these runs" ""
+    set any 0
+    foreach {c - -} $cases {
+        dict for {b res} [dict get $results $c] {
+            if {$b eq "model" || $res eq ""} {
+                continue
+            }
+            foreach m [dict get $res missed] {
+                lappend L "- \`$c\` $b ([dict get $res netlist]): row $m"
+                set any 1
+            }
+        }
+    }
+    if {!$any} {
+        lappend L "None."
+    }
+    lappend L "" "signoff judged these rows of the configurations at tt while the record ran their\
+benches (stretch rows included); the record reads the figures, not the verdicts." ""
     lappend L "## Failures" ""
     if {[llength $failures] == 0} {
         lappend L "None: every run printed its figures." ""
@@ -428,7 +494,7 @@ proc ::rec::main {argv} {
             if {!$ok} {
                 dict set results $c $bench [dict create cmd "signoff sim $config $bench --corner tt\
                     --samples 0 --out [file join $work $c $bench]" ok 0 figs {} netlist $kind \
-                    dir {} tail {} status 1]
+                    dir {} tail {} status 1 missed {}]
                 continue
             }
             puts "case $c: $bench"

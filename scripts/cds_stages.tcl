@@ -54,8 +54,9 @@
 # levels and sides, and where no level counts, the bound that the floor implies, with a note.
 # Besides, each signal's own cumulative intercept P + (dB|F_n| - dB|I_n|)/2 is computed by
 # scripts/iip3.tcl's extractor on that column (node_<n>_iip3_dbm).
-# Prints iip3_dbm (the output's), stage_<n>_iip3_dbm, stage_<n>_share (at the highest level
-# where the output's IM3 counts), node_<n>_iip3_dbm, and writes stages.tsv (every level) in the
+# Prints iip3_dbm (the output's), s_tone_mv (the larger tone's amplitude at s at the highest
+# level, in mV), stage_<n>_iip3_dbm, stage_<n>_share (at the highest level where the output's IM3
+# counts), branch_<n>[_held]_iip3_dbm, node_<n>_iip3_dbm, and writes stages.tsv (every level) in the
 # folder. Exits non-zero on a missing or garbled record, a failed simulation, or a record that
 # lacks a signal.
 
@@ -331,6 +332,8 @@ proc ::cds::compute {dir margin} {
         lassign $lv P file
         set rec [bins $file]
         lassign [sides $rec $Tlo $Thi] Clo Chi Flo Fhi Ilo Ihi
+        # the swing at s: the larger tone's amplitude there (the last level is the highest)
+        set sTone [expr {1e3 * max([mag [lindex [dict get $rec s] 0]], [mag [lindex [dict get $rec s] 1]])}]
         set Frel [div [lindex [dict get $rec out] 0] [lindex [dict get $rec x] 0]]
         set lincheck [expr {[::datafile::db20 [mag $Frel]] - [::datafile::db20 [mag $gAc]]}]
         # closure: the contributions add up to the output's IM3
@@ -409,7 +412,7 @@ proc ::cds::compute {dir margin} {
     if {$top eq ""} {
         lappend notes "shares not given: no level's output IM3 clears the floor"
     }
-    set figures [list iip3_dbm $total]
+    set figures [list iip3_dbm $total s_tone_mv $sTone]
     foreach {n name} $stages {
         if {[dict exists $counted $n]} {
             lappend figures stage_${n}_iip3_dbm [dict get $best $n]
