@@ -598,6 +598,19 @@ wrdata $dir/${prefix}_floor $vec
 echo floor $hi ${prefix}_floor >> $dir/$list
 destroy all"
     }
+    # the .ac runs at the four frequencies: E1 (the source), E2 (a current into r), E1 with s held
+    set ac {}
+    foreach {file vs ir chold} {ac_e1.dat 1 0 1e-21 ac_e2.dat 0 1e-3 1e-21 ac_e1_held.dat 1 0 1e-9} {
+        lappend ac "alterparam vs=$vs
+alterparam ir=$ir
+alterparam chold=$chold
+reset
+ac lin 4 4.85e9 5.15e9
+$aclets
+wrdata $dir/$file $acvec
+destroy all"
+    }
+    set ac [join $ac \n]
     return "ledcds CDS record: two-tone run with ammeters between the blocks (scripts/cds_stages.tcl)
 .include [env SIGNOFF_HEADER]
 .include [env SIGNOFF_NETLIST]
@@ -628,30 +641,9 @@ shell rm -f $dir/stages.list $dir/held.list
 $tran
 alterparam chold=1e-9
 $held
-alterparam chold=1e-21
 alterparam pin=-40
 alterparam tone2=1
-alterparam vs=1
-alterparam ir=0
-reset
-ac lin 4 4.85e9 5.15e9
-$aclets
-wrdata $dir/ac_e1.dat $acvec
-destroy all
-alterparam vs=0
-alterparam ir=1e-3
-reset
-ac lin 4 4.85e9 5.15e9
-$aclets
-wrdata $dir/ac_e2.dat $acvec
-destroy all
-alterparam chold=1e-9
-alterparam vs=1
-alterparam ir=0
-reset
-ac lin 4 4.85e9 5.15e9
-$aclets
-wrdata $dir/ac_e1_held.dat $acvec
+$ac
 rusage totalcputime
 .endc
 .end
