@@ -25,8 +25,8 @@ namespace eval ::rec {
     variable drawn {lna_cg_pair lna_boost lna_aux lna_mirror}
     # name, patch (relative to the project, {} for none), what the case is
     variable cases {
-        design {} "the design's CDS bias (the replicas of lna_bias as drawn)"
-        equal records/cds/equal_inversion.patch "M1p and M3p at the gm/Id of M1n and M3n (no derivative superposition)"
+        design {} "the design's CDS bias, from lna_bias's replicas as designed"
+        equal records/cds/equal_inversion.patch "M1p and M3p at the gm/Id of M1n and M3n: no derivative superposition"
         equal_m1p records/cds/equal_inversion_m1p.patch "M1p alone at M1n's gm/Id, the boost pair as designed"
     }
     # config, bench, what it is

@@ -364,3 +364,16 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     1.14 V. Gain and noise rose with M2's Vds at the fast corners (sp, noise, four blocks
     extracted: S21 11.12 dB at ff_hot from 10.55, NF 4.59 dB from 4.91; 10.41 dB at the
     ss_bcs_hot crossing); power-down 0.80 uA at ff_hot.
+45. **The CDS bias is worth 0.2 dB of IIP3; the swing at s limits it** (make cds-record, tt,
+    four blocks extracted; docs/cds.md). IIP3 -4.78 dBm with the design's bias, -4.96 dBm with
+    M1p and M3p at the gm/Id of M1n and M3n (records/cds/equal_inversion.patch, applied to a copy),
+    -4.78 dBm with M1p alone there: the plan's -3 dBm at typical (22) is still missed. Cause: the
+    two branches into s carry 87 % of the output IM3 at -20 dBm per tone, M2 through M2c 76 % of it
+    (own intercept -3.4 dBm, scripts/cds_stages.tcl); with s held at AC ground the M2 branch's own
+    intercept rises from -4.3 to +4.2 dBm. s swings 190 mV per tone (380 mV at the two tones'
+    peak) against 111 mV of Vds - Vdsat in M2c and 84 mV in M6 (headroom, schematic). The stages
+    that the CDS bias sets (the input pair, the boost, the input node that the pair loads) carry
+    12 %; the boost pair sits near equal inversion as designed (gm/Id 8.66 and 8.22), and the input
+    pair's own intercept is +2.0 dBm. Fix: none yet (the record changes no design); open with the
+    stretch row: IIP3 is to be won at s (less swing for the gain, or more room for M2c and M6),
+    not by the CDS bias.
