@@ -388,7 +388,7 @@ iip3 row's two-tone bench (4.95 and 5.05 GHz, -25 and -20 dBm per tone, the floo
 one tone) on a copy of the top with 0 V ammeters where the blocks meet: the current from the CG\
 pair into q (cg), from the mirror into s (mir), from lna_aux into s (aux) and from La into s (la);\
 and it records the voltages at x, r, q, s, d6, rfout and the labelled nets a and d2. The ammeters\
-live in the record's copy, never in the product. Complex IM3 phasors at 2f1-f2 and 2f2-f1 come\
+exist only in the bench's deck, never in the product. Complex IM3 phasors at 2f1-f2 and 2f2-f1 come\
 from the last 20 ns of each record (whole periods of all four tones). The stages form a\
 feed-forward graph x -> r (boost), {x, r} -> cg (input pair), cg -> mir (mirror), x -> aux\
 (M2 through M2c), mir + aux -> s (the load at s), s -> rfout; each edge's linear transfer at the\

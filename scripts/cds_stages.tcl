@@ -1,11 +1,12 @@
 # cds_stages.tcl -- each stage's own third-order intercept in ledcds, referred to the input
 # (command bench `cds_stages` of records/cds.toml, the CDS record; outside CI).
 #
-#   tclsh scripts/cds_stages.tcl [-levels "-30 -25 -20"] [-margin 20]
+#   tclsh scripts/cds_stages.tcl [-levels "-25 -20"] [-margin 20]
 #         run by signoff once a corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and
 #         $SIGNOFF_NETLIST: writes the deck stages.sp, runs ngspice, then computes
 #   tclsh scripts/cds_stages.tcl -compute DIR [-margin 20]
-#         computes from the records already in DIR (stages.list, ac_e1.dat, ac_e2.dat)
+#         computes from the records already in DIR (stages.list, held.list, ac_e1.dat,
+#         ac_e2.dat, ac_e1_held.dat)
 #
 # The deck is benches/iip3.sp's two-tone bench (4.95 and 5.05 GHz per tone, 50 ohm source
 # behind the 100 fF pad, 50 ohm || 100 fF load, 22 ns transients, the last 20 ns analysed) on a
@@ -16,12 +17,15 @@
 #     aux  current from lna_aux's port s into s (M2 through M2c)
 #     la   current from La into s (M6's branch; recorded, part of the load at s)
 # and node voltages x, r, q, s, d6, a (labelled in lna_cg_pair), d2 (labelled in lna_aux) and
-# out (rfout). The ammeters are in the record's copy only, never in the product.
-# Records, each written with `wrdata` (time and the signals above):
+# out (rfout). The ammeters, the injection into r and the capacitor that holds s exist only in
+# this bench's deck (stages.sp in the run's folder), never in the product.
+# Records, each written with `wrdata` (time and the signals above), listed in stages.list:
 #     level P stages_lvlP      two tones of P dBm each, for P in -levels
 #     floor P stages_floor     the highest level with the 5.05 GHz tone off (numerical floor)
+# and in held.list the same with s held at AC ground by 1 nF (held_lvlP, held_floor);
 #     ac_e1.dat                .ac at 4.85, 4.95, 5.05, 5.15 GHz, the source driven (E1)
 #     ac_e2.dat                the same with a current injected into r instead (E2)
+#     ac_e1_held.dat           E1 with s held
 # (the ac files hold <signal>_re and <signal>_im columns).
 #
 # The stages form a feed-forward graph from the input node to the output:
