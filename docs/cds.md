@@ -1,0 +1,137 @@
+# The CDS record of ledcds
+
+IIP3 of the macro with the design's CDS bias and with the CDS pairs' PMOS devices at their NMOS partners' inversion level, and the stage that limits IIP3 (design review R17). Written by `make cds-record` (`tclsh scripts/cds_record.tcl docs/cds.md`, outside CI) at commit 1730bee, typical corner (tt, 1.2 V, 27 C), one run at a time, runs kept under `/tmp/cds_record`. Technique: complementary derivative superposition in the CG pair and the gm-boosting pair, after *Linearity Enhanced Noise Cancelling Low Noise Amplifier for Ultra-Wideband Application* (Patel, Koringa), section 3-1 and section 3-4 "Distortion Cancellation".
+
+Every figure names its run below its table and says whether it comes from the schematic (all five blocks as drawn in `design/`) or from the extracted core (lna_cg_pair, lna_boost, lna_aux and lna_mirror from their layouts' extracted netlists, lna_bias and the top from their schematics).
+
+## Cases
+
+| case | what | patch |
+|---|---|---|
+| `design` | the design's CDS bias, from lna_bias's replicas as designed | none |
+| `equal` | M1p and M3p at the gm/Id of M1n and M3n: no derivative superposition | `records/cds/equal_inversion.patch` |
+| `equal_m1p` | M1p alone at M1n's gm/Id, the boost pair as designed | `records/cds/equal_inversion_m1p.patch` |
+
+Each comparison case is the patch applied by the record to a temporary copy of the project; only `design/lna_bias.spice` (schematic) changes, never a drawn block. The patch sizes come from the schematic operating points (`records/cds_op.sp`) and its first lines say what each is.
+
+## Operating points (schematic)
+
+| figure | design | equal | equal_m1p |
+|---|---|---|---|
+| M1n gm/Id (1/V) | 8.22 | 8.22 | 8.22 |
+| M1p gm/Id (1/V) | 10.93 | 8.24 | 8.24 |
+| M3n gm/Id (1/V) | 8.66 | 10.78 | 8.66 |
+| M3p gm/Id (1/V) | 8.22 | 10.78 | 8.22 |
+| M1n Id (uA) | 298 | 298 | 298 |
+| M1p Id (uA) | 183 | 321 | 321 |
+| M3n Id (uA) | 777 | 409 | 777 |
+| M3p Id (uA) | 777 | 409 | 777 |
+| M1n gm (mS) | 2.45 | 2.45 | 2.45 |
+| M1p gm (mS) | 1.99 | 2.65 | 2.65 |
+| M3n gm (mS) | 6.73 | 4.41 | 6.73 |
+| M3p gm (mS) | 6.39 | 4.41 | 6.39 |
+| gm1 = gm1n + gm1p (mS) | 4.45 | 5.10 | 5.10 |
+| M4 Id (uA) | 460 | 464 | 464 |
+| M1p Vds - Vdsat (mV) | 183 | 46 | 46 |
+| M3p Vds - Vdsat (mV) | 342 | 443 | 342 |
+| replica Mr1p gm/Id (1/V) | 10.87 | 8.54 | 8.54 |
+| replica Mr3p gm/Id (1/V) | 8.18 | 10.92 | 8.18 |
+| supply current at the operating point (mA) | 12.96 | 12.61 | 12.97 |
+| boost gain A at 5 GHz | 1.190 | 0.845 | 1.188 |
+| 1/(gm1(1+A)) (ohm) | 102.7 | 106.4 | 89.7 |
+| M2 Vds - Vdsat (mV) | 70 | 70 | 70 |
+| M2c Vds - Vdsat (mV) | 111 | 111 | 111 |
+| M6 Vsd - Vdsat (mV) | 84 | 84 | 84 |
+
+Runs (schematic): `signoff sim records/cds_sch.toml cds_op --corner tt --samples 0 --out /tmp/cds_record/design/cds_op` and `signoff sim signoff/ledcds_sch.toml headroom --corner tt --samples 0 --out /tmp/cds_record/design/headroom`; the comparison cases ran the same commands in their patched copies, into `/tmp/cds_record/<case>/`.
+
+## The macro (extracted core)
+
+| figure | design | equal | equal_m1p |
+|---|---|---|---|
+| IIP3 (dBm), the iip3 row's bench | -4.78 | -4.96 | -4.78 |
+| IIP3 (dBm) at -25 and -20 dBm, the stage bench | -4.78 | -4.96 | -4.78 |
+| swing at s, each tone, at -20 dBm per tone (mV) | 190 | 193 | 190 |
+| S21 at 5 GHz (dB) | 12.75 | 12.95 | 12.76 |
+| S21, least 3.1-7 GHz (dB) | 11.89 | 12.10 | 11.87 |
+| S11, greatest 3.1-7 GHz (dB) | -7.70 | -7.59 | -7.83 |
+| NF at 5 GHz (dB) | 3.53 | 3.37 | 3.46 |
+| NF, greatest 3.1-7 GHz (dB) | 4.02 | 3.83 | 3.95 |
+
+Runs (extracted): `signoff sim signoff/ledcds.toml iip3 --corner tt --samples 0 --out /tmp/cds_record/design/iip3`, `signoff sim signoff/ledcds.toml sp --corner tt --samples 0 --out /tmp/cds_record/design/sp`, `signoff sim signoff/ledcds.toml noise --corner tt --samples 0 --out /tmp/cds_record/design/noise`, `signoff sim records/cds.toml cds_stages --corner tt --samples 0 --out /tmp/cds_record/design/cds_stages`; the comparison cases ran the same commands in their patched copies, into `/tmp/cds_record/<case>/`.
+
+## The stage that limits IIP3 (extracted core)
+
+- `design`: the swing at s, through M2c's drain: M2 through M2c, with 76 % of the output IM3 (own intercept -3.4 dBm); in its own current the branch's own intercept is -4.3 dBm with s free and 4.2 dBm with s held at AC ground.
+- `equal`: the swing at s, through M2c's drain: M2 through M2c, with 75 % of the output IM3 (own intercept -3.6 dBm); in its own current the branch's own intercept is -4.4 dBm with s free and 4.2 dBm with s held at AC ground.
+- `equal_m1p`: the swing at s, through M2c's drain: M2 through M2c, with 71 % of the output IM3 (own intercept -3.2 dBm); in its own current the branch's own intercept is -4.1 dBm with s free and 4.6 dBm with s held at AC ground.
+
+In `design`, the stages whose devices the CDS bias sets (the input node x, which the CG pair loads; the input pair; the boost) carry together 12 % of the output IM3 at -20 dBm per tone, and the two branches into s (M2 through M2c, the mirror) 87 % (extracted). There s swings 190 mV per tone (380 mV at the two tones' peak, extracted) against M2c's Vds - Vdsat of 111 mV and M6's Vsd - Vdsat of 84 mV at the operating point (schematic). IIP3 with the design's CDS bias less IIP3 of `equal` (M1p and M3p at the gm/Id of M1n and M3n: no derivative superposition): +0.18 dB (extracted, the iip3 row's bench). IIP3 with the design's CDS bias less IIP3 of `equal_m1p` (M1p alone at M1n's gm/Id, the boost pair as designed): +0.00 dB (extracted, the iip3 row's bench).
+
+Each stage's own intercept referred to the input (dBm) / its share of the output IM3 (at -20 dBm per tone):
+
+| stage | design | equal | equal_m1p |
+|---|---|---|---|
+| input node x | 1.1 / 0.05 | 2.0 / 0.09 | 1.0 / 0.07 |
+| boost (M3n, M3p) | 12.9 / -0.01 | 11.6 / -0.00 | 13.3 / -0.01 |
+| input pair (M1n, M1p) | 2.0 / 0.08 | 3.6 / 0.05 | 1.9 / 0.08 |
+| mirror (M4, M5) | 3.5 / 0.12 | 3.4 / 0.12 | 2.8 / 0.15 |
+| M2 through M2c | -3.4 / 0.76 | -3.6 / 0.75 | -3.2 / 0.71 |
+| load at s | 21.7 / 0.00 | 21.1 / 0.00 | 21.4 / 0.00 |
+| output network | 20.2 / -0.00 | 21.0 / 0.00 | 20.8 / -0.00 |
+
+The two branches into s in their own currents (own intercept, dBm), and each signal's cumulative intercept P + (F - IM3)/2 (dBm):
+
+| signal | design | equal | equal_m1p |
+|---|---|---|---|
+| M2 branch, s free | -4.3 | -4.4 | -4.1 |
+| M2 branch, s held | 4.2 | 4.2 | 4.6 |
+| mirror branch, s free | -3.5 | -3.9 | -4.0 |
+| mirror branch, s held | 4.5 | 1.4 | 0.5 |
+| node x | 1.2 | 2.1 | 1.1 |
+| node r | 2.3 | 0.4 | 2.3 |
+| node a | -4.0 | -1.8 | -2.6 |
+| node q | -4.1 | -2.3 | -3.0 |
+| node d2 | -5.4 | -5.3 | -5.4 |
+| node s | -4.8 | -5.0 | -4.8 |
+| node rfout | -4.8 | -5.0 | -4.8 |
+| current cg (into q) | -4.3 | -3.0 | -4.2 |
+| current mir (M5) | -6.5 | -6.1 | -6.6 |
+| current aux (M2c) | -4.7 | -4.9 | -4.6 |
+| current la (M6 branch) | -4.7 | -4.9 | -4.7 |
+
+Run (extracted): `signoff sim records/cds.toml cds_stages --corner tt --samples 0 --out /tmp/cds_record/design/cds_stages` and the same in each patched copy; the per-level table is `stages.tsv` in each run's folder.
+
+### How the stage figures are derived
+
+The stage bench (`scripts/cds_stages.tcl`, command bench of `records/cds.toml`) runs the iip3 row's two-tone bench (4.95 and 5.05 GHz, -25 and -20 dBm per tone, the floor at -20 dBm with one tone) on a copy of the top with 0 V ammeters where the blocks meet: the current from the CG pair into q (cg), from the mirror into s (mir), from lna_aux into s (aux) and from La into s (la); and it records the voltages at x, r, q, s, d6, rfout and the labelled nets a and d2. The ammeters exist only in the bench's deck, never in the product. Complex IM3 phasors at 2f1-f2 and 2f2-f1 come from the last 20 ns of each record (whole periods of all four tones). The stages form a feed-forward graph x -> r (boost), {x, r} -> cg (input pair), cg -> mir (mirror), x -> aux (M2 through M2c), mir + aux -> s (the load at s), s -> rfout; each edge's linear transfer at the IM3 frequencies comes from two .ac runs (the source driven; a current injected into r), and a stage's own IM3 is its output's IM3 less what its inputs' IM3 explains through those transfers. Carried to rfout by the graph's gain downstream, the stages' contributions add up to the output's IM3 exactly (the bench checks it). A stage's intercept is P + (F_out - C)/2 in dB: the IIP3 the macro would have if that stage made its only IM3; its share is the part of the output's IM3 phasor it carries (shares add up to 1, a negative one cancels). A figure counts where the contribution is 20 dB above the same algebra applied to the one-tone floor record (design review R8); where none does, the floor's bound is given, as the iip3 extractor does. The branch figures read the M2 branch and the mirror branch in their own currents (own IM3 against the x or cg current), once with s free and once with s held at AC ground by 1 nF in the bench, which takes the swing at s off M2c's and M5's drains: the difference is what the swing at s costs.
+
+## On the model
+
+The Verilog-A model's IIP3 in each case (its cubic coefficient from the block gains and their derivatives, paper section 3-4, eq. 21).
+
+| case | model IIP3 (dBm) |
+|---|---|
+| `design` | not run |
+| `equal` | not run |
+| `equal_m1p` | not run |
+
+Not run: the model and its `model` bench are not wired into this record yet; `::rec::modelIip3` in `scripts/cds_record.tcl` is where they are to be added.
+
+## Rows missed in these runs
+
+- `design` headroom (schematic): row input_sizing: 102.717 ohm (at least 45, at most 55) at tt
+- `design` iip3 (extracted): row iip3_stretch: -4.77548 dBm (at least 0) at tt
+- `design` sp (extracted): row s11_stretch: -7.701358 dB (at most -10) at tt
+- `equal` headroom (schematic): row input_sizing: 106.362 ohm (at least 45, at most 55) at tt
+- `equal` iip3 (extracted): row iip3_stretch: -4.96008 dBm (at least 0) at tt
+- `equal` sp (extracted): row s11_stretch: -7.594981 dB (at most -10) at tt
+- `equal_m1p` headroom (schematic): row input_sizing: 89.6751 ohm (at least 45, at most 55) at tt
+- `equal_m1p` iip3 (extracted): row iip3_stretch: -4.77998 dBm (at least 0) at tt
+- `equal_m1p` sp (extracted): row s11_stretch: -7.826388 dB (at most -10) at tt
+
+signoff judged these rows of the configurations at tt while the record ran their benches (stretch rows included); the record reads the figures, not the verdicts.
+
+## Failures
+
+None: every run printed its figures.
