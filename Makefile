@@ -16,7 +16,7 @@ BLOCKS  := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 SCHCONF := signoff/ledcds_sch.toml
-BENCHES := sp noise iip3 wake pd loops seq_rtl blk_cg_pair blk_boost blk_aux blk_mirror blk_bias blk_seq
+BENCHES := sp noise iip3 wake pd loops model seq_rtl blk_cg_pair blk_boost blk_aux blk_mirror blk_bias blk_seq
 SCHBENCHES := headroom
 export TMPDIR := /tmp
 
@@ -24,7 +24,12 @@ export TMPDIR := /tmp
 
 all: build layout typical
 
-build: build/seq/ledcds_seq.vvp
+build: build/seq/ledcds_seq.vvp build/model/ledcds.osdi
+
+# The Verilog-A model, compiled by OpenVAF (the model bench makes it too when it is missing).
+build/model/ledcds.osdi: model/ledcds.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # The sequencer as d_cosim loads it (one input and one output vector).
 build/seq/ledcds_seq.vvp: rtl/ledcds_seq.sv rtl/ledcds_seq_cosim.sv

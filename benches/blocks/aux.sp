@@ -22,6 +22,12 @@ ledcds block bench: lna_aux with the output load of the macro, impedance at s an
 *              for 1 V AC behind the 50 ohm port. This is M2's transconductance as x sees it,
 *              through the gate coupling C2 against M2's own gate capacitance (C2 / (C2 + Cgs2)
 *              ~0.9), not the device's gm
+*   gs_ms      conductance of the blocks at s at 5 GHz: Re(Y_s - Y_La - Y_out) (as cs_ff)
+*   gd6_ms, cd6_ff   admittance of the block's d6 pin at 5 GHz (M6's drain and the loop), from
+*              the current that La carries into it (ammeter vmla) over v(d6)
+*   g2_re_ms, g2_im_ms   i_s / v(x) at 5 GHz with s at AC ground (as gm2_ms), real and imaginary
+*   gxa_ms, cxa_ff   admittance of the block's x pin at 5 GHz (M2's gate through C2 and its bias
+*              resistor), through the ammeter vmx, with s at AC ground
 *   vs_v       DC level of s
 .include design/ledcds.spice
 .include design/lna_cg_pair.spice
@@ -38,7 +44,8 @@ riref iref 0 1meg
 xbias iref vdd 0 vb1n vb1p vb3n vb3p vb2 vb2c vb6 q rfout vdd 0 lna_bias
 
 * the block, its s pin through the ammeter vmaux
-xaux x sa d6 vb2 vb2c vb6 vdd vdd 0 lna_aux
+xaux xa sa d6 vb2 vb2c vb6 vdd vdd 0 lna_aux
+vmx x xa dc 0
 vmaux s sa dc 0
 * input network of the macro: the 50 ohm port (AC drive for gm2 only), the pad, L1
 vsrc src 0 dc 0 ac 0
@@ -76,15 +83,40 @@ let rs_ohm = mag(v(s))
 let cs_ff = 1e15*imag(ys - yla - ylo)/(2*pi*real(frequency))
 set rs_ohm = "$&rs_ohm"
 set cs_ff = "$&cs_ff"
+let gs_ms = 1e3*real(ys - yla - ylo)
+let yd6 = -i(vmla)/v(d6)
+let gd6_ms = 1e3*real(yd6)
+let cd6_ff = 1e15*imag(yd6)/(2*pi*real(frequency))
+set gs_ms = "$&gs_ms"
+set gd6_ms = "$&gd6_ms"
+set cd6_ff = "$&cd6_ff"
 * gm2: s at AC ground, 1 V AC behind the port, no test current
 alter csh = 1
 alter is acmag = 0
 alter vsrc acmag = 1
+ac lin 1 5e9 5e9
+let g2 = i(vmaux)/v(x)
+let g2_re_ms = 1e3*real(g2)
+let g2_im_ms = 1e3*imag(g2)
+let yxa = i(vmx)/v(x)
+let gxa_ms = 1e3*real(yxa)
+let cxa_ff = 1e15*imag(yxa)/(2*pi*real(frequency))
+set g2_re_ms = "$&g2_re_ms"
+set g2_im_ms = "$&g2_im_ms"
+set gxa_ms = "$&gxa_ms"
+set cxa_ff = "$&cxa_ff"
 ac lin 1 100e6 100e6
 let gm2_ms = 1e3*mag(i(vmaux)/v(x))
 echo "rs_ohm = $rs_ohm"
 echo "cs_ff = $cs_ff"
 echo "gm2_ms = $&gm2_ms"
+echo "gs_ms = $gs_ms"
+echo "gd6_ms = $gd6_ms"
+echo "cd6_ff = $cd6_ff"
+echo "g2_re_ms = $g2_re_ms"
+echo "g2_im_ms = $g2_im_ms"
+echo "gxa_ms = $gxa_ms"
+echo "cxa_ff = $cxa_ff"
 echo "vs_v = $vs_v"
 rusage totalcputime
 .endc

@@ -22,6 +22,10 @@ ledcds block bench: lna_cg_pair under its real load, figures at 5 GHz
 *                C_A's plates, the wire load at q). This k is counted at the mirror's pin, so
 *                the mirror gain that goes with it is blk_mirror's n_ratio (current gain from
 *                the mirror's own pin), not nq_ratio (from node q, the pair's shunts included).
+*   gq_re_ms, gq_im_ms   the CG path's transconductance into the mirror at 5 GHz: the current
+*                that leaves the pair's q pin for the mirror (ammeter vmq) per volt at x, the boost
+*                driving the gates (k gm1 (1 + A) of the model, model/ledcds.va), real and
+*                imaginary parts
 *   vb1n_v, vb1p_v   CG gate bias lines from lna_bias
 *   vs_dc_v      the DC level at which s is pinned (from the whole macro)
 .include design/ledcds.spice
@@ -78,6 +82,11 @@ let cx_ff = 1e15*imag(yx)/(2*pi*real(frequency))
 set a_boost = "$&a_boost"
 set gin_ms = "$&gin_ms"
 set cx_ff = "$&cx_ff"
+let gq = i(vmq)/v(x)
+let gq_re_ms = 1e3*real(gq)
+let gq_im_ms = 1e3*imag(gq)
+set gq_re_ms = "$&gq_re_ms"
+set gq_im_ms = "$&gq_im_ms"
 * run B: x at AC ground, 1 A AC into a; i(vmq) flows from the pair's q pin into the mirror
 alter vx acmag = 0
 alter ia acmag = 1
@@ -87,6 +96,8 @@ echo "a_boost = $a_boost"
 echo "gin_ms = $gin_ms"
 echo "cx_ff = $cx_ff"
 echo "k_share = $&k_share"
+echo "gq_re_ms = $gq_re_ms"
+echo "gq_im_ms = $gq_im_ms"
 echo "vb1n_v = $vb1n_v"
 echo "vb1p_v = $vb1p_v"
 echo "vs_dc_v = $s_v"

@@ -15,6 +15,10 @@ ledcds block bench: lna_mirror with the real CG pair at q, current gain and its 
 *              gain with the CG pair's shunts at q (C_A into Rb, M1p's drain) included
 *   fq_ghz     frequency where |i_out / i_q| falls 3 dB below its 100 MHz value (0.1 to 100 GHz,
 *              40 points a decade, linear interpolation; the first falling crossing)
+*   n5_re, n5_im   i_out / i_pin at 5 GHz (the mirror's own gain at the band centre, from its pin),
+*              real and imaginary parts: the model's mirror pole (model/ledcds.va) is fitted to it
+*   gpin_ms    Re(i_pin / v(q)) at 100 MHz: the conductance of the mirror's input pin (the
+*              diode M4's gm, for the model's noise)
 *   n_dc       DC current ratio: the current that the output s sinks (through vs) over the
 *              current into the input pin (through vmq), at the operating point: M5's drains
 *              over M4's, the gates drawing no DC current
@@ -90,6 +94,15 @@ else
   echo "fq_ghz: no 3 dB crossing below 100 GHz"
 end
 echo "n_dc = $n_dc"
+let gpin_ms = 1e3*real(i(vmq)[0]/v(q)[0])
+echo "gpin_ms = $&gpin_ms"
+* the mirror's own gain from its pin at 5 GHz
+ac lin 1 5e9 5e9
+let n5 = -i(vs)/i(vmq)
+let n5_re = real(n5)
+let n5_im = imag(n5)
+echo "n5_re = $&n5_re"
+echo "n5_im = $&n5_im"
 rusage totalcputime
 .endc
 .end
