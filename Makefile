@@ -8,6 +8,9 @@
 #                 recorded in docs/crossings.md
 #   make layout   each drawn block, layout/<block>.tcl (Magic), into build/layout/<block>.gds
 #   make layout-png   docs/layout_<block>.png from each block's GDS (KLayout's module)
+#   make wake-hold  wake-up against the sequencer's hold (0, 1, 6, 15) on the whole circuit at
+#                 tt, the four blocks extracted (outside CI, ~25 min on 4 cores), recorded in
+#                 runs/wake_hold.md with its command (scripts/record.tcl)
 SHELL   := /bin/bash
 CONFIG  := signoff/ledcds.toml
 # the analog configurations of the drawn blocks (signoff/lna_<block>.toml)
@@ -20,7 +23,7 @@ BENCHES := sp noise iip3 wake pd loops model seq_rtl blk_cg_pair blk_boost blk_a
 SCHBENCHES := headroom
 export TMPDIR := /tmp
 
-.PHONY: all build test typical check plots layout layout-png crossings clean
+.PHONY: all build test typical check plots layout layout-png crossings wake-hold clean
 
 all: build layout typical
 
@@ -97,3 +100,9 @@ plots: build
 
 clean:
 	rm -rf build
+
+# Wake-up against hold (design review R7), outside CI: records/wake_hold.toml adds the bench.
+wake-hold: build layout
+	tclsh scripts/record.tcl runs/wake_hold.md "Wake-up against the sequencer's hold, whole circuit, tt, four blocks extracted" \
+	  sh -c 'signoff sim records/wake_hold.toml wake_hold --corner tt --at seq_hold=0,1,6,15 -j 4 --out build/wake_hold \
+	  && for f in build/wake_hold/spec/wake_hold/*/post.log; do echo "$$f:"; cat "$$f"; done'
