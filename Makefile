@@ -8,6 +8,10 @@
 #                 recorded in docs/crossings.md
 #   make layout   each drawn block, layout/<block>.tcl (Magic), into build/layout/<block>.gds
 #   make layout-png   docs/layout_<block>.png from each block's GDS (KLayout's module)
+#   make iip3-sweep  IIP3 of the Verilog-A model against frequency (3.1-7 GHz; tt, ss_hot,
+#                 ff_cold), recorded in runs/iip3_sweep.md and .csv (outside CI)
+#   make blocker  the model's gain and NF estimate for 4 and 6.5 GHz tones beside a 5.5 GHz
+#                 blocker (tt), recorded in runs/blocker.md and .csv (outside CI)
 #   make wake-hold  wake-up against the sequencer's hold (0, 1, 6, 15) on the whole circuit at
 #                 tt, the four blocks extracted (outside CI, ~25 min on 4 cores), recorded in
 #                 runs/wake_hold.md with its command (scripts/record.tcl)
@@ -23,7 +27,7 @@ BENCHES := sp noise iip3 wake pd loops model seq_rtl blk_cg_pair blk_boost blk_a
 SCHBENCHES := headroom
 export TMPDIR := /tmp
 
-.PHONY: all build test typical check plots layout layout-png crossings wake-hold clean
+.PHONY: all build test typical check plots layout layout-png crossings wake-hold iip3-sweep blocker clean
 
 all: build layout typical
 
@@ -106,3 +110,12 @@ wake-hold: build layout
 	tclsh scripts/record.tcl runs/wake_hold.md "Wake-up against the sequencer's hold, whole circuit, tt, four blocks extracted" \
 	  sh -c 'signoff sim records/wake_hold.toml wake_hold --corner tt --at seq_hold=0,1,6,15 -j 4 --out build/wake_hold \
 	  && for f in build/wake_hold/spec/wake_hold/*/post.log; do echo "$$f:"; cat "$$f"; done'
+
+# Long records on the Verilog-A model (outside CI), each fitted first by the model bench.
+iip3-sweep: build layout
+	tclsh scripts/record.tcl runs/iip3_sweep.md "IIP3 of the Verilog-A model against frequency" \
+	  tclsh scripts/model_runs.tcl iip3-sweep -corners "tt ss_hot ff_cold" -csv runs/iip3_sweep.csv
+
+blocker: build layout
+	tclsh scripts/record.tcl runs/blocker.md "A 5.5 GHz WLAN blocker against 4 and 6.5 GHz wanted tones, Verilog-A model, tt" \
+	  tclsh scripts/model_runs.tcl blocker -corner tt -csv runs/blocker.csv

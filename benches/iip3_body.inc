@@ -5,6 +5,8 @@
 .option method=gear reltol=1e-4
 
 .param pin=-40 tone2=1
+* the two tones (an including deck may set other values after its include: the last .param wins)
+.param f_lo=4.95e9 f_hi=5.05e9
 * open-circuit amplitude per tone for the available power pin (dBm) into 50 ohm
 .param va={sqrt(8*50*1e-3*pwr(10,pin/10))}
 
@@ -14,8 +16,8 @@ riref iref 0 1meg
 xben en vdd vdd 0 sg13g2_buf_4
 xbcl clamp 0 vdd 0 sg13g2_buf_4
 xdut rfin rfout iref en clamp vdd 0 ledcds
-vt1 src1 0 dc 0 sin(0 {va} 4.95e9)
-vt2 src src1 dc 0 sin(0 {va*tone2} 5.05e9)
+vt1 src1 0 dc 0 sin(0 {va} {f_lo})
+vt2 src src1 dc 0 sin(0 {va*tone2} {f_hi})
 rsrc src rfin 50
 cpad rfin 0 100f
 cmix rfout 0 100f

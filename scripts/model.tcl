@@ -152,7 +152,8 @@ proc ::model::finish {job} {
         error "ngspice failed on $name: $msg (see $log)"
     }
     foreach pattern {{^\s*(error|fatal)\M.*$} {^.*[Tt]imestep too small.*$} {^.*simulation\(s\) aborted.*$}
-                     {^.*no such vector.*$}} {
+                     {^.*no such vector.*$} {^.*interrupted due to error.*$} {^.*unable to open input file.*$}
+                     {^.*no such command.*$} {^\s*undefined parameter.*$} {^.*unable to find definition of model.*$}} {
         if {[regexp -line -nocase $pattern $out bad]} {
             error "ngspice on $name: [string trim $bad] (see $log)"
         }
