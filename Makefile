@@ -12,6 +12,7 @@
 #                 ff_cold), recorded in runs/iip3_sweep.md and .csv (outside CI)
 #   make blocker  the model's gain and NF estimate for 4 and 6.5 GHz tones beside a 5.5 GHz
 #                 blocker (tt), recorded in runs/blocker.md and .csv (outside CI)
+#   make plots-model  docs/iip3_sweep.png and docs/blocker.png from the records in runs/
 #   make wake-hold  wake-up against the sequencer's hold (0, 1, 6, 15) on the whole circuit at
 #                 tt, the four blocks extracted (outside CI, ~25 min on 4 cores), recorded in
 #                 runs/wake_hold.md with its command (scripts/record.tcl)
@@ -27,7 +28,7 @@ BENCHES := sp noise iip3 wake pd loops model seq_rtl blk_cg_pair blk_boost blk_a
 SCHBENCHES := headroom
 export TMPDIR := /tmp
 
-.PHONY: all build test typical check plots layout layout-png crossings wake-hold iip3-sweep blocker clean
+.PHONY: all build test typical check plots layout layout-png crossings wake-hold iip3-sweep blocker plots-model clean
 
 all: build layout typical
 
@@ -119,3 +120,6 @@ iip3-sweep: build layout
 blocker: build layout
 	tclsh scripts/record.tcl runs/blocker.md "A 5.5 GHz WLAN blocker against 4 and 6.5 GHz wanted tones, Verilog-A model, tt" \
 	  tclsh scripts/model_runs.tcl blocker -corner tt -csv runs/blocker.csv
+
+plots-model:
+	tclsh scripts/plots_model.tcl

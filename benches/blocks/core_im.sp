@@ -8,8 +8,9 @@ ledcds block bench: the five blocks' Taylor coefficients at x and s from a two-t
 * stage and the mirror draw from s (ammeters vmsa, vmsm). Tones at 4.8 and 5.2 GHz, amp_x each,
 * starting from the operating point as sines (no step at x); the record's last 2.5 ns hold whole
 * periods of the tones (12, 13), of the IM3 products at 4.4 and 5.6 GHz (11, 14) and of the sum
-* at 10 GHz (25). Taken over 2.5 ns ending at 5 ns or at 12 ns, and over 10 ns, the coefficients
-* agreed within 1 % (tt, extracted): the first 2.5 ns settle the start. Writes core_im.dat (time,
+* at 10 GHz (25). Over 2.5, 5 and 10 ns ending at 12 ns, a1 and a3 of both currents and a2 of
+* the current at s agreed within 1 %, the input current's small a2 within 15 % (tt, extracted):
+* the first 2.5 ns settle the start. Writes core_im.dat (time,
 * v(x), i_x, i_s) for scripts/model_fit.tcl (::model_fit::taylor), which takes a3 from the IM3
 * bins and a2 from the sum bin, referred to the tones' phases:
 *     a3 = (4/3) |P(2f1 - f2)| / amp^3,   a2 = |P(f1 + f2)| / amp^2   (with their signs)
