@@ -8,6 +8,8 @@
 #                 recorded in docs/crossings.md
 #   make layout   each drawn block, layout/<block>.tcl (Magic), into build/layout/<block>.gds
 #   make layout-png   docs/layout_<block>.png from each block's GDS (KLayout's module)
+#   make flow     the sequencer through the stock OpenROAD flow into build/flow/ (the seq_flow
+#                 bench's figures), and docs/flow_seq.png of the routed layout
 SHELL   := /bin/bash
 CONFIG  := signoff/ledcds.toml
 # the analog configurations of the drawn blocks (signoff/lna_<block>.toml)
@@ -20,7 +22,7 @@ BENCHES := sp noise iip3 wake pd loops seq_rtl blk_cg_pair blk_boost blk_aux blk
 SCHBENCHES := headroom
 export TMPDIR := /tmp
 
-.PHONY: all build test typical check plots layout layout-png crossings clean
+.PHONY: all build test typical check plots layout layout-png crossings flow clean
 
 all: build layout typical
 
@@ -86,6 +88,12 @@ crossings: build
 	tclsh scripts/crossings.tcl docs/crossings.md \
 	  crossings/ledcds.toml:blk_cg_pair,blk_boost,blk_aux,blk_mirror,blk_bias,sp,noise \
 	  crossings/ledcds_sch.toml:headroom
+
+# The sequencer's flow (flow/config.mk, docs/flow.md): slack at the slow and fast corners and the
+# router's violations, as the seq_flow bench prints them, then a picture of the routed layout.
+flow:
+	tclsh scripts/seq_flow.tcl
+	$(PYTHON_EXE) scripts/layout_png.py build/flow/results/ihp-sg13g2/ledcds_seq/base/6_final.gds docs/flow_seq.png
 
 plots: build
 	tclsh scripts/plots.tcl

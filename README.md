@@ -118,6 +118,7 @@ Two commands, from the project's root:
     make          # builds the sequencer image and runs every bench once at the typical corner
     make check    # CI: tcltest of the extractors, the sequencer benches, the layouts, `signoff run` of every configuration in signoff/, the pending list
     make crossings  # block benches, sp, noise and headroom at the range crossings, into docs/crossings.md (outside CI)
+    make flow     # the sequencer through the stock OpenROAD flow into build/flow/: slack at the slow and fast corners, routing violations (docs/flow.md)
 
 `make plots` redraws the datasheet's curves (needs gnuplot). `make layout` runs each
 `layout/<block>.tcl` in Magic into `build/layout/<block>.gds` and adds the resistor layers that
