@@ -1,0 +1,91 @@
+# The sequencer through the stock OpenROAD flow
+
+`rtl/ledcds_seq.sv` (the wake-up sequencer) goes through the stock OpenROAD flow scripts (ORFS,
+`$FLOW_HOME`) on ihp-sg13g2 with the sg13g2_stdcell library, from synthesis to a routed, filled
+GDS. One command runs it and reads its figures:
+
+    tclsh scripts/seq_flow.tcl        # or: make flow (also draws docs/flow_seq.png)
+
+It empties `build/flow/` and runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk
+WORK_HOME=build/flow NUM_CORES=2` there (nothing is written under `$FLOW_HOME`), then prints
+
+    setup_slack_ns = worst setup slack over the slow and fast corners
+    hold_slack_ns = worst hold slack over the slow and fast corners
+    route_violations = the detailed router's violation count after its last iteration
+
+from the flow's own reports: the final timing of the routed design with extracted parasitics at
+each corner (`6_finish_corners.rpt`, written inside the flow's last step by
+`flow/final_corners.tcl`), the router's log (`5_2_route.log`) and its DRC report
+(`5_route_drc.rpt`, whose count must equal the log's). It exits non-zero, without printing a
+figure, when the flow fails, a report is missing, or a section it needs is missing or not a
+number; `tests/seq_flow.test` holds the cases. The `seq_flow` command bench of
+`signoff/ledcds.toml` runs it for the rows `seq_setup_slack`, `seq_hold_slack` and `seq_route`.
+
+## Settings (`flow/config.mk`, `flow/constraint.sdc`)
+
+| setting | value | why |
+|---|---|---|
+| corners | `CORNERS = slow fast`: slow 1.08 V 125 C, fast 1.32 V −40 C (SLOW_LIB_FILES, FAST_LIB_FILES) | the flow repairs and reports both, not one |
+| clock | 50 MHz on `clk` (20 ns), uncertainty 0.2 ns setup, 0.05 ns hold | the macro's clock |
+| derate | `set_timing_derate` 0.95 early, 1.05 late, on cell and net delays | 5 % on-chip variation |
+| `en` | its own exception: `set_max_delay 2.0 -ignore_clock_latency -from en`, `set_false_path -hold -from en`, no input delay | design review R9: `en` is asynchronous and reaches only the flops' clear; its fall clears at once and its release is resolved by the two-flop synchroniser, so recovery and removal against `clk` are no real checks. The 2 ns bound keeps the clear's path short (clamp within 5 ns of `en` falling, row `seq_pd_clamp_time`) |
+| `rst_n` | the same exception as `en` | it shares the clear (`clr_n = rst_n & en`) |
+| `hold[3:0]` | input delay 4 ns max (20 %), 1 ns min | from the configuration register on the same clock |
+| outputs | output delay 4 ns max, 0 min; 10 fF load | the bias switches and the clamp |
+| inputs | driven by sg13g2_buf_4 | the neighbouring logic |
+| floorplan | die 140 × 140 µm, core 20–120 µm | the platform's power ring needs a core of 100 µm or more, 20 µm inside the die |
+| tracks | 0.48 µm in x, 0.42 µm in y on Metal1–Metal5 (`flow/make_tracks.tcl`); global-routing adjustment 0.3 (`flow/fastroute.tcl`) | the platform's tracks miss the cells' grid |
+| clock tree | `CTS_CLUSTER_SIZE = 8`, `CTS_BUF_DISTANCE = 100` | Liberty's fanout limit of 8 binds the tree too |
+| hold repair | `HOLD_SLACK_MARGIN = 0.05` | margin between the flow's estimate and the final extracted timing |
+| fill | `FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2` | no decap cells |
+| threads | `NUM_CORES = 2` | the machine is shared |
+
+## Figures
+
+Run: `signoff sim signoff/ledcds.toml seq_flow --corner tt` at commit c667c2e (which runs
+`tclsh scripts/seq_flow.tcl`), on this 8-core machine shared with other jobs (load average about
+9). Figures from the routed layout with the flow's own extraction (OpenRCX), timed by the flow's
+OpenSTA with both corners in one session.
+
+| figure | slow | fast | printed (worst) |
+|---|---|---|---|
+| setup slack, all paths | 1.2579 ns | 1.7127 ns | `setup_slack_ns = 1.2579` |
+| hold slack | 0.2432 ns | 0.0731 ns | `hold_slack_ns = 0.0731` |
+| setup slack of the clock group (register to output `clamp`) | 14.69 ns | 15.35 ns | — |
+
+- The worst setup path is the 2 ns bound from `en` to the clear pin of `cnt[1]` (arrival
+  0.44 ns at slow, recovery time 0.30 ns); register-to-register setup slack is 18.27 ns at slow.
+- The worst hold path is `sync1` to `sync2` at the fast corner; the flow's hold repair found no
+  violation after the clock tree or after global routing.
+- `route_violations = 0`: the detailed router went 18, 3, 1, 0 over four iterations. The
+  antenna check after routing found 0 net and 0 pin violations.
+- Cells: 66 without fill (8 flops, 37 multi-input gates, 9 inverters, 9 port buffers, 3 clock
+  buffers), 911 µm² (10 % of the core); 2366 fill cells. Synthesis gave 54 cells, 802 µm².
+- Worst IR drop of the flow's analysis at slow: 0.12 mV on VDD, 0.21 mV on VSS.
+- Wall time: 73 s for the flow (printed by the script, 2 threads), 74 s for the `signoff sim`
+  run; the flow's own steps add up to 27 s (detailed routing 10 s, clock tree 8 s, global
+  routing 5 s), the rest is the flow's start-up at each step.
+
+![routed sequencer](flow_seq.png)
+
+The routed layout from the same run (`make flow`'s picture of `6_final.gds`): the power ring on
+TopMetal1/TopMetal2 around the 100 µm core, the cells in the lower middle.
+
+## Not checked
+
+- signoff's own timing, layout and level checks of a digital block: `signoff/ledcds.toml` is of
+  kind `models`, so the three rows take the flow's figures as printed. The flow times both corners
+  in one OpenROAD session with its own extraction rules, where signoff would time one corner at a
+  time with its own extraction; port budgets are against the ideal clock, not the tree's mean
+  arrival.
+- The path from `en` through the flops' clear to `clamp`: OpenSTA does not time through
+  preset and clear arcs by default (`sta::preset_clr_arcs_enabled` reads 0 here), so the flow
+  bounds only `en` to the clear pins. The timeline bench `blk_seq` (rows `seq_bias_en_time`,
+  `seq_pd_clamp_time`) simulates the RTL in Icarus with kit standard cells on its pins, not this
+  routed netlist.
+- DRC of the GDS: not in the bench. ORFS's `make drc` (the platform's sg13g2_minimal KLayout deck)
+  run once on the same build gave 15 errors, all global density and fill-coverage rules (Activ,
+  GatPoly, Metal1–Metal5, TopMetal1–2) of a 140 µm die without metal fill; no width, spacing or
+  enclosure error. Density is the concern of the chip that holds the macro.
+- LVS (the flow's `make lvs` fails as installed), a gate-level simulation of `6_final.v`, and the
+  sequencer's place in the LNA's floorplan (its pins are where the flow's pin placer put them).
