@@ -16,6 +16,8 @@
 #   make wake-hold  wake-up against the sequencer's hold (0, 1, 6, 15) on the whole circuit at
 #                 tt, the four blocks extracted (outside CI, ~25 min on 4 cores), recorded in
 #                 runs/wake_hold.md with its command (scripts/record.tcl)
+#   make flow     the sequencer through the stock OpenROAD flow into build/flow/ (the seq_flow
+#                 bench's figures), and docs/flow_seq.png of the routed layout
 SHELL   := /bin/bash
 CONFIG  := signoff/ledcds.toml
 # the analog configurations of the drawn blocks (signoff/lna_<block>.toml)
@@ -28,7 +30,7 @@ BENCHES := sp noise iip3 wake pd loops model seq_rtl blk_cg_pair blk_boost blk_a
 SCHBENCHES := headroom
 export TMPDIR := /tmp
 
-.PHONY: all build test typical check plots layout layout-png crossings wake-hold iip3-sweep blocker plots-model clean
+.PHONY: all build test typical check plots layout layout-png crossings flow wake-hold iip3-sweep blocker plots-model clean
 
 all: build layout typical
 
@@ -99,6 +101,12 @@ crossings: build
 	tclsh scripts/crossings.tcl docs/crossings.md \
 	  crossings/ledcds.toml:blk_cg_pair,blk_boost,blk_aux,blk_mirror,blk_bias,sp,noise \
 	  crossings/ledcds_sch.toml:headroom
+
+# The sequencer's flow (flow/config.mk, docs/flow.md): slack at the slow and fast corners and the
+# router's violations, as the seq_flow bench prints them, then a picture of the routed layout.
+flow:
+	tclsh scripts/seq_flow.tcl
+	$(PYTHON_EXE) scripts/layout_png.py build/flow/results/ihp-sg13g2/ledcds_seq/base/6_final.gds docs/flow_seq.png
 
 plots: build
 	tclsh scripts/plots.tcl
