@@ -12,8 +12,11 @@ The four gain stages (`lna_cg_pair`, `lna_boost`, `lna_aux`, `lna_mirror`) are d
 the kit's device generators, each signed alone (DRC, LVS, extraction, its block bench) by its
 analog configuration, and every row of `signoff/ledcds.toml` simulates their extracted netlists
 with `lna_bias`, the inductors and C_OUT on their schematics. The sequencer runs in the
-whole-circuit transient through d_cosim. The Verilog-A model and the sequencer's flow are not
-built yet (see `signoff/pending`).
+whole-circuit transient through d_cosim and goes through the stock OpenROAD flow (`flow/`). A
+Verilog-A model (`model/ledcds.va`, compiled by OpenVAF) is fitted at every corner from the
+block benches on the extracted blocks and compared with the transistors' S21 at 5 GHz in the
+same run; the long records (IIP3 against frequency, a WLAN blocker) run on it. The datasheet is
+`docs/datasheet.md`.
 
 ```
                               ┌ C_INn ─ Pn ── M1n source (DC to VSS via Rsn)
@@ -119,6 +122,10 @@ Two commands, from the project's root:
     make check    # CI: tcltest of the extractors, the sequencer benches, the layouts, `signoff run` of every configuration in signoff/, the pending list
     make crossings  # block benches, sp, noise and headroom at the range crossings, into docs/crossings.md (outside CI)
     make flow     # the sequencer through the stock OpenROAD flow into build/flow/: slack at the slow and fast corners, routing violations (docs/flow.md)
+    make iip3-sweep   # IIP3 of the Verilog-A model against frequency, 3.1-7 GHz, tt ss_hot ff_cold, into runs/ (outside CI)
+    make blocker      # the model beside a 5.5 GHz WLAN blocker (4 and 6.5 GHz wanted tones), into runs/ (outside CI)
+    make wake-hold    # wake-up against the sequencer's hold (0, 1, 6, 15), whole circuit at tt, into runs/ (outside CI, ~25 min)
+    make cds-record   # IIP3 with and without the CDS bias, transistors and model, and the limiting stage, into docs/cds.md (outside CI)
 
 `make plots` redraws the datasheet's curves (needs gnuplot). `make layout` runs each
 `layout/<block>.tcl` in Magic into `build/layout/<block>.gds` and adds the resistor layers that
@@ -126,8 +133,9 @@ Magic leaves out of IHP's GDS (`scripts/gds_fixup.py`); `make layout-png` draws
 `docs/layout_<block>.png` from it. `.ci/run` installs what it needs and calls `make check`.
 
 The project needs the sign-off command **`signoff`** (installed on the machine, `signoff help`),
-with ngspice 45 (XSPICE d_cosim with Icarus), Icarus Verilog 13, Magic 8.3, KLayout's Python
-module (under `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/ledcds.toml` judges every row of the locked specification
+with ngspice 45 (XSPICE d_cosim with Icarus), Icarus Verilog 13, OpenVAF, Magic 8.3, KLayout's
+Python module (under `$PYTHON_EXE`), Yosys and OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/ledcds.toml` judges every row of the locked specification
 (`signoff/ledcds.limits.toml`) and the project's own rows; its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed, with its
 reason, in `signoff/pending`, which CI prints. Once a block is drawn, `signoff/ledcds.toml`
@@ -141,8 +149,12 @@ signoff/ledcds_sch.toml` judges the DC figures of the devices inside the blocks 
 | path | what |
 |---|---|
 | `design/` | the five blocks as hand-written SPICE subcircuits (`lna_cg_pair`, `lna_boost`, `lna_aux`, `lna_mirror`, `lna_bias`), the top `ledcds.spice`, and `ledcds_passives.spice`: L1, La, Lo (one inductor subcircuit with its Q = 10 loss) and C_OUT with their values, which the top and every bench share |
+| `model/` | `ledcds.va`: the Verilog-A model of the five blocks between x, s and d6 (input admittance, the CG path through the mirror pole, the aux path, the admittance at s, Taylor coefficients, the equivalent noise of the paper's eq. 13); `scripts/model.tcl` fits and runs it (the `model` bench) |
+| `flow/` | the sequencer's stock OpenROAD flow: `config.mk`, `constraint.sdc` and hooks (`scripts/seq_flow.tcl` runs it, the `seq_flow` bench) |
+| `records/` | configurations outside `signoff/` for the records that CI does not run (wake-up against hold, the CDS record) |
+| `runs/` | recorded results of the long make targets, each with the command that made it (`scripts/record.tcl`) |
 | `rtl/`, `tb/` | the wake-up sequencer, its d_cosim wrapper, its self-checking and reset benches |
-| `benches/` | ngspice decks: `sp`, `noise`, `iip3` (and `iip3_mm`, its two-level variant for the mismatch row, both on `iip3_body.inc`), `wake`, `pd`; `benches/blocks/` the block benches and `headroom.sp` (operating points, schematic); `seq_drive.inc` the sequencer with its kit-cell drivers |
+| `benches/` | ngspice decks: `sp`, `noise`, `iip3` (and `iip3_mm`, its two-level variant for the mismatch row, both on `iip3_body.inc`), `wake` (and `wake_hold`, both on `wake_body.inc`), `pd`; `benches/model/` the decks that the model bench fills (the model's macro, and the transistors' S21 at 5 GHz); `benches/blocks/` the block benches (among them `core_im.sp`, the two-tone run for the model's Taylor coefficients) and `headroom.sp` (operating points, schematic); `seq_drive.inc` the sequencer with its kit-cell drivers |
 | `layout/` | one Magic Tcl script a drawn block (`lna_cg_pair.tcl`, `lna_boost.tcl`, `lna_aux.tcl`, `lna_mirror.tcl`): the kit's device generators, wired by hand |
 | `scripts/` | Tcl: the NF, IIP3, wake-up, noise-cancellation and phase-margin extractors, the loop-gain bench, the crossings runner, plots; Python on KLayout's module: the GDS fix-up and the layout pictures |
 | `tests/` | tcltest files; `tests/cases/` own inputs; `tests/faults/` planted-bug patches |
