@@ -6,6 +6,8 @@
 #   make plots    the datasheet's curves (docs/*.png) from typical runs; needs gnuplot
 #   make crossings  block benches, sp, noise and headroom at the range crossings (outside CI),
 #                 recorded in docs/crossings.md
+#   make cds-record  IIP3 with and without the CDS bias and the stage that limits it, at tt on the
+#                 extracted core, each case in a copy under $(CDS_WORK) (outside CI); docs/cds.md
 #   make layout   each drawn block, layout/<block>.tcl (Magic), into build/layout/<block>.gds
 #   make layout-png   docs/layout_<block>.png from each block's GDS (KLayout's module)
 #   make iip3-sweep  IIP3 of the Verilog-A model against frequency (3.1-7 GHz; tt, ss_hot,
@@ -30,7 +32,7 @@ BENCHES := sp noise iip3 wake pd loops model seq_rtl blk_cg_pair blk_boost blk_a
 SCHBENCHES := headroom
 export TMPDIR := /tmp
 
-.PHONY: all build test typical check plots layout layout-png crossings flow wake-hold iip3-sweep blocker plots-model clean
+.PHONY: all build test typical check plots layout layout-png crossings flow wake-hold iip3-sweep blocker plots-model cds-record clean
 
 all: build layout typical
 
@@ -102,11 +104,16 @@ crossings: build
 	  crossings/ledcds.toml:blk_cg_pair,blk_boost,blk_aux,blk_mirror,blk_bias,sp,noise \
 	  crossings/ledcds_sch.toml:headroom
 
-# The sequencer's flow (flow/config.mk, docs/flow.md): slack at the slow and fast corners and the
-# router's violations, as the seq_flow bench prints them, then a picture of the routed layout.
 flow:
 	tclsh scripts/seq_flow.tcl
 	$(PYTHON_EXE) scripts/layout_png.py build/flow/results/ihp-sg13g2/ledcds_seq/base/6_final.gds docs/flow_seq.png
+
+# The CDS record (design review R17): IIP3 at tt with the design's CDS bias and with the patches of
+# records/cds/ (M1p and M3p at their NMOS partners' gm/Id), each applied to a temporary copy of
+# the project under CDS_WORK, and the stage that limits IIP3; written to docs/cds.md.
+CDS_WORK ?= /tmp/cds_record
+cds-record:
+	tclsh scripts/cds_record.tcl docs/cds.md -work $(CDS_WORK)
 
 plots: build
 	tclsh scripts/plots.tcl
