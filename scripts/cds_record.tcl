@@ -124,15 +124,12 @@ proc ::rec::run {croot out config bench} {
 }
 
 # ---- The model's IIP3 in each case.
-# The Verilog-A model (model/ledcds.va) and its `model` bench are built apart from this record.
-# THIS IS THE PLACE where the model's IIP3 in each case is to be added: once signoff/ledcds.toml
-# has a `model` bench that prints the model's IIP3, run it here in the case's copy (`croot`,
-# patched for the comparison cases) as the other benches are run in ::rec::main, e.g.
-#     return [run $croot [file join $work $case model] signoff/ledcds.toml model]
-# and tabulate its IIP3 figure in the section "On the model" of docs/cds.md (::rec::markdown).
-# Until then it returns {} and the record says that the model was not run.
+# The `model` bench of signoff/ledcds.toml (scripts/model.tcl) run in the case's copy (`croot`,
+# patched for the comparison cases): the Verilog-A model fitted from the block runs of that
+# bias, with its IIP3, its S21 at 5 GHz and the transistors' S21 at 5 GHz of the same run.
 proc ::rec::modelIip3 {croot work case} {
-    return {}
+    puts "case $case: model"
+    return [run $croot [file join $work $case model] signoff/ledcds.toml model]
 }
 
 # ---- docs/cds.md
@@ -410,17 +407,24 @@ the swing at s off M2c's and M5's drains: the difference is what the swing at s 
     foreach {c - -} $cases {
         set m [dict get $results $c model]
         if {$m eq ""} {
-            lappend rows [list "`$c`" "not run"]
+            lappend rows [list "`$c`" "not run" [fig [dict get $results $c iip3] iip3_dbm] "not run" "not run"]
         } else {
-            lappend rows [list "`$c`" [fig $m iip3_dbm]]
+            lappend rows [list "`$c`" [fig $m iip3_dbm] [fig [dict get $results $c iip3] iip3_dbm] \
+                [fig $m s21_5g_db] [fig $m tr_s21_5g_db]]
         }
     }
-    lappend L "The Verilog-A model's IIP3 in each case (its cubic coefficient from the block gains and\
-their derivatives, paper section 3-4, eq. 21)." ""
-    lappend L [table {case "model IIP3 (dBm)"} $rows] ""
+    lappend L "The Verilog-A model (model/ledcds.va) fitted in each case from the block runs of that\
+bias (the \`model\` bench of signoff/ledcds.toml, four blocks extracted): its IIP3 comes from\
+the Taylor coefficients of the blocks' currents against v(x) and against v(s) (the paper's\
+section 3-4, eq. 14-21, with the swing at s added), beside the transistors' IIP3 of the iip3\
+row's bench above." ""
+    lappend L [table {case "model IIP3 (dBm)" "transistors' IIP3 (dBm)" "model S21 at 5 GHz (dB)" "transistors' S21 at 5 GHz (dB)"} $rows] ""
     if {[lsearch -exact [lmap {c - -} $cases {dict get $results $c model}] {}] >= 0} {
-        lappend L "Not run: the model and its \`model\` bench are not wired into this record yet;\
-\`::rec::modelIip3\` in \`scripts/cds_record.tcl\` is where they are to be added." ""
+        lappend L "Not run in a case whose copy could not be made or patched (see Failures)." ""
+    }
+    set mruns [lmap {c - -} $cases {set m [dict get $results $c model]; expr {$m eq "" ? [continue] : [dict get $m cmd]}}]
+    if {[llength $mruns]} {
+        lappend L "Runs (model): [join [lmap r $mruns {string cat "`" $r "`"}] {, }], each in its case's copy." ""
     }
 
     lappend L "## Rows missed in these runs" ""
@@ -509,6 +513,11 @@ proc ::rec::main {argv} {
             }
         }
         dict set results $c model [expr {$ok ? [modelIip3 $croot $work $c] : {}}]
+        set mres [dict get $results $c model]
+        if {$mres ne "" && ![dict get $mres ok]} {
+            lappend failures "\`$c\` model (extracted): `[dict get $mres cmd]` printed no figure:\
+                [string map {\n { / }} [dict get $mres tail]]"
+        }
     }
     set fh [open $outfile w]
     puts -nonewline $fh [markdown $commit $dirty $work $results $failures]
