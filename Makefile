@@ -10,6 +10,16 @@
 #                 extracted core, each case in a copy under $(CDS_WORK) (outside CI); docs/cds.md
 #   make layout   each drawn block, layout/<block>.tcl (Magic), into build/layout/<block>.gds
 #   make layout-png   docs/layout_<block>.png from each block's GDS (KLayout's module)
+#   make iip3-sweep  IIP3 of the Verilog-A model against frequency (3.1-7 GHz; tt, ss_hot,
+#                 ff_cold), recorded in runs/iip3_sweep.md and .csv (outside CI)
+#   make blocker  the model's gain and NF estimate for 4 and 6.5 GHz tones beside a 5.5 GHz
+#                 blocker (tt), recorded in runs/blocker.md and .csv (outside CI)
+#   make plots-model  docs/iip3_sweep.png and docs/blocker.png from the records in runs/
+#   make wake-hold  wake-up against the sequencer's hold (0, 1, 6, 15) on the whole circuit at
+#                 tt, the four blocks extracted (outside CI, ~25 min on 4 cores), recorded in
+#                 runs/wake_hold.md with its command (scripts/record.tcl)
+#   make flow     the sequencer through the stock OpenROAD flow into build/flow/ (the seq_flow
+#                 bench's figures), and docs/flow_seq.png of the routed layout
 SHELL   := /bin/bash
 CONFIG  := signoff/ledcds.toml
 # the analog configurations of the drawn blocks (signoff/lna_<block>.toml)
@@ -18,15 +28,20 @@ BLOCKS  := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 SCHCONF := signoff/ledcds_sch.toml
-BENCHES := sp noise iip3 wake pd loops seq_rtl blk_cg_pair blk_boost blk_aux blk_mirror blk_bias blk_seq
+BENCHES := sp noise iip3 wake pd loops model seq_rtl blk_cg_pair blk_boost blk_aux blk_mirror blk_bias blk_seq
 SCHBENCHES := headroom
 export TMPDIR := /tmp
 
-.PHONY: all build test typical check plots layout layout-png crossings cds-record clean
+.PHONY: all build test typical check plots layout layout-png crossings flow wake-hold iip3-sweep blocker plots-model cds-record clean
 
 all: build layout typical
 
-build: build/seq/ledcds_seq.vvp
+build: build/seq/ledcds_seq.vvp build/model/ledcds.osdi
+
+# The Verilog-A model, compiled by OpenVAF (the model bench makes it too when it is missing).
+build/model/ledcds.osdi: model/ledcds.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # The sequencer as d_cosim loads it (one input and one output vector).
 build/seq/ledcds_seq.vvp: rtl/ledcds_seq.sv rtl/ledcds_seq_cosim.sv
@@ -89,6 +104,10 @@ crossings: build
 	  crossings/ledcds.toml:blk_cg_pair,blk_boost,blk_aux,blk_mirror,blk_bias,sp,noise \
 	  crossings/ledcds_sch.toml:headroom
 
+flow:
+	tclsh scripts/seq_flow.tcl
+	$(PYTHON_EXE) scripts/layout_png.py build/flow/results/ihp-sg13g2/ledcds_seq/base/6_final.gds docs/flow_seq.png
+
 # The CDS record (design review R17): IIP3 at tt with the design's CDS bias and with the patches of
 # records/cds/ (M1p and M3p at their NMOS partners' gm/Id), each applied to a temporary copy of
 # the project under CDS_WORK, and the stage that limits IIP3; written to docs/cds.md.
@@ -101,3 +120,21 @@ plots: build
 
 clean:
 	rm -rf build
+
+# Wake-up against hold (design review R7), outside CI: records/wake_hold.toml adds the bench.
+wake-hold: build layout
+	tclsh scripts/record.tcl runs/wake_hold.md "Wake-up against the sequencer's hold, whole circuit, tt, four blocks extracted" \
+	  sh -c 'signoff sim records/wake_hold.toml wake_hold --corner tt --at seq_hold=0,1,6,15 -j 4 --out build/wake_hold \
+	  && for f in build/wake_hold/spec/wake_hold/*/post.log; do echo "$$f:"; cat "$$f"; done'
+
+# Long records on the Verilog-A model (outside CI), each fitted first by the model bench.
+iip3-sweep: build layout
+	tclsh scripts/record.tcl runs/iip3_sweep.md "IIP3 of the Verilog-A model against frequency" \
+	  tclsh scripts/model_runs.tcl iip3-sweep -corners "tt ss_hot ff_cold" -csv runs/iip3_sweep.csv
+
+blocker: build layout
+	tclsh scripts/record.tcl runs/blocker.md "A 5.5 GHz WLAN blocker against 4 and 6.5 GHz wanted tones, Verilog-A model, tt" \
+	  tclsh scripts/model_runs.tcl blocker -corner tt -csv runs/blocker.csv
+
+plots-model:
+	tclsh scripts/plots_model.tcl
