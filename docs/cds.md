@@ -1,6 +1,6 @@
 # The CDS record of ledcds
 
-IIP3 of the macro with the design's CDS bias and with the CDS pairs' PMOS devices at their NMOS partners' inversion level, and the stage that limits IIP3 (design review R17). Written by `make cds-record` (`tclsh scripts/cds_record.tcl docs/cds.md`, outside CI) at commit 1730bee, typical corner (tt, 1.2 V, 27 C), one run at a time, runs kept under `/tmp/cds_record`. Technique: complementary derivative superposition in the CG pair and the gm-boosting pair, after *Linearity Enhanced Noise Cancelling Low Noise Amplifier for Ultra-Wideband Application* (Patel, Koringa), section 3-1 and section 3-4 "Distortion Cancellation".
+IIP3 of the macro with the design's CDS bias and with the CDS pairs' PMOS devices at their NMOS partners' inversion level, and the stage that limits IIP3 (design review R17). Written by `make cds-record` (`tclsh scripts/cds_record.tcl docs/cds.md`, outside CI) at commit 227966e, typical corner (tt, 1.2 V, 27 C), one run at a time, runs kept under `/tmp/cds_record`. Technique: complementary derivative superposition in the CG pair and the gm-boosting pair, after *Linearity Enhanced Noise Cancelling Low Noise Amplifier for Ultra-Wideband Application* (Patel, Koringa), section 3-1 and section 3-4 "Distortion Cancellation".
 
 Every figure names its run below its table and says whether it comes from the schematic (all five blocks as drawn in `design/`) or from the extracted core (lna_cg_pair, lna_boost, lna_aux and lna_mirror from their layouts' extracted netlists, lna_bias and the top from their schematics).
 
@@ -108,15 +108,15 @@ The stage bench (`scripts/cds_stages.tcl`, command bench of `records/cds.toml`) 
 
 ## On the model
 
-The Verilog-A model's IIP3 in each case (its cubic coefficient from the block gains and their derivatives, paper section 3-4, eq. 21).
+The Verilog-A model (model/ledcds.va) fitted in each case from the block runs of that bias (the `model` bench of signoff/ledcds.toml, four blocks extracted): its IIP3 comes from the Taylor coefficients of the blocks' currents against v(x) and against v(s) (the paper's section 3-4, eq. 14-21, with the swing at s added), beside the transistors' IIP3 of the iip3 row's bench above.
 
-| case | model IIP3 (dBm) |
-|---|---|
-| `design` | not run |
-| `equal` | not run |
-| `equal_m1p` | not run |
+| case | model IIP3 (dBm) | transistors' IIP3 (dBm) | model S21 at 5 GHz (dB) | transistors' S21 at 5 GHz (dB) |
+|---|---|---|---|---|
+| `design` | -3.96 | -4.78 | 13.06 | 12.75 |
+| `equal` | -4.25 | -4.96 | 13.18 | 12.95 |
+| `equal_m1p` | -4.06 | -4.78 | 13.00 | 12.76 |
 
-Not run: the model and its `model` bench are not wired into this record yet; `::rec::modelIip3` in `scripts/cds_record.tcl` is where they are to be added.
+Runs (model): `signoff sim signoff/ledcds.toml model --corner tt --samples 0 --out /tmp/cds_record/design/model`, `signoff sim signoff/ledcds.toml model --corner tt --samples 0 --out /tmp/cds_record/equal/model`, `signoff sim signoff/ledcds.toml model --corner tt --samples 0 --out /tmp/cds_record/equal_m1p/model`, each in its case's copy.
 
 ## Rows missed in these runs
 
