@@ -33,13 +33,16 @@ same run; the long records (IIP3 against frequency, a WLAN blocker) run on it. T
 ## Results
 
 Copied from the tables that `signoff run` wrote in `.ci/run` (`make check`) in a clean clone with
-an empty HOME at commit f7148c0 (2026-12-23, 8 cores, 1424 s in all). Rows of
-`signoff/ledcds.toml` simulate the four drawn blocks from their extracted layouts, with
-lna_bias, the inductors and C_OUT on their schematics ("four blocks extracted"; signoff's own
-table calls such a run "schematic" while any listed cell has no layout); rows of
+an empty HOME at commit 227966e (2026-12-23, 8 cores, 2111 s in all, with another job of 1 to 3
+ngspice processes on the machine for most of the run). Rows of `signoff/ledcds.toml` simulate
+the four drawn blocks from their extracted layouts, with lna_bias, the inductors and C_OUT on
+their schematics ("four blocks extracted"; signoff's own table calls such a run "schematic"
+while any listed cell has no layout); the model rows judge the Verilog-A model fitted at each
+corner from the extracted blocks; the sequencer rows its RTL and its routed layout; rows of
 `signoff/ledcds_sch.toml` judge operating points on the schematic. Five corners tt, ss_hot,
 ss_cold, ff_hot, ff_cold unless a row names fewer; mismatch rows are 30 fixed seeds at tt.
-Everything that failed is on `signoff/pending`, with its reason.
+Everything that failed is on `signoff/pending`, with its reason. The model's agreement at every
+corner, the CDS record, the wake-up against hold and the blocker are in `docs/datasheet.md`.
 
 | row | limit | worst (corner) | range over the corners | status |
 |---|---|---|---|---|
@@ -56,12 +59,12 @@ Everything that failed is on `signoff/pending`, with its reason.
 | least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 51.6 (ff_cold) | 51.6 to 61.2 | met, four blocks extracted |
 | whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 12.7 (tt) | 12.7 | met, four blocks extracted |
 | whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.5 (ss_hot) | 11.5 to 13.6 | met, four blocks extracted |
-| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | not measured | | not measured |
+| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.347 (ss_hot) | 0.284 to 0.347 | met, model fitted from the extracted blocks |
 | self-checking sequencer bench: failed checks | at most 0 | 0 (tt) | 0 | met |
 | Icarus reset test: output bits unknown after reset | at most 0 | 0 (tt) | 0 | met |
-| worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | not measured | | not measured |
-| worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | not measured | | not measured |
-| routing violations of the sequencer after the stock flow | at most 0 | not measured | | not measured |
+| worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | 1.26 (tt) | 1.26 | met |
+| worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.0731 (tt) | 0.0731 | met |
+| routing violations of the sequencer after the stock flow | at most 0 | 0 (tt) | 0 | met |
 | iip3_stretch | at least 0 dBm | -5.79 (ff_cold) | -5.79 to -3.99 | missed, four blocks extracted (stretch) |
 | s11_stretch | at most -10 dB | -7.49 (ff_cold) | -7.74 to -7.49 | missed, four blocks extracted (stretch) |
 | supply current in power-down, bench reference on | at most 2 uA | 0.857 (ff_hot) | 0.857 | met, four blocks extracted |
@@ -69,6 +72,8 @@ Everything that failed is on `signoff/pending`, with its reason.
 | en to bias_en, at most 3 periods of the 50 MHz clock | at most 60 ns | 59.3 (ss_hot) | 59.2 to 59.3 | met, four blocks extracted |
 | en falling to clamp high: asynchronous, no clock in the path | at most 5 ns | 0.237 (ss_hot) | 0.163 to 0.237 | met, four blocks extracted |
 | greatest bias_en during a 1.5-period en pulse, which must not wake the macro | at most 0.06 V | 4.53e-06 (ff_hot) | 1.44e-09 to 4.53e-06 | met, four blocks extracted |
+| S21 of the Verilog-A model at 5 GHz, fitted from the block runs of the corner | at least 10 dB | 11.9 (ss_hot) | 11.9 to 13.9 | met, model fitted from the extracted blocks |
+| IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -5.25 (ff_hot) | -5.25 to -1.96 | met, model fitted from the extracted blocks |
 | S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.6 (ff_hot vdd=1.14) | 10.6 | met, four blocks extracted |
 | IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -5.16 (tt sample 7) | -5.16 to -4.35 | met, four blocks extracted |
 | S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.5 (tt sample 6) | 11.5 to 12.2 | met, four blocks extracted |

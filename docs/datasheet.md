@@ -1,41 +1,70 @@
-# ledcds datasheet (drawn core, extracted)
+# ledcds datasheet
 
-Power-switched 3.1-7 GHz noise-cancelling LNA macro in IHP SG13G2 (sg13_lv devices) for an
-ultra-wideband ranging receiver, with a wake-up sequencer. Every figure on this page names the run
-that made it. The four gain stages are drawn; the whole-circuit figures simulate their extracted
-netlists with lna_bias, the inductors and C_OUT on their schematics ("four blocks extracted");
-operating-point figures are from the schematic. The model is not built yet (`signoff/pending`).
+Power-switched 3.1-7 GHz noise-cancelling LNA hard macro in IHP SG13G2 (sg13_lv devices, 1.2 V)
+for an ultra-wideband ranging receiver, linearised by complementary derivative superposition
+(CDS), with a wake-up sequencer, a Verilog-A model and a drawn core. Every figure on this page
+names the run that made it and says where it comes from:
+
+- **extracted**: the whole macro with the four drawn gain stages (`lna_cg_pair`, `lna_boost`,
+  `lna_aux`, `lna_mirror`) as their extracted netlists (C only), `lna_bias`, the inductors,
+  C_OUT and the wires between blocks on their schematics ("four blocks extracted");
+- **schematic**: every block on its hand-written schematic (`design/`);
+- **model**: the Verilog-A model `model/ledcds.va`, fitted at that corner from block runs on the
+  extracted blocks.
+
+The performance tables come from one run of CI (`.ci/run`, i.e. `make check`) in a clean clone
+at commit 227966e on 2026-12-23; the records outside CI (`make wake-hold`, `make iip3-sweep`,
+`make blocker`, `make cds-record`, `make crossings`, `make flow`) name their own runs.
 
 ## Function
 
-- Gm-boosted common-gate / common-source noise-cancelling LNA: the common-gate pair (M1n, M1p)
-  matches the input, the auxiliary common-source M2 senses the input voltage, and an NMOS
-  current mirror (1 : 3) adds the common-gate current to M2's at the output node s, where the
-  common-gate and boost devices' channel noise cancels.
-- Input match: the CG pair with the boost at its gates and the resistors Rsn, Rsp give ~12 mS
-  of input conductance at tt (blk_cg_pair gin_ms, lna_cg_pair extracted), matched to 50 ohm by
-  the pad, L1 and the capacitance at x; the requirement's sizing rule 1/(gm1(1+A)) = 50 ohm is
-  not met (103 ohm, row `input_sizing`, schematic), see `signoff/pending` and docs/failures.md 25.
-- Complementary derivative superposition: M1n sits at moderate inversion, M1p nearer weak
-  inversion (their third-order terms of opposite sign), each biased by a replica in lna_bias.
-- Power switching: `en` low cuts every branch (0.80 uA at ff, 85 C, 1.26 V, four blocks extracted); `clamp` high shorts
-  the output while the biases settle. The sequencer `ledcds_seq` drives both from the duty-cycle
-  controller's `en`.
+- Gm-boosted common-gate / common-source noise-cancelling LNA with an NMOS current-mirror
+  combiner (after *Linearity Enhanced Noise Cancelling Low Noise Amplifier for Ultra-Wideband
+  Application*, Patel and Koringa, section 3): the common-gate pair (M1n, M1p) matches the input,
+  the auxiliary common-source M2 senses the input voltage, and the mirror (1 : 3) adds the
+  common-gate current to M2's at the output node s, where the common-gate pair's channel noise
+  cancels (9.8, 5.6 and 2.5 dB at 3.1, 5 and 7 GHz, ss_hot, extracted, the noise bench's
+  `cg_cancel_*_db`, CI run at f7148c0).
+- Complementary derivative superposition: M1n at moderate inversion, M1p nearer weak inversion
+  (gm/Id 8.2 and 10.9, schematic, tt), M3n/M3p likewise, each PMOS biased by a replica in
+  lna_bias. Its measured worth is small in this macro: see "The CDS record".
+- Input match: ~12 mS of input conductance at x (tt, blk_cg_pair, extracted) matched to 50 ohm
+  by the pad, L1 and the capacitance at x; the requirement's sizing rule 1/(gm1(1+A)) = 50 ohm
+  is not met (103 ohm, schematic; `signoff/pending`, docs/failures.md 25).
+- Power switching: `en` low cuts every branch; `clamp` high shorts the output while the biases
+  settle. The sequencer `ledcds_seq` drives both from the duty-cycle controller's enable.
 
-## Pins
+## Block diagram
 
-| pin | dir | what |
-|---|---|---|
-| rfin | in | RF input, 50 ohm source behind a 100 fF pad; DC at 0 V through L1 |
-| rfout | out | RF output into 50 ohm shunted by 100 fF (the mixer), AC-coupled by 5 pF |
-| iref | in | 50 uA reference current into the pin (the pin is an NMOS diode, ~0.55 V) |
-| en | in | bias enable, 1.2 V CMOS, high = on (the sequencer's bias_en) |
-| clamp | in | output clamp, high = clamped (the sequencer's clamp) |
-| vdd, vss | | 1.14-1.26 V supply |
-| sequencer: clk, rst_n, en, hold[3:0] -> bias_en, clamp, ready | | 50 MHz clock, hold default 6 |
+```
+                              ┌ C_INn ─ Pn ── M1n source (DC to VSS via Rsn)
+ rfin ─(pad 100f)─ L1 ─ X ────┼ C_INp ─ Pp ── M1p source (DC from VDD via Rsp)
+                              └ (ac) ── lna_boost M3n/M3p ── R ──(ac)──► gates of M1n, M1p
+                              └ (ac) ── lna_aux: M2 (CS, cascoded by M2c) ──────────────┐
+   M1n drain A ── Rb to VDD;  C_A (cap_cmim) joins A to Q at RF                          │
+   M1p drain Q ── lna_mirror: M4 (diode) : M5 = 1 : 3 ── M5 drain ── S ◄── M2c drain ────┘
+   M6 (PMOS bleed) ── d6 ── La ── S (Ca at d6);   S ── Lo ── C_OUT ── rfout
+ iref ─► lna_bias: mirror bank, CDS replicas, enable switches, output clamp (rfout)
+ clk, rst_n, en, hold[3:0] ─► ledcds_seq (SystemVerilog) ─► bias_en, clamp, ready
+```
+
+## Pins and levels
+
+| pin | dir | level | what |
+|---|---|---|---|
+| rfin | in | DC 0 V (through L1) | RF input, 50 ohm source behind a 100 fF pad |
+| rfout | out | AC-coupled (C_OUT 5 pF) | into 50 ohm shunted by 100 fF (the mixer's input) |
+| iref | in | 50 uA into the pin (an NMOS diode, ~0.55 V) | bias reference |
+| en | in | 1.2 V CMOS, high = on | bias enable (the sequencer's bias_en) |
+| clamp | in | 1.2 V CMOS, high = clamped | output clamp (the sequencer's clamp) |
+| vdd, vss | | 1.14-1.26 V | supply |
+| sequencer clk | in | 50 MHz, 1.2 V CMOS | |
+| sequencer rst_n, en | in | asynchronous, 1.2 V CMOS | either low clears the sequencer; en from the duty-cycle controller |
+| sequencer hold[3:0] | in | static | SETTLE length in clock periods, default 6 (see "Wake-up against hold") |
+| sequencer bias_en, clamp, ready | out | 1.2 V CMOS | to the macro's en and clamp; ready to the radio |
 
 L1 (1 nH), La (8 nH) and Lo (2 nH) are lumped inductors outside the core, each with series
-resistance for Q = 10 at 5 GHz.
+resistance for Q = 10 at 5 GHz (`design/ledcds_passives.spice`).
 
 ## Operating range
 
@@ -46,10 +75,12 @@ Supply 1.14 to 1.26 V, temperature -40 to 85 C, no trim. Corners of the sign-off
 ## Performance
 
 Copied from the tables that `signoff run` wrote in `.ci/run` (`make check`) in a clean clone at
-commit f7148c0 (2026-12-23): rows of `signoff/ledcds.toml` with the four drawn blocks extracted
-(lna_bias, the inductors and C_OUT on their schematics), rows of `signoff/ledcds_sch.toml`
-(operating points) on the schematic; five corners unless a row names fewer, mismatch rows at tt
-with 30 fixed seeds. Everything that failed is on `signoff/pending`.
+commit 227966e (2026-12-23): rows of `signoff/ledcds.toml` with the four drawn blocks extracted
+(lna_bias, the inductors and C_OUT on their schematics), the model rows on the Verilog-A model
+fitted at each corner from the extracted blocks, the sequencer rows on its RTL and its routed
+layout; rows of `signoff/ledcds_sch.toml` (operating points) on the schematic; five corners unless
+a row names fewer, mismatch rows at tt with 30 fixed seeds. Everything that failed is on
+`signoff/pending`.
 
 | row | limit | worst (corner) | range over the corners | status |
 |---|---|---|---|---|
@@ -66,12 +97,12 @@ with 30 fixed seeds. Everything that failed is on `signoff/pending`.
 | least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 51.6 (ff_cold) | 51.6 to 61.2 | met, four blocks extracted |
 | whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 12.7 (tt) | 12.7 | met, four blocks extracted |
 | whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.5 (ss_hot) | 11.5 to 13.6 | met, four blocks extracted |
-| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | not measured | | not measured |
+| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.347 (ss_hot) | 0.284 to 0.347 | met, model fitted from the extracted blocks |
 | self-checking sequencer bench: failed checks | at most 0 | 0 (tt) | 0 | met |
 | Icarus reset test: output bits unknown after reset | at most 0 | 0 (tt) | 0 | met |
-| worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | not measured | | not measured |
-| worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | not measured | | not measured |
-| routing violations of the sequencer after the stock flow | at most 0 | not measured | | not measured |
+| worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | 1.26 (tt) | 1.26 | met |
+| worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.0731 (tt) | 0.0731 | met |
+| routing violations of the sequencer after the stock flow | at most 0 | 0 (tt) | 0 | met |
 | iip3_stretch | at least 0 dBm | -5.79 (ff_cold) | -5.79 to -3.99 | missed, four blocks extracted (stretch) |
 | s11_stretch | at most -10 dB | -7.49 (ff_cold) | -7.74 to -7.49 | missed, four blocks extracted (stretch) |
 | supply current in power-down, bench reference on | at most 2 uA | 0.857 (ff_hot) | 0.857 | met, four blocks extracted |
@@ -79,6 +110,8 @@ with 30 fixed seeds. Everything that failed is on `signoff/pending`.
 | en to bias_en, at most 3 periods of the 50 MHz clock | at most 60 ns | 59.3 (ss_hot) | 59.2 to 59.3 | met, four blocks extracted |
 | en falling to clamp high: asynchronous, no clock in the path | at most 5 ns | 0.237 (ss_hot) | 0.163 to 0.237 | met, four blocks extracted |
 | greatest bias_en during a 1.5-period en pulse, which must not wake the macro | at most 0.06 V | 4.53e-06 (ff_hot) | 1.44e-09 to 4.53e-06 | met, four blocks extracted |
+| S21 of the Verilog-A model at 5 GHz, fitted from the block runs of the corner | at least 10 dB | 11.9 (ss_hot) | 11.9 to 13.9 | met, model fitted from the extracted blocks |
+| IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -5.25 (ff_hot) | -5.25 to -1.96 | met, model fitted from the extracted blocks |
 | S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.6 (ff_hot vdd=1.14) | 10.6 | met, four blocks extracted |
 | IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -5.16 (tt sample 7) | -5.16 to -4.35 | met, four blocks extracted |
 | S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.5 (tt sample 6) | 11.5 to 12.2 | met, four blocks extracted |
@@ -100,28 +133,171 @@ with 30 fixed seeds. Everything that failed is on `signoff/pending`.
 | lna_bias Mp4 Vsd - Vdsat (the extra bias current into q, design review R15) | at least 0 mV | 89.6 (ss_hot) | 89.6 to 313 | met, schematic |
 | 1/(gm1(1+A)): gm1 of M1n plus M1p from the operating point, A = \|v(r)/v(x)\| at 5 GHz as blk_cg_pair measures it | at least 45, at most 55 ohm | 103 (tt) | 103 | missed, schematic |
 
+## The model against the transistors
+
+The `model` bench at each corner (CI run at commit 227966e): the model is fitted from the block
+benches run on the extracted blocks of that corner (scripts/model.tcl; parameters printed as
+`p_*` in each run's command.log), and the transistors' S21 at 5 GHz is simulated in the same run.
+The transistors' IIP3 and NF are the `iip3` and `noise` benches of the same CI run.
+
+| corner | S21 at 5 GHz, transistors (extracted) | S21 at 5 GHz, model | error | IIP3, transistors (extracted) | IIP3, model | NF at 5 GHz, transistors (extracted) | NF at 5 GHz, model | S11 at 5 GHz, model |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12.75 dB | 13.06 dB | 0.31 dB | -4.78 dBm | -3.96 dBm | 3.53 dB | 3.64 dB | -11.39 dB |
+| ss_hot | 11.53 dB | 11.88 dB | 0.35 dB | -3.99 dBm | -2.77 dBm | 4.21 dB | 4.34 dB | -10.18 dB |
+| ss_cold | 12.83 dB | 13.17 dB | 0.34 dB | -4.56 dBm | -1.96 dBm | 2.97 dB | 3.06 dB | -11.34 dB |
+| ff_hot | 12.31 dB | 12.60 dB | 0.29 dB | -5.42 dBm | -5.25 dBm | 4.08 dB | 4.16 dB | -11.32 dB |
+| ff_cold | 13.58 dB | 13.86 dB | 0.28 dB | -5.79 dBm | -5.19 dBm | 2.90 dB | 2.95 dB | -12.22 dB |
+
+The agreement row (`model_s21`, at most 1 dB) holds by 0.28 to 0.35 dB. The model's IIP3 lies
++0.2 to +2.6 dB above the transistors' (the model is the more optimistic; it leaves out the cross
+terms of v(x) and v(s)). Its NF at 5 GHz, from the paper's eq. 13 with gamma = 1 and the drawn
+values of Rsn, Rsp and Rb (neither read from a run), lies 0.05 to 0.13 dB above the transistors'
+.noise figure; with gamma and the resistors assumed, that closeness is not evidence that each
+term is right. Its parameters at tt, for a
+user: gin=0.01249 cx=5.203e-13 n0=2.813 fq=1.27e+10 gq0=0.007346 f1=1.142e+10 g20=0.06345 f2=2.412e+10 gs=0.002488 cs=3.41e-13 gd6=0.03344 cd6=1.751e-12 a2x=-0.001009 a3x=-0.1662 a2s=0.1251 a3s=-0.5384 b2s=-0.005133 b3s=0.008973 gamma=1 gm2n=0.06251 gm4=0.003428 kshare=0.7043 rsn=700 rsp=700 rb=2200.
+
+
 ## Curves at typical
 
-S-parameters and Rollett stability, 0.1-20 GHz (`sp` bench; generated by `make plots`):
+S-parameters and Rollett stability, 0.1-20 GHz (`sp` bench, tt, extracted; `make plots`):
 
 ![S-parameters](sp_tt.png)
 
-Noise figure, 3.1-7 GHz (`noise` bench), and the output noise by device with the auxiliary
-path and without it: [noise_breakdown.md](noise_breakdown.md).
+Noise figure, 3.1-7 GHz (`noise` bench, tt, extracted), and the output noise by device with the
+auxiliary path and without it (schematic): [noise_breakdown.md](noise_breakdown.md).
 
 ![Noise figure](nf_tt.png)
 
-Enable and disable with the sequencer in the loop (`wake` bench): en rises at 22 ns, bias_en
-follows within three clock periods, the clamp is released after the hold of 6 periods, and
-en falling at 400 ns clamps the output and cuts the biases at once. The plot is from `make plots` (tt, four blocks extracted).
+IIP3 against frequency, tones 100 MHz apart, on the model fitted at tt, ss_hot and ff_cold
+(`make iip3-sweep`, record [runs/iip3_sweep.md](../runs/iip3_sweep.md)). The transistors' IIP3
+is measured at 5 GHz only (the iip3 row); the model's IIP3 at 5 GHz lies 0.2 to 2.6 dB above
+it at the five corners (table above), so the curve's shape is the model's, not a measurement.
+
+![IIP3 against frequency](iip3_sweep.png)
+
+## Blocker
+
+A 5.5 GHz WLAN blocker beside a wanted tone at 4 GHz and at 6.5 GHz (-40 dBm available), on the
+model fitted at tt (`make blocker`, record [runs/blocker.md](../runs/blocker.md)):
+
+| blocker at 5.5 GHz (dBm, available) | 4 GHz wanted: gain change | 4 GHz wanted: NF, estimate | 6.5 GHz wanted: gain change | 6.5 GHz wanted: NF, estimate |
+|---|---|---|---|---|
+| none | 0 (12.45 dB gain) | 3.45 dB | 0 (12.99 dB gain) | 4.08 dB |
+| -40 | 0.00 dB | 3.45 dB | -0.01 dB | 4.08 dB |
+| -30 | -0.04 dB | 3.47 dB | -0.06 dB | 4.12 dB |
+| -25 | -0.11 dB | 3.51 dB | -0.18 dB | 4.19 dB |
+| -20 | -0.33 dB | 3.63 dB | -0.54 dB | 4.42 dB |
+| -15 | -0.92 dB | 3.98 dB | -1.49 dB | 5.05 dB |
+| -10 | -2.26 dB | 4.82 dB | beyond the model's range | |
+| -5 | beyond the model's range | | beyond the model's range | |
+
+About 1 dB of desensitisation at a -15 dBm blocker for the 4 GHz tone, at about -17 dBm for the
+6.5 GHz tone (model, tt). The unblocked NF here is the model's (eq. 13); at 5 GHz the model's NF
+lies 0.05 to 0.13 dB above the transistors' over the corners (table above).
+
+The NF column is an estimate: ngspice has no periodic noise analysis, so the noise of the
+model's own sources is taken as unchanged by the blocker while the wanted tone's gain falls,
+F_b - 1 = (F - 1) G0/G_b. The model's distortion is a cubic polynomial of the weak-distortion
+range: at -10 dBm (6.5 GHz) and -5 dBm the gain change leaves that range (marked in the record)
+and the figures there are not used.
+
+![Blocker](blocker.png)
+
+## The CDS record
+
+IIP3 at tt with the design's CDS bias and with M1p and M3p at their NMOS partners' inversion
+level (same gm/Id: no derivative superposition), on the transistors (four blocks extracted) and
+on the model (`make cds-record` at commit 227966e; full record in [cds.md](cds.md)):
+
+| case | gm/Id M1n / M1p, M3n / M3p (schematic) | IIP3, transistors (extracted) | IIP3, model |
+|---|---|---|---|
+| the design's CDS bias | 8.22 / 10.93, 8.66 / 8.22 | -4.78 dBm | -3.96 dBm |
+| M1p and M3p at their partners' gm/Id | 8.22 / 8.24, 10.78 / 10.78 | -4.96 dBm | -4.25 dBm |
+| M1p alone at M1n's gm/Id | 8.22 / 8.24, 8.66 / 8.22 | -4.78 dBm | -4.06 dBm |
+
+The CDS bias is worth 0.18 dB of IIP3 here (transistors; 0.29 dB on the model). The stage that
+limits IIP3 is the swing at s, acting on M2c's drain: M2 through M2c carries 76 % of the output
+IM3 at -20 dBm per tone, and with s held at AC ground that branch's own intercept rises from
+-4.3 to +4.2 dBm; the stages the CDS bias sets (the input node, the input pair, the boost) carry
+12 % (stage bench `scripts/cds_stages.tcl`, extracted). The 0 dBm stretch row is to be won at s
+(less swing for the gain, or more room for M2c and M6), not by the CDS bias
+(docs/failures.md 47).
+
+## Enable, disable and wake-up
+
+Enable and disable with the sequencer in the loop (`wake` bench, tt, extracted; `make plots`):
+en rises at 22 ns, bias_en follows within three clock periods, the clamp is released after the
+hold of 6 periods, and en falling at 400 ns clamps the output and cuts the biases at once.
 
 ![Enable and disable](wake_tt.png)
 
-## Layout
+### Wake-up against hold
+
+The whole circuit with the sequencer in d_cosim, tt, four blocks extracted, en rising 1 ns after
+a clock edge (`make wake-hold`, record [runs/wake_hold.md](../runs/wake_hold.md), commit 44b78e5):
+
+| hold | ready after en | wake-up (output within 1 dB of settled) | gain after ready |
+|---|---|---|---|
+| 0 | 79 ns | 148 ns | 12.7 dB |
+| 1 | 79 ns | 148 ns | 12.7 dB |
+| 6 (default) | 179 ns | 179 ns | 12.7 dB |
+| 15 | 359 ns | 359 ns | 12.7 dB |
+
+- hold 0 and 1 both give one SETTLE period (the counter treats 0 as 1): ready rises 79 ns after
+  en, while the output is still 69 ns from its settled amplitude. Below some hold between 1 and
+  6, ready comes before the macro has settled; this was not searched further (only 0, 1, 6 and
+  15 were run).
+- From hold 6 on, the wake-up is the clamp's release: 59 ns to bias_en plus 20 ns a period.
+  Against the 300 ns wake-up row, hold 15 misses it (359 ns): the row holds at the default 6
+  at every corner (performance table), and by this timeline up to hold 12 at tt (not run).
+
+## Power and power-down
+
+| figure | value | where from |
+|---|---|---|
+| supply power, enabled and settled (380-400 ns of the wake run) | 15.6 mW at tt (limit 18 mW) | wake bench, tt, extracted, CI run at 227966e |
+| supply current in power-down, bench reference off | 0.80 uA at ff_hot, 1.26 V, 85 C (limit 2 uA) | pd bench, extracted, same run |
+| supply current in power-down, bench reference on | 0.86 uA at ff_hot (own row, limit 2 uA) | pd bench, extracted, same run |
+
+Power and power-down currents are transient averages (never .op). The sequencer's own supply is
+not included (it is fed apart in the benches).
+
+## Mismatch
+
+Fixed seeds, 30 samples at tt, four blocks extracted (CI run above):
+
+| figure | limit | worst of 30 samples | range |
+|---|---|---|---|
+| NF, greatest 3.1-7 GHz | at most 5.5 dB | 4.12 dB | 3.95 to 4.12 dB |
+| IIP3 (two-level variant, -25 and -20 dBm) | at least -8 dBm | -5.16 dBm | -5.16 to -4.35 dBm |
+| S21, least 3.1-7 GHz | at least 10 dB | 11.5 dB | 11.5 to 12.2 dB |
+| mirror current ratio, sigma/mean | at most 2 % | 1.96 % | (one figure) |
+
+The mirror-ratio spread meets its 2 % with little margin.
+
+## Crossings
+
+Each block bench, `sp`, `noise` and the operating points ran once at the crossings of the
+ranges (slow and cold; fast and hot at low supply; passives against transistors at both
+temperature ends; sf and fs), outside CI: [crossings.md](crossings.md) (`make crossings`, four
+blocks extracted, at the design of commit da65064, which the later work changed only in benches
+and records). Every row held there but the two open at the CI corners too (the mirror pole and
+the sizing rule); the fast, hot, low-supply case is kept as the row `s21_lowv_hot`.
+
+## The sequencer's flow
+
+The sequencer goes through the stock OpenROAD flow on ihp-sg13g2 (slow and fast corners, 5 %
+derate, 50 MHz, `en` and `rst_n` under their own named exception): [flow.md](flow.md). The run of docs/flow.md (commit c667c2e): worst setup slack 1.26 ns
+(slow), worst hold slack 0.073 ns (fast), no routing violation, 66 cells, 911 um2 of cells on a
+140 x 140 um die, 73 s; the CI run's `seq_flow` figures are in the performance table.
+
+![Routed sequencer](flow_seq.png)
+
+## Layout and area
 
 The four gain stages are drawn (`layout/*.tcl`, Magic with the kit's generators) and each is signed
 alone by `signoff run signoff/lna_<block>.toml` at tt, ss_hot and ff_cold (zero DRC errors, LVS
-match, its row met; `make check`):
+match, its row met; CI run above):
 
 | block | area | size |
 |---|---|---|
@@ -132,6 +308,7 @@ match, its row met; `make check`):
 | the four blocks | 18043 um2 | |
 | core, estimated (docs/floorplan.md, with lna_bias) | ~23000 um2 | ~140 x 165 um |
 | macro without inductors, estimated (core and C_OUT, 5 pF of MIM, ~60 x 60 um) | ~26600 um2 | |
+| sequencer, routed (docs/flow.md) | 911 um2 of cells | 140 x 140 um die |
 
 The wires between blocks are estimated from that floorplan (docs/floorplan.md); no top cell is
 drawn.
@@ -139,8 +316,22 @@ drawn.
 ![lna_cg_pair](layout_lna_cg_pair.png) ![lna_boost](layout_lna_boost.png)
 ![lna_aux](layout_lna_aux.png) ![lna_mirror](layout_lna_mirror.png)
 
-## Not yet characterised
+## What is not covered
 
-Wake-up against hold, IIP3 against frequency and blocker desensitisation (model targets), the
-model, the sequencer's flow: all on `signoff/pending`. The core's floorplan is an estimate, not a
-drawing.
+- No top cell is drawn: the core's floorplan and the wires between blocks are estimates
+  (docs/floorplan.md); lna_bias, C_OUT and the inductors are schematic only. Extraction is C
+  only (no resistance, no inductance of the wiring).
+- Two own rows stay unmet, with their attempts: the mirror pole (4.5-5.7 GHz against 13.8 GHz)
+  and the sizing rule 1/(gm1(1+A)) = 50 ohm (103 ohm); the stretch rows (IIP3 0 dBm, S11
+  -10 dB) are missed (`signoff/pending`).
+- The boost pair's noise adds at the output rather than cancelling (3-7 % of the output noise at
+  tt; `signoff/pending`).
+- The model: its distortion is a cubic polynomial of the weak-distortion range with no cross
+  terms of v(x) and v(s); its noise takes gamma = 1 and the drawn values of Rsn, Rsp and Rb, not
+  readings from a run; it is fitted at 5 GHz (exact there for the linear paths), so away from
+  5 GHz its curves are the model's. The blocker's NF is an estimate (no periodic noise).
+- The sequencer: no LVS or gate-level simulation of the routed netlist; the flow's own KLayout
+  DRC shows density and fill rules only (no metal fill on a bare die); the `en` to `clamp` path
+  through the flops' clear is not timed by the flow (OpenSTA skips clear arcs); on transistors it
+  is the row `seq_pd_clamp_time` (RTL in d_cosim with kit cells on its pins).
+- ESD, the pad ring, substrate coupling and a packaged match are not in this macro.

@@ -366,13 +366,14 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     ss_bcs_hot crossing); power-down 0.80 uA at ff_hot.
 
 45. **The model's IIP3 8 dB above the transistors'** (model bench, tt, four blocks extracted:
-    model +3.3 dBm against -5.1 dBm). Cause: the model's distortion came only from the Taylor
+    model +3.3 dBm against -4.8 dBm). Cause: the model's distortion came only from the Taylor
     coefficients against v(x), read with s held at RF ground; the swing at s (about 5.5 v(x),
     0.2 V per tone at -20 dBm) bends the current of the blocks at s (M2c's and M5's drains), and
     referred to v(x) that cubic term (9 mA/V^3 x 5.5^3) is three times the one against v(x), of
     the opposite sign. Fix: a second two-tone run of benches/blocks/core_im.sp drives s with x at
     RF ground, and the model carries b2s, b3s against v(s). Model IIP3 then -3.96 dBm at tt,
-    -2.77 at ss_hot, -5.19 at ff_cold (model bench, runs of this fix). Cross terms of v(x) and
+    -2.77 at ss_hot, -5.19 at ff_cold (model bench, runs of this fix), against -4.78, -3.99 and
+    -5.79 dBm of the transistors (CI run at 227966e). Cross terms of v(x) and
     v(s) are still left out.
 46. **The two-tone block run stopped on 'timestep too small'** (benches/blocks/core_im.sp, tt,
     four blocks extracted, at about 1.95 ns, at 1 ps steps, with or without a 1 ohm source
