@@ -26,8 +26,9 @@ at commit 227966e on 2026-12-23; the records outside CI (`make wake-hold`, `make
   cancels (9.8, 5.6 and 2.5 dB at 3.1, 5 and 7 GHz, ss_hot, extracted, the noise bench's
   `cg_cancel_*_db`, CI run at f7148c0).
 - Complementary derivative superposition: M1n at moderate inversion, M1p nearer weak inversion
-  (gm/Id 8.2 and 10.9, schematic, tt), M3n/M3p likewise, each PMOS biased by a replica in
-  lna_bias. Its measured worth is small in this macro: see "The CDS record".
+  (gm/Id 8.2 and 10.9, schematic, tt), each PMOS biased by a replica in lna_bias; the boost pair
+  M3n/M3p sits near equal inversion (gm/Id 8.7 and 8.2), so it superposes little. The measured
+  worth of the CDS bias is small in this macro: see "The CDS record".
 - Input match: ~12 mS of input conductance at x (tt, blk_cg_pair, extracted) matched to 50 ohm
   by the pad, L1 and the capacitance at x; the requirement's sizing rule 1/(gm1(1+A)) = 50 ohm
   is not met (103 ohm, schematic; `signoff/pending`, docs/failures.md 25).
@@ -322,14 +323,14 @@ drawn.
   (docs/floorplan.md); lna_bias, C_OUT and the inductors are schematic only. Extraction is C
   only (no resistance, no inductance of the wiring).
 - Two own rows stay unmet, with their attempts: the mirror pole (4.5-5.7 GHz against 13.8 GHz)
-  and the sizing rule 1/(gm1(1+A)) = 50 ohm (103 ohm); the stretch rows (IIP3 0 dBm, S11
-  -10 dB) are missed (`signoff/pending`).
+  and the sizing rule 1/(gm1(1+A)) = 50 ohm (103 ohm) (`signoff/pending`); the stretch rows
+  (IIP3 0 dBm, S11 -10 dB), which gate nothing, are missed.
 - The boost pair's noise adds at the output rather than cancelling (3-7 % of the output noise at
   tt; `signoff/pending`).
 - The model: its distortion is a cubic polynomial of the weak-distortion range with no cross
   terms of v(x) and v(s); its noise takes gamma = 1 and the drawn values of Rsn, Rsp and Rb, not
-  readings from a run; it is fitted at 5 GHz (exact there for the linear paths), so away from
-  5 GHz its curves are the model's. The blocker's NF is an estimate (no periodic noise).
+  readings from a run; each linear path is fitted to its block run at 5 GHz with one pole, so
+  away from 5 GHz its curves are the model's. The blocker's NF is an estimate (no periodic noise).
 - The sequencer: no LVS or gate-level simulation of the routed netlist; the flow's own KLayout
   DRC shows density and fill rules only (no metal fill on a bare die); the `en` to `clamp` path
   through the flops' clear is not timed by the flow (OpenSTA skips clear arcs); on transistors it
