@@ -43,6 +43,10 @@ corner from the extracted blocks; the sequencer rows its RTL and its routed layo
 ss_cold, ff_hot, ff_cold unless a row names fewer; mismatch rows are 30 fixed seeds at tt.
 Everything that failed is on `signoff/pending`, with its reason. The model's agreement at every
 corner, the CDS record, the wake-up against hold and the blocker are in `docs/datasheet.md`.
+The last clean-clone `.ci/run`, at df7cf16 on the idle machine, ended the same (green, SIGNOFF
+OPEN for ledcds and ledcds_sch, SIGNOFF PASS for the four drawn blocks, every planted fault
+caught) in 2130 s: over the 30-minute aim, the extracted wake bench (1015 s at tt) being the
+longest path (docs/review.md R11).
 
 | row | limit | worst (corner) | range over the corners | status |
 |---|---|---|---|---|

@@ -21,7 +21,7 @@ run at 227966e (R6, R7, R9, R17, R23); those marked "schematic" name their run.
 | R8 | the IIP3 slope check fails where CDS works best | scripts/iip3.tcl: floor measured in the same deck with one tone, lowest extrapolation among levels 20 dB above it, else the floor's bound with a note; tcltest cases on a known cubic and a below-floor record | met: tests pass; row `iip3` met at every corner, extracted (least -6.6 dBm at ss_cold, -5.1 dBm at tt); the mismatch row on a two-level variant (`iip3_mm`, -25 and -20 dBm, both above the floor) |
 | R9 | en low returning to OFF at once bypasses the synchroniser | en low clears both synchroniser flops, the state and the counter; `seq_rtl` pulses of 0.3, 1, 2, 3 clocks at 5 phases; `blk_seq` row `seq_short_pulse` (a 1.5-period pulse on transistors) and `seq_pd_clamp_time`; planted fault `seq_one_sync_flop` fails `seq_bench`; in the flow (flow/constraint.sdc) en and rst_n each have their own named exception (a 2 ns bound to the clears, no hold check), the `seq_flow` bench (rows `seq_setup_slack`, `seq_hold_slack`, `seq_route`) | met: setup slack 1.26 ns, hold slack 0.073 ns, no routing violation (`seq_flow`, CI run at 227966e; docs/flow.md); the en-to-clamp path through the clears is not timed by the flow's OpenSTA (docs/flow.md) |
 | R10 | internal loops' stability and start-up not shown | `loops` command bench (scripts/loops.tcl): Middlebrook double injection at each DC loop (M6 gate loop, opened at La's end at s in the top; Rf self-bias, opened at the switch between rf1 and g3n in lna_boost, found by its terminal nets), row `loops`; the wake row starts every block from power-down at every corner | met, extracted: least phase margin 52 degrees (ff_cold); the M6 loop's pair now has a resistor tail (docs/failures.md 27). The wake run found a start-up fault (s held at ground for 300 ns at tt) that the loops bench could not show; a smaller C6 and Ca with a start-up clamp fixed it (docs/failures.md 12). The sf and fs crossings at both temperature ends are in docs/crossings.md (`make crossings`) |
-| R11 | CI time of faults and long benches | CI prints each bench's wall time at tt (scripts/walltime.tcl) and its own; faults aimed at `pd` and `seq_rtl` | extracted (commit f4b6d3c, `make check`, 8 cores): 30 min in all, of which `signoff run signoff/ledcds.toml` 29 min; one extracted wake run 683 s at tt (228 s on the schematic) and one iip3 run 229 s. The IIP3 mismatch row then moved to a two-level variant (`iip3_mm`, 122 s a run at tt); in a clean clone with an empty HOME (commit f7148c0) `.ci/run` took 1424 s in all, the extracted wake 723 s at tt |
+| R11 | CI time of faults and long benches | CI prints each bench's wall time at tt (scripts/walltime.tcl) and its own; faults aimed at `pd` and `seq_rtl` | extracted (commit f4b6d3c, `make check`, 8 cores): 30 min in all, of which `signoff run signoff/ledcds.toml` 29 min; one extracted wake run 683 s at tt (228 s on the schematic) and one iip3 run 229 s. The IIP3 mismatch row then moved to a two-level variant (`iip3_mm`, 122 s a run at tt); in a clean clone with an empty HOME (commit f7148c0) `.ci/run` took 1424 s in all, the extracted wake 723 s at tt Since the model, the flow and the model-moving fault were added: a clean-clone `.ci/run` at df7cf16 on the idle 8-core machine took 2130 s, over the 30-minute aim (2111 s at 227966e with another job running); the extracted wake bench (1015 s at tt, all five corners in parallel with the rest) is the longest path; the model bench takes 35-40 s a corner when run alone, the flow 90 s, the three faults of signoff/ledcds.toml 84 s. Not mended in this work: a shorter wake record, or fewer ngspice processes beside it, are the candidates |
 
 Among the review's findings checked as sound, "CG and boost-pair noise cancels when gm2 Rs = N k"
 holds for the CG pair only: the noise bench shows the boost pair's noise adding, not cancelling
