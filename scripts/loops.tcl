@@ -29,6 +29,7 @@
 # a run or an extraction fails.
 
 source [file join [file dirname [info script]] pm.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval ::loops {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -156,15 +157,7 @@ proc ::loops::opened {lines cell from to} {
 proc ::loops::top {} {
     variable root
     set text [read [set fh [open [file join $root design ledcds.spice]]]][close $fh]
-    set out {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]
-                && [file pathtype $path] eq "relative"} {
-            set line ".include [file join $root $path]"
-        }
-        lappend out $line
-    }
-    return [join $out \n]
+    return [::deck::absoluteIncludes $text $root]
 }
 
 proc ::loops::deck {name cell xi from to dir} {

@@ -43,6 +43,7 @@
 # Exits non-zero when a compilation, a run or a figure fails.
 
 source [file join [file dirname [info script]] model_fit.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval ::model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -102,15 +103,7 @@ proc ::model::osdi {} {
 # Relative .include paths of a deck made absolute (the project root's).
 proc ::model::absolute {text} {
     variable root
-    set out {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]
-                && [file pathtype $path] eq "relative"} {
-            set line ".include [file join $root $path]"
-        }
-        lappend out $line
-    }
-    return [join $out \n]
+    return [::deck::absoluteIncludes $text $root]
 }
 
 # A block bench on the run's header and netlist: its title line, then the two includes, then

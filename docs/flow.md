@@ -45,7 +45,7 @@ number; `tests/seq_flow.test` holds the cases. The `seq_flow` command bench of
 Run: `signoff sim signoff/ledcds.toml seq_flow --corner tt` at commit c667c2e (which runs
 `tclsh scripts/seq_flow.tcl`), on this 8-core machine shared with other jobs (load average about
 9). Figures from the routed layout with the flow's own extraction (OpenRCX), timed by the flow's
-OpenSTA with both corners in one session.
+OpenSTA with both corners loaded together.
 
 | figure | slow | fast | printed (worst) |
 |---|---|---|---|
@@ -75,7 +75,7 @@ TopMetal1/TopMetal2 around the 100 µm core, the cells in the lower middle.
 
 - signoff's own timing, layout and level checks of a digital block: `signoff/ledcds.toml` is of
   kind `models`, so the three rows take the flow's figures as printed. The flow times both corners
-  in one OpenROAD session with its own extraction rules, where signoff would time one corner at a
+  together in one OpenROAD run with its own extraction rules, where signoff would time one corner at a
   time with its own extraction; port budgets are against the ideal clock, not the tree's mean
   arrival.
 - The path from `en` through the flops' clear to `clamp`: OpenSTA does not time through
