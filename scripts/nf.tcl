@@ -170,19 +170,29 @@ proc ::nf::shares {data freqs keycmd} {
     set names [dict get $data names]
     set cols [dict get $data cols]
     set lower [string tolower $names]
-    # Columns that are generators of an element whose total is present are skipped.
+    # Columns that are generators of an element whose total is present are skipped: a column
+    # onoise_<el>_<gen> is skipped when onoise_<el> is a column too. Each of its prefixes that
+    # ends before an underscore is looked up in the set of element columns (linear in the
+    # number of columns; an extracted core has thousands).
+    set elements [dict create]
+    foreach n $lower {
+        if {[string match onoise_* $n] && $n ne "onoise_spectrum"} {
+            dict set elements $n 1
+        }
+    }
     set sources {}
     foreach n $lower col $cols {
         if {![string match onoise_* $n] || $n eq "onoise_spectrum"} {
             continue
         }
         set sub 0
-        foreach m $lower {
-            if {[string match onoise_* $m] && $m ne "onoise_spectrum" && $m ne $n
-                    && [string first "${m}_" $n] == 0} {
+        set at 7
+        while {[set at [string first _ $n $at]] >= 0} {
+            if {[dict exists $elements [string range $n 0 [expr {$at - 1}]]]} {
                 set sub 1
                 break
             }
+            incr at
         }
         if {!$sub} {
             lappend sources [string range $n 7 end] $col
