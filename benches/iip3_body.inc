@@ -2,7 +2,10 @@
 * and benches/iip3_mm.sp (the mismatch row's short variant). The including deck sets
 * iip3_levels, the per-tone levels in dBm, in a .control block before it includes this file, and
 * includes design/ledcds.spice itself.
-.option method=gear reltol=1e-4
+* Trapezoidal integration at a 4 ps step (50 points a period at 5 GHz): the tones see no
+* numerical damping, and the figures at tt, ss_hot and ff_cold agreed within 0.002 dB with the
+* gear runs at 2 ps that it replaced, at half the CPU time (docs/review.md, R27)
+.option method=trap reltol=1e-4
 
 .param pin=-40 tone2=1
 * the two tones (an including deck may set other values after its include: the last .param wins)
@@ -24,6 +27,8 @@ cmix rfout 0 100f
 rload rfout 0 50
 
 .control
+* only the output is written: keep no other vector
+save v(rfout)
 set wr_singlescale
 set wr_vecnames
 shell rm -f iip3.list
@@ -31,7 +36,7 @@ foreach lvl $iip3_levels
   alterparam pin=$lvl
   alterparam tone2=1
   reset
-  tran 2p 22n 1.5n 2p
+  tran 4p 22n 1.5n 4p
   wrdata iip3_lvl$lvl v(rfout)
   echo level $lvl iip3_lvl$lvl >> iip3.list
   destroy all
@@ -39,7 +44,7 @@ end
 alterparam pin=-20
 alterparam tone2=0
 reset
-tran 2p 22n 1.5n 2p
+tran 4p 22n 1.5n 4p
 wrdata iip3_floor.dat v(rfout)
 echo floor -20 iip3_floor.dat >> iip3.list
 rusage totalcputime

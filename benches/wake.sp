@@ -5,9 +5,10 @@ ledcds wake-up: whole circuit with its sequencer, from power-down to amplifying 
 * throughout; the load is 50 ohm || 100 fF. The macro's supply goes through the ammeter vmacro;
 * the sequencer and its drivers are fed from vsup directly.
 * Writes wake.dat for scripts/wake.tcl: wake_ns (en edge to output within 1 dB of settled),
-* gain_db (after ready) and power_mw (settled, 380-400 ns), and wake_plot.dat for the datasheet.
+* gain_db (after ready), power_mw (settled, 330-350 ns), ready_ns and
+* settle_after_ready_ns, and wake_plot.dat for the datasheet.
 .include design/ledcds.spice
 .include $ROOT/benches/seq_drive.inc
-.param seq_hold=6 t_dis=400n
+.param seq_hold=6 t_dis=350n
 .include $ROOT/benches/wake_body.inc
 .end

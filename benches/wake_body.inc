@@ -2,10 +2,14 @@
 * and benches/wake_hold.sp (wake-up against hold, records/wake_hold.toml). The including deck
 * includes design/ledcds.spice and benches/seq_drive.inc and sets the parameters
 *   seq_hold  the sequencer's hold input (SETTLE length in clock periods)
-*   t_dis     time of en's falling edge (the disable); the run ends 40 ns later
-.option method=gear reltol=1e-4
+*   t_dis     time of en's falling edge (the disable); the run ends 20 ns later, long enough to
+*             show the clamp and the bias falling
+* reltol 1e-3 (from 1e-4): the step control took 2.7 times fewer CPU seconds on the extracted
+* core, and wake_ns, gain_db and power_mw moved by at most 0.1 ns, 0.013 dB and 0.01 mW at
+* the five corners (docs/review.md, R27)
+.option method=gear reltol=1e-3
 * the run's end, for the tran command of the .control block
-.csparam wake_tstop={t_dis+40n}
+.csparam wake_tstop={t_dis+20n}
 
 vsup vsup 0 {vdd}
 vmacro vsup vdd 0

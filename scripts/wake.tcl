@@ -20,6 +20,9 @@
 #             edge; that window must lie before the settle window (else: not settled)
 #   gain_db   20 log10(2 A / vs), transducer gain from a 50-ohm source into 50 ohm
 #   power_mw  |mean of v_vdd * i_idd| over the settle window (trapezoid rule)
+#   ready_ns  the ready edge minus the en edge
+#   settle_after_ready_ns   wake_ns - ready_ns: how long after ready the output comes within
+#             1 dB; zero or negative when ready rises only once the output has settled
 
 source [file join [file dirname [info script]] datafile.tcl]
 
@@ -165,7 +168,9 @@ proc ::wake::run {argv} {
     set power [expr {abs([::datafile::mean $t $p $tset $tend]) * 1e3}]
     set notes [list [format "en edge %.4g ns, ready edge %.4g ns, settled amplitude %.4g V\
         over %d windows" [expr {$ten * 1e9}] [expr {$trdy * 1e9}] $A $n]]
-    return [list [list wake_ns $wake gain_db $gain power_mw $power] $notes]
+    set ready [expr {($trdy - $ten) * 1e9}]
+    return [list [list wake_ns $wake gain_db $gain power_mw $power ready_ns $ready \
+        settle_after_ready_ns [expr {$wake - $ready}]] $notes]
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {

@@ -11,6 +11,8 @@ set t0 25e-9
 set tau 10e-9
 # 0 .. 150 ns, steps of 3 ps +/- 25 %.
 set grid [timegrid 0.0 150e-9 3e-12 0.25 3]
+# every figure that wake.tcl prints
+set figs {wake_ns gain_db power_mw ready_ns settle_after_ready_ns}
 
 # Ramp from a to b between t1 and t2.
 proc ramp {t t1 t2 a b} {
@@ -24,12 +26,12 @@ proc ramp {t t1 t2 a b} {
 }
 
 # A whole-circuit record: en ramps from 0.2 V to 1.2 V between 15 and 25 ns, through its
-# half swing (0.7 V) at exactly 20 ns; ready rises at 60 ns; the output A(t) sin(2 pi f t)
+# half swing (0.7 V) at exactly 20 ns; ready rises at `tready` (default 60 ns); the output A(t) sin(2 pi f t)
 # with A given by the command prefix `env` and f by `f` (default f0), the supply 1.2 V with a
 # 0.1 V ripple and the macro current -(7.5 mA + 1 mA ripple) once enabled, in phase:
 # mean(v i) = -(1.2 * 7.5 mA + 0.1 * 1 mA / 2) = -9.05 mW. i(vpos) is the same current with
 # the other sign.
-proc wakeRecord {name env {grid {}} {f {}}} {
+proc wakeRecord {name env {grid {}} {f {}} {tready 60e-9}} {
     if {$grid eq ""} {
         set grid $::grid
     }
@@ -42,7 +44,7 @@ proc wakeRecord {name env {grid {}} {f {}}} {
     }
     foreach t $grid {
         lappend en [ramp $t 15e-9 25e-9 0.2 1.2]
-        lappend rdy [ramp $t 59.9e-9 60.1e-9 0.0 1.2]
+        lappend rdy [ramp $t [expr {$tready - 0.1e-9}] [expr {$tready + 0.1e-9}] 0.0 1.2]
         lappend out [expr {[{*}$env $t] * sin($w * $t)}]
         set s [expr {sin($w * $t)}]
         lappend vdd [expr {1.2 + 0.1 * $s}]
@@ -88,18 +90,18 @@ set over [wakeRecord over.dat overshoot]
 set lnK [expr {log(1.0 / (1.0 - pow(10.0, -1.0 / 20.0)))}]
 
 test wake-rise {rising envelope: wake at t0 + tau ln(1/(1 - 10^(-1/20))) from the en edge} -body {
-    set f [figures {wake_ns gain_db power_mw} wake.tcl -vs $vs $rise]
+    set f [figures $figs wake.tcl -vs $vs $rise]
     near [dict get $f wake_ns] [expr {($t0 + $tau * $lnK - 20e-9) * 1e9}] 0.5
 } -result ok
 
 test wake-overshoot {envelope settling from above: wake where it falls into +1 dB} -body {
-    set f [figures {wake_ns gain_db power_mw} wake.tcl -vs $vs $over]
+    set f [figures $figs wake.tcl -vs $vs $over]
     set x [expr {log(0.6 / (pow(10.0, 1.0 / 20.0) - 1.0))}]
     near [dict get $f wake_ns] [expr {($t0 + $tau * $x - 20e-9) * 1e9}] 0.5
 } -result ok
 
 test wake-stays {the envelope must stay in the band: a dip from 70 to 75 ns sets the time} -body {
-    set f [figures {wake_ns gain_db power_mw} wake.tcl -vs $vs [wakeRecord dip.dat dip]]
+    set f [figures $figs wake.tcl -vs $vs [wakeRecord dip.dat dip]]
     near [dict get $f wake_ns] 55.0 0.5
 } -result ok
 
@@ -108,35 +110,35 @@ test wake-stays {the envelope must stay in the band: a dip from 70 to 75 ns sets
 test wake-window-end {the wake time ends with the last window outside the band} -body {
     set g [timegrid 0.0 150e-9 20e-12 0.25 5]
     set p [wakeRecord slow.dat rising $g 250e6]
-    set f [figures {wake_ns gain_db power_mw} wake.tcl -vs $vs -f0 250e6 $p]
+    set f [figures $figs wake.tcl -vs $vs -f0 250e6 $p]
     set t1 [expr {($t0 + $tau * $lnK - 20e-9) * 1e9}]
     set w [dict get $f wake_ns]
     expr {$w >= $t1 + 1.0 - 0.2 && $w <= $t1 + 2.0 + 0.2 ? "ok" : "$w, not in $t1 + 1 .. 2"}
 } -result ok
 
 test wake-gain {gain 20 log10(2 A / vs): A = 0.2 V, vs = 0.1 V is 12.04 dB} -body {
-    set f [figures {wake_ns gain_db power_mw} wake.tcl -vs $vs $rise]
+    set f [figures $figs wake.tcl -vs $vs $rise]
     near [dict get $f gain_db] [expr {20 * log10(2 * $Ainf / $vs)}] 0.05
 } -result ok
 
 test wake-gain-vs {the gain follows -vs: 0.4 V is 0 dB} -body {
-    set f [figures {wake_ns gain_db power_mw} wake.tcl -vs 0.4 $over]
+    set f [figures $figs wake.tcl -vs 0.4 $over]
     near [dict get $f gain_db] 0.0 0.05
 } -result ok
 
 test wake-power-negative {power from a negative ammeter current: 9.05 mW} -body {
-    set f [figures {wake_ns gain_db power_mw} wake.tcl -vs $vs $rise]
+    set f [figures $figs wake.tcl -vs $vs $rise]
     near [dict get $f power_mw] 9.05 0.005
 } -result ok
 
 test wake-power-positive {power from a positive ammeter current (-idd): 9.05 mW} -body {
-    set f [figures {wake_ns gain_db power_mw} wake.tcl -vs $vs -idd i(vpos) $rise]
+    set f [figures $figs wake.tcl -vs $vs -idd i(vpos) $rise]
     near [dict get $f power_mw] 9.05 0.005
 } -result ok
 
 test wake-signoff-dir {FILE defaults to $SIGNOFF_DIR/wake.dat} -body {
     file copy -force $rise [file join $::tmp wake.dat]
-    set f [figures {wake_ns gain_db power_mw} wake.tcl -signoff $::tmp -vs $vs]
+    set f [figures $figs wake.tcl -signoff $::tmp -vs $vs]
     near [dict get $f wake_ns] [expr {($t0 + $tau * $lnK - 20e-9) * 1e9}] 0.5
 } -result ok
 
@@ -187,7 +189,7 @@ test wake-no-file {neither FILE nor SIGNOFF_DIR fails} -body {
 } -result fails
 
 test wake-until {-until ends the record: the halving at 140 ns lies past it} -body {
-    set f [figures {wake_ns gain_db power_mw} wake.tcl -vs $vs -until 130e-9 \
+    set f [figures $figs wake.tcl -vs $vs -until 130e-9 \
         [wakeRecord late_until.dat late]]
     list [near [dict get $f wake_ns] [expr {($t0 + $tau * $lnK - 20e-9) * 1e9}] 0.5] \
         [near [dict get $f gain_db] [expr {20 * log10(2 * $Ainf / $vs)}] 0.05]
@@ -200,5 +202,23 @@ test wake-until-late {-until past the halving still finds it not settled} -body 
 test wake-until-outside {-until beyond the end of the record fails} -body {
     fails {*outside the record*} wake.tcl -vs $vs -until 200e-9 $rise
 } -result fails
+
+# The rising record settles at t0 + tau lnK = 47.2 ns; ready at 60 ns (40 ns after the en edge)
+# comes 12.8 ns after it, ready at 35 ns (15 ns after en) 12.2 ns before it: the figure changes
+# sign with the order of the two events.
+test wake-ready-after-settled {ready after the output settled: settle_after_ready_ns < 0} -body {
+    set f [figures $figs wake.tcl -vs $vs $rise]
+    set w [expr {($t0 + $tau * $lnK - 20e-9) * 1e9}]
+    list [near [dict get $f ready_ns] 40.0 0.05] \
+        [near [dict get $f settle_after_ready_ns] [expr {$w - 40.0}] 0.5]
+} -result {ok ok}
+
+test wake-ready-before-settled {ready before the output settled: settle_after_ready_ns > 0} -body {
+    set f [figures $figs wake.tcl -vs $vs [wakeRecord early_ready.dat rising {} {} 35e-9]]
+    set w [expr {($t0 + $tau * $lnK - 20e-9) * 1e9}]
+    list [near [dict get $f ready_ns] 15.0 0.05] \
+        [near [dict get $f settle_after_ready_ns] [expr {$w - 15.0}] 0.5] \
+        [expr {[dict get $f settle_after_ready_ns] > 10.0}]
+} -result {ok ok 1}
 
 finish
