@@ -4,7 +4,8 @@
 *   en_in   enable from the duty-cycle controller (analog node; timing is referred to its 50 %)
 *   clk_in  50 MHz sequencer clock (analog node)
 *   bias_en, clamp, ready   outputs, driven by sg13g2_buf_4 cells (transistors) from vdd/vss
-*   hold    SETTLE length in clock periods, 0..15 (default 6, as in the macro)
+*   hold    SETTLE length in clock periods, 0..15, saturated by the sequencer into its legal
+*           range [HOLD_MIN, HOLD_MAX] (default 8, as in the macro)
 *
 * rst_n is derived from the supply: a supply-good detector (adc_bridge on v(vdd,vss), threshold
 * at half the nominal {vdd}) holds the sequencer cleared while the supply is below half its
@@ -27,7 +28,7 @@
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.subckt seq_drive en_in clk_in bias_en clamp ready vdd vss hold=6
+.subckt seq_drive en_in clk_in bias_en clamp ready vdd vss hold=8
 
 * Clock: one kit buffer gives clk_in a real CMOS input load and the sequencer a CMOS-edged clock.
 xbclk clk_buf clk_in vdd vss sg13g2_buf_1  $ smallest buffer: its load is the only one clk_in sees

@@ -17,9 +17,9 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan: the platform's power ring (TopMetal1/TopMetal2, 5 um wide, 4.5 um off the core) needs
-# a core of 100 um or more with 20 um between core and die edge. The sequencer is 66 cells
-# (911 um2), so the core is 10 % used: the ring sets its size, not the logic. Placement density
-# stays at the platform's 0.65.
+# a core of 100 um or more with 20 um between core and die edge. The sequencer is 64 cells
+# (1025 um2) after synthesis, 78 (1145 um2) finished, so the core is 12 % used: the ring sets its
+# size, not the logic. Placement density stays at the platform's 0.65.
 export DIE_AREA  = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 

@@ -394,3 +394,12 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     pair's own intercept is +2.0 dBm. Fix: none yet (the record changes no design); open with the
     stretch row: IIP3 is to be won at s (less swing for the gain, or more room for M2c and M6),
     not by the CDS bias.
+48. **ready rose with the clamp's release, before the output had settled** (whole-circuit wake runs,
+    hold 6). Cause: ready and the clamp's release came from one state (ON), so both changed on the
+    same clock edge, while the output, held at 0 by the clamp until then, is within 1 dB of its
+    settled amplitude only after the clamp opens: 0.2 ns after it at tt, 52 ns after it at ss_cold,
+    where the bias was still settling. Fix: a release phase in rtl/ledcds_seq.sv (state UNCLAMP):
+    the clamp opens at the end of SETTLE and ready rises RELEASE = 2 clock periods (40 ns) later;
+    hold is saturated into the legal range [HOLD_MIN, HOLD_MAX] = [7, 9], whose low end comes from
+    the slowest corner's settling and whose high end keeps the 300 ns wake-up; each output now comes
+    from its own flop, and the default hold is 8.
