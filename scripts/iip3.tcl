@@ -20,7 +20,8 @@
 #   iip3_dbm  the lowest level figure among counting levels. Where no level counts, the bound
 #             the floor implies: the lowest over levels and sides of
 #             P + (A_fund dB - 20 log10(|IM3| + F)) / 2, with a note saying so.
-# A note gives the IM3 slope (dB per dB of input) fitted over the counting levels.
+# A note gives the IM3 slope (dB per dB of input) fitted over the counting levels, and one note
+# a level its own figure (the lower of its two sides) or that it lies too near the floor.
 
 source [file join [file dirname [info script]] datafile.tcl]
 
@@ -134,6 +135,7 @@ proc ::iip3::run {argv} {
     set counting {}
     set best {}
     set bound {}
+    set levelNotes {}
     foreach lv [lsort -real -index 0 $levels] {
         lassign $lv P file
         lassign [bins $file $col $window $freqs] a1 a2 alo ahi
@@ -153,6 +155,11 @@ proc ::iip3::run {argv} {
             if {$best eq "" || $fig < $best} {
                 set best $fig
             }
+            lappend levelNotes [format "level %g dBm: %.2f dBm (%.2f at 2f1-f2, %.2f at 2f2-f1),\
+                counts" $P $fig $lo $hi]
+        } else {
+            lappend levelNotes [format "level %g dBm: IM3 within %g dB of the floor, not\
+                counted (bound %.2f dBm)" $P $margin $b]
         }
     }
     if {[llength $counting] > 0} {
@@ -175,6 +182,7 @@ proc ::iip3::run {argv} {
     } else {
         lappend notes "IM3 slope not fitted: [llength $counting] counting level(s)"
     }
+    lappend notes {*}$levelNotes
     return [list [list iip3_dbm $result] $notes]
 }
 
