@@ -8,8 +8,9 @@
 *                                  current density, hence where its g3 sits against M1n's)
 *   vb3p: M3p/16                -> I3  = 16 x 50 uA = 0.8 mA
 *   vb2:  M2/160                -> I2  = 160 x 50 uA = 8 mA
-*   vb2c: M2c/133 under a 0.63 divider from vdd -> Vds2 ~0.35 V at tt, tracking the cascode
-*   vb6:  0.54 VDD from a divider -> the DC level of s, held by the M6 gate loop
+*   vb2c: M2c/133 under a divider from vdd with a constant 25 uA added -> Vds2 ~0.30 V at tt,
+*         0.27 V at ss_hot, 0.35 V at ff_hot: M2 keeps 30 mV or more at every corner and M2c the rest
+*   vb6:  0.557 VDD from a divider -> the DC level of s, held by the M6 gate loop
 * In power-down (en low) the iref pin (the reference diode) is shunted to vss, both
 * mirror gate lines go to their off rails, every bias goes to its off rail, q is pulled to vss,
 * vb3n goes to VDD (opening the boost self-bias loop), vb6 to VSS, and no branch conducts.
@@ -51,27 +52,37 @@ XRr1n rs1n vss vss rppd w=1u l=15.9u
 * replica of M1p (24/0.13 over 4) with 4 x Rsp (2.8 kohm)
 XRr1p vdd rs1p vss rppd w=1u l=10.6u
 XMr1p vb1p vb1p rs1p vdd sg13_lv_pmos w=6u l=0.13u ng=1
-* vb6: reference for the DC level of s, a supply divider (0.54 VDD: 0.62 V at 1.14 V, 0.68 V at
-* 1.26 V; 0.5 VDD before La went to 8 nH and vb2c to a divider, docs/failures.md 44). M6's need is referred to vdd (Vsd6 plus La's drop), M2c's and M2's to vss, so s must
+* vb6: reference for the DC level of s, a supply divider (0.557 VDD: 0.635 V at 1.14 V, 0.70 V at
+* 1.26 V; 0.5 VDD before La went to 8 nH and vb2c to a divider, docs/failures.md 44, then 0.54 VDD).
+* M6's need is referred to vdd (Vsd6 plus La's drop), M2c's and M2's to vss, so s must
 * follow the supply; a current into a resistor moved it the wrong way (up at wcs resistors and low
-* supply, where M6 had no room). Two rhigh of one width ratio well; ~25 uA, cut by Mpe6 in
-* power-down, when R6b takes vb6 to vss.
+* supply, where M6 had no room). s sits as high as M6 allows: s swings at RF across La, M6's
+* drain d6 is held by Ca, so M6 needs DC margin only, and every mV above M2c's drain is M2c's
+* margin, which sets IIP3 (0.54 to 0.557 VDD, with vb2c below: IIP3 -5.8 to -4.6 dBm at the worst
+* corner; M6 keeps 15 mV at ff, 85 C, 1.14 V; docs/failures.md 49). Two rhigh of one width ratio
+* well; ~25 uA, cut by Mpe6 in power-down, when R6b takes vb6 to vss.
 XMpe6 vb6t enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XR6a vb6t vb6 vss rhigh w=0.5u l=9.2u
-XR6b vb6 vss vss rhigh w=0.5u l=10.8u
+XR6a vb6t vb6 vss rhigh w=0.5u l=8.86u
+XR6b vb6 vss vss rhigh w=0.5u l=11.14u
 * replica of M3p (48/0.13 over 16)
 XMr3p vb3p vb3p vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 * replica of M2 (224/0.13 over 160)
 XMr2 vb2 vb2 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1
-* cascode bias: a replica of M2c (320/0.13 over 133) under a divider from vdd, cut in power-down
-* by Mpe2c: vb2c = Vgs(Mr2c) + a (vdd - Vgs(Mr2c)), a = R2cb/(R2ct + R2cb), a ratio of two rppd,
-* so the resistors' corner spread cancels. A PMOS mirror output feeding a fixed resistor left
-* M2's Vds short with bcs resistors (ff_hot, and the crossings at 1.14 V) and had no Vsd left at
-* ss_hot (docs/failures.md 27, 44); s follows the supply at the same time (vb6), so M2c keeps its
-* Vds while d2 follows the supply.
+* cascode bias: a replica of M2c (320/0.13 over 133) under Rr2c, fed from vdd through R2ct (cut
+* in power-down by Mpe2c) and by a constant 25 uA from the PMOS bank (Mp6c):
+*   vb2c = Vgs(Mr2c) + Rr2c ((vdd - vb2c)/R2ct + 25 uA),   so d2 = vb2c - Vgs(M2c) ~ Rr2c I.
+* The divider alone (d2 = a (vdd - Vgs), a = 0.63) put d2 0.19 V higher at ff_hot than at ss_hot,
+* where M2 had 126 and 15 mV of Vds - Vdsat and M2c 44 and 121 mV: d2 followed the supply and
+* the threshold the wrong way. With two thirds of the current constant (R2ct 46 um), d2 moves
+* about half as much: M2 keeps 30 mV at ss_hot (17 mV at ss, bcs, 85 C, 1.14 V) and gives M2c
+* 100 mV or more at the fast corners (docs/failures.md 49). Rr2c and R2ct are rppd of one width,
+* so their corner spread cancels in the divider's part. A PMOS output feeding the whole current
+* had no Vsd left at ss_hot (docs/failures.md 27, 44): Mp6c carries a third of it and keeps
+* 15 mV or more at every corner (headroom row), its gate line pg at vdd in power-down.
 XMpe2c vb2ct enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XR2ct vb2ct vb2c vss rppd w=1u l=15.5u
-XRr2c vb2c c2m vss rppd w=1u l=26.5u
+XR2ct vb2ct vb2c vss rppd w=1u l=46u
+XMp6c vb2c pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XRr2c vb2c c2m vss rppd w=1u l=31.5u
 XMr2c c2m c2m vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
 * off rails in power-down
 XMo1n vb1n enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -11,7 +11,8 @@ ledcds headroom: Vds - Vdsat of the devices inside the blocks, and the input siz
 *              m4 (lna_mirror);
 *              the M6 gate loop's pair and tail in lna_aux: m8a m8b (the tail is a resistor);
 *              the bias bank's outputs in lna_bias (design review R15): mp1 (vb1n), mn2 (vb1p),
-*              mn3 (vb3p), mp2 (vb2), mp4 (the extra current into q).
+*              mn3 (vb3p), mp2 (vb2), mp4 (the extra current into q), mp6c (the constant part
+*              of the cascode bias vb2c).
 *              vb3n is a logic line, driven by an inverter whose on device sits in triode by
 *              design, and has no figure.
 *   gm1_ms     gm of M1n plus gm of M1p (op)
@@ -75,6 +76,7 @@ let mn2 = 1e3*(@n.xdut.xbias.xmn2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmn2.nsg13_
 let mn3 = 1e3*(@n.xdut.xbias.xmn3.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmn3.nsg13_lv_nmos[vdss])
 let mp2 = 1e3*(@n.xdut.xbias.xmp2.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmp2.nsg13_lv_pmos[vdss])
 let mp4 = 1e3*(@n.xdut.xbias.xmp4.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmp4.nsg13_lv_pmos[vdss])
+let mp6c = 1e3*(@n.xdut.xbias.xmp6c.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmp6c.nsg13_lv_pmos[vdss])
 * the op figures are printed before the AC run starts a new plot
 echo "vdsat_margin_m1n_mv = $&m1n"
 echo "vdsat_margin_m1p_mv = $&m1p"
@@ -91,6 +93,7 @@ echo "vdsat_margin_mn2_mv = $&mn2"
 echo "vdsat_margin_mn3_mv = $&mn3"
 echo "vdsat_margin_mp2_mv = $&mp2"
 echo "vdsat_margin_mp4_mv = $&mp4"
+echo "vdsat_margin_mp6c_mv = $&mp6c"
 echo "gm1_ms = $&gm1_ms"
 set gm1_ms = "$&gm1_ms"
 ac lin 1 5e9 5e9

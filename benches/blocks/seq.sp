@@ -1,9 +1,9 @@
 ledcds wake-up sequencer on transistors: enable to bias_en, ready, clamp release and power-down
-* Sequencer in Icarus (d_cosim) with kit standard cells on its pins, 50 MHz clock, hold = 6.
+* Sequencer in Icarus (d_cosim) with kit standard cells on its pins, 50 MHz clock, hold = 8 (the default).
 * Figures (ns, from the 50 % of en_in to the 50 % of the output):
 *   bias_en_ns    en_in rising  -> bias_en rising   (<= 3 clock periods, 60 ns)
-*   ready_ns      en_in rising  -> ready rising     (bias_en + hold = 6 periods, 120 ns)
-*   clamp_off_ns  en_in rising  -> clamp falling
+*   clamp_off_ns  en_in rising  -> clamp falling    (bias_en + hold = 8 periods, 160 ns)
+*   ready_ns      en_in rising  -> ready rising     (the clamp's release + 2 periods, 40 ns)
 *   pd_clamp_ns   en_in falling -> clamp rising     (asynchronous: no clock in the path)
 *   short_bias_v  greatest bias_en during a 30 ns en pulse (1.5 periods: must not wake)
 * The models, temperature and {vdd} come from the corner's header.
@@ -23,7 +23,7 @@ ven en_src 0 pwl(0 0 21.9n 0 22.1n {vdd} 399.9n {vdd} 400.1n 0
 ren en_src en_in 1k
 cen en_in 0 5f
 
-xseq en_in clk_in bias_en clamp ready vdd 0 seq_drive hold=6
+xseq en_in clk_in bias_en clamp ready vdd 0 seq_drive hold=8
 
 cbias bias_en 0 50f
 cclamp clamp 0 50f
