@@ -18,6 +18,9 @@
 #   make wake-hold  wake-up against the sequencer's hold (0, 1, 6, 15) on the whole circuit at
 #                 tt, the four blocks extracted (outside CI, ~25 min on 4 cores), recorded in
 #                 runs/wake_hold.md with its command (scripts/record.tcl)
+#   make design-points  the design points of records/points/ on the fitted model and on the
+#                 transistors (schematic), at ss_hot and ff_hot, into runs/design_points.md
+#                 (outside CI)
 #   make flow     the sequencer through the stock OpenROAD flow into build/flow/ (the seq_flow
 #                 bench's figures), and docs/flow_seq.png of the routed layout
 SHELL   := /bin/bash
@@ -32,7 +35,7 @@ BENCHES := sp noise iip3 wake pd loops model seq_rtl blk_cg_pair blk_boost blk_a
 SCHBENCHES := headroom
 export TMPDIR := /tmp
 
-.PHONY: all build test typical check plots layout layout-png crossings flow wake-hold iip3-sweep blocker plots-model cds-record clean
+.PHONY: all build test typical check plots layout layout-png crossings flow wake-hold iip3-sweep blocker plots-model cds-record design-points clean
 
 all: build layout typical
 
@@ -114,6 +117,13 @@ flow:
 CDS_WORK ?= /tmp/cds_record
 cds-record:
 	tclsh scripts/cds_record.tcl docs/cds.md -work $(CDS_WORK)
+
+# Design points (design review R37): each patch of records/points/ applied to a temporary copy
+# under POINTS_WORK, the model fitted from its block runs and the transistors' rows' benches, on
+# the schematic at ss_hot and ff_hot; written to runs/design_points.md.
+POINTS_WORK ?= /tmp/design_points
+design-points: build
+	tclsh scripts/design_points.tcl runs/design_points.md -work $(POINTS_WORK)
 
 plots: build
 	tclsh scripts/plots.tcl

@@ -38,7 +38,7 @@
 # background beside the others (three ngspice processes at most, one thread each), so that a
 # corner takes well under a minute.
 # Prints the fitted parameters (p_* figures), the model's figures s21_5g_db, s11_5g_db,
-# nf_5g_db, iip3_dbm, the transistors' tr_s21_5g_db and
+# s21_min_db and s11_max_db (3.1-7 GHz), nf_5g_db, iip3_dbm, the transistors' tr_s21_5g_db and
 #   s21_error_db = |model S21 - transistors' S21| at 5 GHz.
 # Exits non-zero when a compilation, a run or a figure fails.
 
@@ -308,7 +308,7 @@ proc ::model::main {} {
     # 4. the model (its IIP3 run beside the others)
     set jip [start $dir model_iip3 [fill [slurp [file join $root benches model iip3.sp]] $marks]]
     set msp [figures [ngspice $dir model_sp [fill [slurp [file join $root benches model sp.sp]] $marks]] \
-                 {s21_5g_db s11_5g_db} "the model's sp run"]
+                 {s21_5g_db s11_5g_db s21_min_db s11_max_db} "the model's sp run"]
     ngspice $dir model_noise [fill [slurp [file join $root benches model noise.sp]] $marks]
     if {[catch {exec tclsh [file join $root scripts nf.tcl] [file join $dir model_noise.dat]} nflog]} {
         error "nf.tcl failed on the model's noise: $nflog"
@@ -333,6 +333,8 @@ proc ::model::main {} {
     }
     puts "s21_5g_db = [fmt [dict get $msp s21_5g_db]]"
     puts "s11_5g_db = [fmt [dict get $msp s11_5g_db]]"
+    puts "s21_min_db = [fmt [dict get $msp s21_min_db]]"
+    puts "s11_max_db = [fmt [dict get $msp s11_max_db]]"
     puts "nf_5g_db = [fmt [dict get $mnf nf_5g_db]]"
     puts "nf_max_db = [fmt [dict get $mnf nf_max_db]]"
     puts "iip3_dbm = [fmt [dict get $mip iip3_dbm]]"
