@@ -15,9 +15,10 @@
 #   make blocker  the model's gain and NF estimate for 4 and 6.5 GHz tones beside a 5.5 GHz
 #                 blocker (tt), recorded in runs/blocker.md and .csv (outside CI)
 #   make plots-model  docs/iip3_sweep.png and docs/blocker.png from the records in runs/
-#   make wake-hold  wake-up against the sequencer's hold (0, 1, 6, 15) on the whole circuit at
-#                 tt, the four blocks extracted (outside CI, ~25 min on 4 cores), recorded in
-#                 runs/wake_hold.md with its command (scripts/record.tcl)
+#   make wake-hold  wake-up against the sequencer's hold on the whole circuit, the four blocks
+#                 extracted: tt at hold 0, 7, 8, 9, 15, ss_cold at 7 and 9, the cold crossings
+#                 at 7 (outside CI, ~15 min on 4 cores), recorded in runs/wake_hold.md with its
+#                 command (scripts/record.tcl)
 #   make design-points  the design points of records/points/ on the fitted model and on the
 #                 transistors (schematic), at ss_hot and ff_hot, into runs/design_points.md
 #                 (outside CI)
@@ -131,11 +132,15 @@ plots: build
 clean:
 	rm -rf build
 
-# Wake-up against hold (design review R7), outside CI: records/wake_hold.toml adds the bench.
+# Wake-up against hold (design review R7, R28, R35), outside CI: records/wake_hold.toml adds the
+# bench and the crossings' corners. tt at hold 0, 7, 8, 9, 15; ss_cold at the legal range's ends
+# (7, 9); the cold crossings at the lower end (7).
+WAKE_CMD = for r in "tt 0,7,8,9,15" "ss_cold 7,9" "ss_bcs_cold 7" "ff_wcs_cold 7" "sf_cold 7" "fs_cold 7"; do \
+	  set -- $$r; signoff sim records/wake_hold.toml wake_hold --corner $$1 --at seq_hold=$$2 -j 4 --out build/wake_hold/$$1 || echo "signoff sim failed at $$1"; done; \
+	  for f in build/wake_hold/*/spec/wake_hold/*/post.log; do echo "$$f:"; cat "$$f"; done
 wake-hold: build layout
-	tclsh scripts/record.tcl runs/wake_hold.md "Wake-up against the sequencer's hold, whole circuit, tt, four blocks extracted" \
-	  sh -c 'signoff sim records/wake_hold.toml wake_hold --corner tt --at seq_hold=0,1,6,15 -j 4 --out build/wake_hold \
-	  && for f in build/wake_hold/spec/wake_hold/*/post.log; do echo "$$f:"; cat "$$f"; done'
+	tclsh scripts/record.tcl runs/wake_hold.md "Wake-up against the sequencer's hold, whole circuit, four blocks extracted" \
+	  sh -c '$(WAKE_CMD)'
 
 # Long records on the Verilog-A model (outside CI), each fitted first by the model bench.
 iip3-sweep: build layout
