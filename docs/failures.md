@@ -403,3 +403,67 @@ the design as it stood at each step; "tt" and "ff_hot" name the corner.
     hold is saturated into the legal range [HOLD_MIN, HOLD_MAX] = [7, 9], whose low end comes from
     the slowest corner's settling and whose high end keeps the 300 ns wake-up; each output now comes
     from its own flop, and the default hold is 8.
+
+## Margin on the drawn core
+
+Runs in this section: `signoff sim signoff/ledcds.toml BENCH --corner C --samples 0` with the
+four drawn blocks extracted ("extracted") or with `--schematic` ("schematic"), in copies of the
+project carrying one change each; the design points of `records/points/` are recorded, on the
+schematic and on the model fitted from each point's own block runs, in runs/design_points.md
+(`make design-points`).
+
+49. **IIP3 below the -5 dBm target at the fast corners** (iip3, extracted: -5.79 dBm at ff_cold,
+    -5.42 at ff_hot, -4.78 at tt; the -8 dBm row met). Cause: the IIP3 of every level is the same
+    within 0.5 dB (a cubic term, not clipping: the bench's per-level notes), 76 % of it through M2
+    and M2c from the swing at s (docs/cds.md), and M2c had 44 mV of Vds - Vdsat at ff_hot while
+    M2 had 126 mV below it: the cascode bias, a divider from vdd (d2 = 0.63 (vdd - Vgs)), put d2
+    0.19 V higher at ff_hot than at ss_hot, where M2 had 15 mV. Attempt 1: s from 0.54 to 0.57
+    VDD (vb6): IIP3 -4.77 (ff_cold), -4.51 (ff_hot), -4.11 dBm (tt), but M6 fell to -4 mV at ff,
+    85 C, 1.14 V and M8b to 2 mV at fs, 85 C (make crossings' corners, headroom). Fix (attempt 2):
+    a constant 25 uA (Mp6c, from the PMOS bank) beside a weaker divider (R2ct 46 um, Rr2c
+    31.5 um), so that d2 moves half as much over the corners, and s at 0.557 VDD: IIP3 -4.28 (tt),
+    -3.95 (ss_hot), -4.62 (ss_cold), -3.69 (ff_hot), -4.47 dBm (ff_cold), extracted; M2 30 mV at
+    ss_hot (17 mV at ss, bcs, 85 C), M2c 101 mV at ff_hot, M6 15 mV at ff, 85 C, 1.14 V, M8b 12 mV
+    at ss_hot, Mp6c 16 mV at ss_hot (headroom, schematic). S21 least rose by 0.2 dB at ss_hot
+    (10.75 to 10.95 dB), S11 and NF stayed within 0.05 dB. Only lna_bias changed: no block was
+    redrawn.
+50. **S21 at ss_hot 0.05 dB under the 11 dB target, 0.56 dB under it at ss, bcs, 85 C, 1.14 V**
+    (sp, extracted: 10.95 dB, the band's two ends alike, 10.95 at 3.1 GHz and 10.97 at 7 GHz;
+    10.44 dB at the crossing, docs/crossings.md; 10.75 dB at ff, 85 C, 1.14 V). Three attempts, each on the design of entry 49:
+    1. Ca 1 to 4 pF, which lowers La's shunt of s at the low band (La and Ca in series from s):
+       +0.28 dB at ss_hot and +0.23 at ff_hot on the schematic (runs/design_points.md,
+       `ca_4pf`), but the extracted core's 7 GHz end is as low as its 3.1 GHz end, and 1 pF more
+       at d6 on the extracted core moved the least S21 at ss_hot by 0.01 dB: not kept.
+    2. M2 at 8.4 mA instead of 8 mA (+0.48 mW; s at 0.55 VDD for M6, whose current grows):
+       11.00 dB at ss_hot and 10.51 at the crossing (extracted), IIP3 -4.85 dBm at ss_cold, M6
+       10 mV at ff, 85 C, 1.14 V, M8b 13 mV at ss_hot: 0.05 dB at ss_hot for 0.48 mW, about
+       10 mW a dB: not kept.
+    3. La 8 to 9 nH (Q = 10: 3 ohm and 31 mV of DC drop more): +0.25 dB at ss_hot on the schematic
+       (`la_9nh`), M6 18 mV at ss_hot and 9 mV at ff_hot: no room at the fast and hot crossing;
+       10 nH left M6 63 mV inside its linear region. Not kept.
+    Also tried: C2 3 to 4.5 pF (+0.22 dB, S11 0.3-0.4 dB worse, `c2_4p5pf`), Lo 1.8 and 2.2 nH, L1
+    0.9 and 1.1 nH (within 0.05 dB, extracted). The target stays missed, best 10.95 dB at ss_hot.
+51. **S11 1 dB above the -8.5 dB target** (sp, extracted: -7.5 to -7.7 dB at every corner, the
+    worst at 7 GHz). Cause: the capacitance at x, about 520 fF, of which 368 fF is M2's gate
+    through C2 (blk_aux cxa_ff, tt) and 152 fF the CG pair and the boost (blk_cg_pair cx_ff); a
+    negative 50 fF at x moved S11 by -1.1 dB and S21 by +0.1 dB (extracted, a sensitivity run, not
+    kept), and the pi network (pad, L1, C at x) cannot be retuned round it (L1 0.9 and 1.1 nH:
+    within 0.1 dB). Three attempts on M2's width (runs/design_points.md, schematic, ss_hot):
+    1. 176 um (22 fingers) at 8 mA: S11 -9.55 to -10.53 dB, S21 10.97 to 10.35 dB, M2 11 mV.
+    2. 176 um at 8.8 mA (+0.96 mW): S11 -10.51 dB, S21 10.45 dB, M2 -6 mV (linear region), M6
+       22 mV.
+    3. 192 um (24 fingers) at 8.8 mA: S11 -10.40 dB, S21 10.73 dB, M2 1 mV, M6 22 mV (17 at
+       ff_hot).
+    Each buys S11 with S21 at about 0.3 dB of S21 a dB of S11 and costs M2's or M6's headroom: on
+    the extracted core, where S21 at ss_hot is 10.95 dB, the S11 target would take S21 near 10.5
+    dB at ss_hot and near the 10 dB row at ss, bcs, 85 C, 1.14 V. Not kept; the target stays
+    missed, best -7.51 dB (ff_cold).
+52. **CI would not land from a two-core machine** (a clean-clone `.ci/run` at 983ce5c: 10,656 s of
+    CPU, user and system, 1536 s wall on 8 cores; 25,300 s on the slower machine of design review
+    R27). Cause: the extracted wake bench (5 ps steps at reltol 1e-4 over 440 ns, 636-725 s a
+    corner), the 30-sample two-level IIP3 mismatch row (gear steps of 2 ps, 130 s a sample), the
+    IIP3 row (250 s a corner), and the noise bench's Tcl, whose source grouping compared every pair
+    of 4,581 columns (27 s a run, 35 runs). Fix: the wake run at reltol 1e-3, the disable at 350 ns
+    and the record's end 20 ns later (233 s a corner); the IIP3 runs by trapezoidal steps of 4 ps
+    (116 s a corner, IIP3 within 0.002 dB at tt, ss_hot and ff_cold); the grouping by a set lookup (2.5 s a run, the same
+    tables). The figures before and after are tabulated in docs/review.md (R27).
