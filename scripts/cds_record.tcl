@@ -123,6 +123,47 @@ proc ::rec::run {croot out config bench} {
         status $status missed $missed]
 }
 
+# ---- The intercept where the IM3 slope is 3 (design review R36).
+# The per-level figures of an iip3 run, from the notes of its post.log ("level P dBm: X dBm ...,
+# counts"): a list of {P X}, counting levels only, in rising P.
+proc ::rec::levels {dir} {
+    set p [file join $dir post.log]
+    if {![file exists $p]} {
+        return {}
+    }
+    set out {}
+    foreach line [split [slurp $p] \n] {
+        if {[regexp {^note: level (\S+) dBm: (\S+) dBm .*, counts$} $line -> P X]
+                && [string is double -strict $P] && [string is double -strict $X]} {
+            lappend out [list [expr {double($P)}] [expr {double($X)}]]
+        }
+    }
+    return [lsort -real -index 0 $out]
+}
+
+# Of adjacent counting levels P1 < P2 with figures X1, X2 (each the slope-3 extrapolation from its
+# own level, with the fundamental at slope 1), the local IM3 slope is 3 - 2 (X2 - X1)/(P2 - P1);
+# the pair whose local slope lies nearest 3 gives the intercept where the slope is 3: the mean of
+# X1 and X2. Returns {intercept slope P1 P2}, or {} with fewer than two levels.
+proc ::rec::slope3 {levels} {
+    set best {}
+    set bestd {}
+    foreach a [lrange $levels 0 end-1] b [lrange $levels 1 end] {
+        lassign $a p1 x1
+        lassign $b p2 x2
+        if {$p2 <= $p1} {
+            continue
+        }
+        set sl [expr {3.0 - 2.0 * ($x2 - $x1) / ($p2 - $p1)}]
+        set d [expr {abs($sl - 3.0)}]
+        if {$bestd eq "" || $d < $bestd} {
+            set bestd $d
+            set best [list [expr {0.5 * ($x1 + $x2)}] $sl $p1 $p2]
+        }
+    }
+    return $best
+}
+
 # ---- The model's IIP3 in each case.
 # The `model` bench of signoff/ledcds.toml (scripts/model.tcl) run in the case's copy (`croot`,
 # patched for the comparison cases): the Verilog-A model fitted from the block runs of that
@@ -330,7 +371,33 @@ patched copies, into \`$work/<case>/\`." ""
         }
         lappend rows $r
     }
+    # the iip3 row's per-level figures and the intercept where the IM3 slope is 3
+    set rl [list "IIP3 of each counting level (dBm), the iip3 row's bench"]
+    set r3 [list "IIP3 where the IM3 slope is 3 (dBm): adjacent levels, their local slope"]
+    foreach {c - -} $cases {
+        set res [dict get $results $c iip3]
+        if {$res eq "" || ![dict get $res ok]} {
+            lappend rl failed
+            lappend r3 failed
+            continue
+        }
+        set lv [levels [dict get $res dir]]
+        lappend rl [expr {[llength $lv] ? [join [lmap l $lv {format "%g: %.2f" {*}$l}] ", "] : "none"}]
+        set s3 [slope3 $lv]
+        if {$s3 eq ""} {
+            lappend r3 "fewer than two counting levels"
+        } else {
+            lassign $s3 x sl p1 p2
+            lappend r3 [format "%.2f (%g and %g dBm, slope %.2f)" $x $p1 $p2 $sl]
+        }
+    }
+    lappend rows $rl $r3
     lappend L [table [concat figure [lmap {c - -} $cases {set c}]] $rows] ""
+    lappend L "The iip3 row keeps its rule, the lowest extrapolation over its counting levels (first\
+row); beside it, the intercept where the IM3 slope is 3 is the mean of the two adjacent counting\
+levels whose local slope, 3 - 2 dX/dP with X each level's own figure, lies nearest 3 (scripts/cds_record.tcl\
+::rec::slope3): there the third-order term is clean, and the CDS bias's effect shows without the\
+output stage's compression." ""
     set d [dict get $results design]
     lappend L "Runs (extracted): \`[dict get $d iip3 cmd]\`, \`[dict get $d sp cmd]\`,\
 \`[dict get $d noise cmd]\`, \`[dict get $d cds_stages cmd]\`; the comparison cases ran the same\

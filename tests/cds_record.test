@@ -64,4 +64,33 @@ test cds-record-fig {a figure, a failed run, a missing figure} -body {
     list [::rec::fig $r iip3_dbm] [::rec::fig [stagesResult {} 0] iip3_dbm] [::rec::fig $r nf_5g_db]
 } -result {-4.78 failed none}
 
+# ---- the intercept where the IM3 slope is 3
+test cds-record-levels {per-level figures of counting levels only, in rising level} -body {
+    set d [file join $::tmp lv1]
+    logFile $d post.log "note: 3 of 5 levels clear the floor (-104 dB) by 20 dB\nnote: level -40 dBm: IM3 within 20 dB of the floor, not counted (bound -8.64 dBm)\nnote: level -20 dBm: -4.78 dBm (-4.41 at 2f1-f2, -4.78 at 2f2-f1), counts\nnote: level -30 dBm: -4.19 dBm (-3.75 at 2f1-f2, -4.19 at 2f2-f1), counts\niip3_dbm = -4.78\n"
+    ::rec::levels $d
+} -result {{-30.0 -4.19} {-20.0 -4.78}}
+
+test cds-record-levels-none {no post.log, or no counting level: none} -body {
+    set d [file join $::tmp lv2]
+    logFile $d post.log "note: no level clears the floor\niip3_dbm = -3\n"
+    list [::rec::levels [file join $::tmp lv_missing]] [::rec::levels $d]
+} -result {{} {}}
+
+# Local slopes: -30 -> -25: 3 - 2 (-4.40 + 4.00)/5 = 3.16; -25 -> -20: 3 - 2 (-5.40 + 4.40)/5 = 3.40.
+test cds-record-slope3 {the adjacent pair whose local slope is nearest 3 gives the mean of its two} -body {
+    lassign [::rec::slope3 {{-30 -4.00} {-25 -4.40} {-20 -5.40}}] x sl p1 p2
+    list [format %.2f $x] [format %.2f $sl] $p1 $p2
+} -result {-4.20 3.16 -30 -25}
+
+# The same levels with the flat pair last: the choice follows the slope, not the order.
+test cds-record-slope3-other-end {the flat pair at the top levels is chosen there} -body {
+    lassign [::rec::slope3 {{-30 -3.00} {-25 -4.00} {-20 -4.10}}] x sl p1 p2
+    list [format %.2f $x] [format %.2f $sl] $p1 $p2
+} -result {-4.05 3.04 -25 -20}
+
+test cds-record-slope3-one {one counting level: no intercept} -body {
+    ::rec::slope3 {{-20 -4.78}}
+} -result {}
+
 finish
