@@ -22,6 +22,9 @@
 #   make design-points  the design points of records/points/ on the fitted model and on the
 #                 transistors (schematic), at ss_hot and ff_hot, into runs/design_points.md
 #                 (outside CI)
+#   make path-budget  what the CG path and the aux path deliver into s at 3.1, 5 and 7 GHz and the
+#                 capacitance at x by block, from the model bench's fits of the last
+#                 `signoff run signoff/ledcds.toml` (build/signoff/ledcds), into runs/path_budget.md
 #   make flow     the sequencer through the stock OpenROAD flow into build/flow/ (the seq_flow
 #                 bench's figures), and docs/flow_seq.png of the routed layout
 SHELL   := /bin/bash
@@ -36,7 +39,7 @@ BENCHES := sp noise iip3 wake pd loops model seq_rtl blk_cg_pair blk_boost blk_a
 SCHBENCHES := headroom
 export TMPDIR := /tmp
 
-.PHONY: all build test typical check plots layout layout-png crossings flow wake-hold iip3-sweep blocker plots-model cds-record design-points clean
+.PHONY: all build test typical check plots layout layout-png crossings flow wake-hold iip3-sweep blocker plots-model cds-record design-points path-budget clean
 
 all: build layout typical
 
@@ -125,6 +128,10 @@ cds-record:
 POINTS_WORK ?= /tmp/design_points
 design-points: build
 	tclsh scripts/design_points.tcl runs/design_points.md -work $(POINTS_WORK)
+
+path-budget:
+	tclsh scripts/record.tcl runs/path_budget.md "The CG path and the aux path into s, and the capacitance at x, from the model bench's block fits" \
+	  tclsh scripts/path_budget.tcl build/signoff/ledcds
 
 plots: build
 	tclsh scripts/plots.tcl
