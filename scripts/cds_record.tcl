@@ -586,12 +586,17 @@ proc ::rec::main {argv} {
                 [string map {\n { / }} [dict get $mres tail]]"
         }
     }
+    writeRecord $outfile [markdown $commit $dirty $work $results $failures] [llength $failures]
+}
+
+# Write a record's text to outfile; with failures, say so and exit non-zero (the record stands).
+proc ::rec::writeRecord {outfile text nfail} {
     set fh [open $outfile w]
-    puts -nonewline $fh [markdown $commit $dirty $work $results $failures]
+    puts -nonewline $fh $text
     close $fh
     puts "wrote $outfile"
-    if {[llength $failures]} {
-        puts stderr "[llength $failures] failure(s), listed in $outfile"
+    if {$nfail} {
+        puts stderr "$nfail failure(s), listed in $outfile"
         exit 1
     }
 }

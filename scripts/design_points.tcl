@@ -188,14 +188,7 @@ proc ::pts::main {argv} {
             lappend md "- $f"
         }
     }
-    set fh [open $outfile w]
-    puts $fh [join $md \n]
-    close $fh
-    puts "wrote $outfile"
-    if {[llength $failures]} {
-        puts stderr "[llength $failures] failed run(s), listed in $outfile"
-        exit 1
-    }
+    ::rec::writeRecord $outfile "[join $md \n]\n" [llength $failures]
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {

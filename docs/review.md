@@ -53,3 +53,53 @@ Its cases, how each was checked and what was done, are in `doc/design_review.rst
 | R23 | a circuit fault in a drawn block's schematic reaches no simulation | the layout fault is a patch to `layout/lna_mirror.tcl` whose entry remakes the layout (`mirror_b_unit_as_dummy`, LVS); the circuit faults are in lna_bias, which stays schematic: `iref_shunt_polarity` (row `pd_current_iref_on`) and `m2_replica_per_finger_width` (the replica of M2 with a per-finger width, row `model_s21_5g` on the model's own S21 at 5 GHz); the logic fault `seq_one_sync_flop` (row `seq_bench`) | met: the four planted faults are caught in CI (faults check of signoff/ledcds.toml 3 of 3: `seq_one_sync_flop`, `iref_shunt_polarity`, `m2_replica_per_finger_width`; of signoff/lna_mirror.toml 1 of 1: `mirror_b_unit_as_dummy`; run at 227966e) |
 | R24 | the block benches carry their own copies of the passives | `design/ledcds_passives.spice`: L1, La, Lo and C_OUT with their values, used by the top and every bench | met |
 | R25 | the second work order is long | order of work kept: repairs on the schematic, corners and mismatch, then the core drawn; the model, the flow, the CDS record and the datasheet after it | done in that order |
+
+## Review of the drawn core (R26-R33) and of the plan for the next work (R34-R38)
+
+Figures marked "extracted" come from `signoff sim signoff/ledcds.toml` runs with the four drawn
+blocks extracted, "schematic" from `--schematic` runs or from `signoff/ledcds_sch.toml`; each names
+its record. Findings R29-R32, R34 and R38 belong to the whole macro drawn, the model's blocker range
+and the routed sequencer's gate-level run, which are not built yet.
+
+| id | finding | covered by | status |
+|---|---|---|---|
+| R26 | margins thin because the aux stage carries the gain | targets S21 >= 11 dB, S11 <= -8.5 dB, NF <= 5.0 dB, IIP3 >= -5 dBm at every corner and crossing, power <= 16.5 mW at tt; rows `s21`, `s11`, `nf`, `iip3`, `power` (locked); `make path-budget` (runs/path_budget.md: the CG path and the aux path into s at 3.1, 5 and 7 GHz, the capacitance at x by block, from the model bench's fits); `make design-points` (runs/design_points.md: every point on the model fitted from its own block runs and on the transistors at ss_hot and ff_hot); `make crossings` (docs/crossings.md) | IIP3 and NF targets met, power target met; S21 and S11 targets missed after three recorded attempts each (docs/failures.md 49-51), with their best figures: S21 10.95 dB at ss_hot (10.44 dB at ss, bcs, 85 C, 1.14 V), S11 -7.51 dB at ff_cold. The aux path carries 76-80 % of the current into s at every corner and frequency; the CG share falls from 24 % at 3.1 GHz to 21 % at 7 GHz (mirror pole). The S11 target needs about 55 fF less at x (M2's gate is 368 of its 520 fF); each narrower M2 bought S11 with S21 at about 0.3 dB a dB and took M2's or M6's headroom |
+| R27 | CI would not finish on a two-core machine | `.ci/run` prints the run's wall and CPU time (bash `times`); the wake bench at reltol 1e-3 to 370 ns, the IIP3 benches by trapezoidal steps of 4 ps, the noise bench's grouping linear in its columns (docs/failures.md 52); the table below | see the table below and README ("Results") for the clean-clone run |
+| R28 | ready before settled; a legal hold breaks the wake row | rtl/ledcds_seq.sv: a release phase of 2 clock periods between the clamp's release and ready, hold saturated into [7, 9]; `seq_rtl` cases at hold 0, 1, 6, 7, 8, 9, 15 (the saturation) and en pulses in every phase, the release included; row `wake_ready_settled` (`wake.settle_after_ready_ns` at most 0) at every corner at the default hold 8; `make wake-hold` (runs/wake_hold.md) at tt for hold 0, 7, 8, 9, 15, at ss_cold for 7 and 9, at the cold crossings for 7 | met: see the datasheet's "Wake-up against hold"; at ss_cold with hold 7 (the range's lower end) the output settles 9 ns before ready, at hold 9 ready rises at 279 ns after en |
+| R33 | the CDS technique masked by the output stage | s raised to 0.557 VDD and the cascode bias re-partitioned (docs/failures.md 49) before the CDS record was re-run; `make cds-record` (docs/cds.md) with the iip3 row's per-level figures and the intercept where the IM3 slope is 3 | IIP3 >= -5 dBm met at every corner (extracted, the iip3 row); the CDS record's figures are in docs/cds.md |
+| R35 | at the default hold ready rose before the output settled at ss_cold | as R28: the legal range from ss_cold and the cold crossings; row `wake_ready_settled` at every corner | met (CI run; runs/wake_hold.md at the range's ends) |
+| R36 | the IIP3 budget set at the wrong input level | scripts/iip3.tcl prints each level's own figure (a note a level) and the row keeps its levels and its rule; the swing's budget against M2c's, M2's and M6's margins (headroom rows and the `vdsat_margin_mp6c_mv` row of the new bias source); docs/cds.md gives the slope-3 intercept beside the row's figure | met as a measurement: at every corner the per-level figures lie within 0.5 dB of one another (a cubic term, not clipping); the model's compressive term belongs to the blocker work, not built yet |
+| R37 | k cannot approach 1; the gain formula read 5 dB high | `out_of_reach` on `input_sizing` (records/out_of_reach/input_sizing_1.md to _3.md) and `mirror_pole` (records/out_of_reach/mirror_pole_1.md to _3.md); the design points tried on the fitted model at ss_hot and ff_hot before any resizing (runs/design_points.md) | both rows unmet and recorded as out of reach, printed by signoff with their best figures (103 ohm at tt; 4.50 GHz at ss_hot); the bias changes of this work moved neither |
+
+### R27: every row's figure at tt and ss_hot before and after the benches' changes
+
+Before: the clean-clone `.ci/run` at 983ce5c (10,656 s of CPU, 1536 s wall, 8 cores). After:
+`signoff run signoff/ledcds.toml -j 4` at ba54389, which changed the benches only (its wake post
+still ended at 400 ns, so the wake rows come from `signoff sim signoff/ledcds.toml wake` with the
+record's end at 350 ns, the form that then landed, at each corner). Four blocks extracted.
+
+| row | corner | before | after | moved |
+|---|---|---|---|---|
+| s21 (dB) | tt / ss_hot | 11.889 / 10.749 | 11.889 / 10.749 | 0 |
+| s11 (dB) | tt / ss_hot | -7.701 / -7.741 | -7.701 / -7.741 | 0 |
+| nf (dB) | tt / ss_hot | 4.015 / 4.773 | 4.015 / 4.773 | 0 |
+| nf_mismatch (dB), 30 samples | tt | 3.951 to 4.116 | 3.951 to 4.116 | 0 |
+| iip3 (dBm) | tt / ss_hot | -4.7755 / -3.9869 | -4.7760 / -3.9876 | 0.001 |
+| iip3_mismatch (dBm), 30 samples | tt | -5.1619 to -4.3524 | -5.1629 to -4.3530 | 0.001 |
+| wake (ns) | tt / ss_hot | 179.40 / 179.40 | 179.40 / 179.40 | 0 |
+| gain_tt, gain (dB) | tt / ss_hot | 12.729 / 11.511 | 12.718 / 11.501 | -0.011 |
+| power (mW) | tt | 15.558 | 15.555 | -0.003 |
+| k, mu | tt / ss_hot | 2.984, 1.046 / 3.205, 1.042 | the same | 0 |
+| loops (deg) | tt / ss_hot | 57.21 / 61.21 | 57.21 / 61.21 | 0 |
+| model_s21 (dB), model_s21_5g (dB) | tt / ss_hot | 0.307, 13.057 / 0.347, 11.880 | the same | 0 |
+| model_iip3 (dBm) | tt / ss_hot | -3.956 / -2.766 | -3.850 / -2.717 | +0.1 (the model's two-tone run by trapezoidal steps: the model's own damping at 2 ps gear steps) |
+| mirror_pole (GHz) | tt / ss_hot | 5.211 / 4.505 | 5.211 / 4.505 | 0 |
+| s21_mismatch (dB), mirror_ratio_spread | tt | 11.451 to 12.221, 0.01957 | the same | 0 |
+| s21_lowv_hot (dB) | ff_hot, 1.14 V | 10.623 | 10.623 | 0 |
+| seq_* rows | tt / ss_hot | 0, 0, 1.258 ns, 0.073 ns, 0; 59.22 / 59.28 ns, 0.176 / 0.237 ns | the same | 0 |
+
+The wake run's figures at every corner (before / after): wake_ns 179.395 / 179.395 (tt, ss_hot),
+230.995 / 231.095 (ss_cold), 179.395 / 179.345 (ff_hot, ff_cold); gain_db 12.729 / 12.718 (tt),
+11.511 / 11.501 (ss_hot), 12.813 / 12.808 (ss_cold), 12.283 / 12.270 (ff_hot), 13.557 / 13.546
+(ff_cold); power_mw within 0.01 mW. The wake run took 233 s a corner against 636 s (the same
+machine, one process a core); the IIP3 row's run 116 s against 226 s.
