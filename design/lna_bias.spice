@@ -10,7 +10,7 @@
 *   vb2:  M2/160                -> I2  = 160 x 50 uA = 8 mA
 *   vb2c: M2c/133 under a divider from vdd with a constant 25 uA added -> Vds2 ~0.30 V at tt,
 *         0.27 V at ss_hot, 0.35 V at ff_hot: M2 keeps 30 mV or more at every corner and M2c the rest
-*   vb6:  0.557 VDD from a divider -> the DC level of s, held by the M6 gate loop
+*   vb6:  0.55 VDD from a divider -> the DC level of s, held by the M6 gate loop
 * In power-down (en low) the iref pin (the reference diode) is shunted to vss, both
 * mirror gate lines go to their off rails, every bias goes to its off rail, q is pulled to vss,
 * vb3n goes to VDD (opening the boost self-bias loop), vb6 to VSS, and no branch conducts.
@@ -36,34 +36,38 @@ XMp0 pg pg vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 XMpup pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMp1 vb1n pg vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 XMp2 vb2 pg vdd vdd sg13_lv_pmos w=64u l=1u ng=16
-* extra current into q (0.3 mA): raises M4's current density and the mirror pole. A 16/0.26 um
-* device (drain ~12 fF at q, gm well below gm4, so its noise stays small) mirrored 6:1 from its
-* own 2.67/0.26 um diode, fed by a 50 uA NMOS output
+* extra current into q (0.45 mA): raises M4's current density, hence the mirror pole, and lowers
+* the mirror's gm/Id, hence its ratio spread: 0.3 mA gave a sigma/mean of 1.93 % over 120 seeds
+* (a 30-seed run read 1.96 % or 2.06 % as the draws fell), 0.45 mA 1.63 % and 5.8 GHz of pole at
+* tt, for 0.13 dB of NF and 0.7 mW (docs/failures.md 53). A 24/0.26 um device (drain ~18 fF at q,
+* gm well below gm4, so its noise stays small) mirrored 9:1 from its own 2.67/0.26 um diode, fed
+* by a 50 uA NMOS output
 XMn4 pq iref vss vss sg13_lv_nmos w=4u l=1u ng=1
 XMp5 pq pq vdd vdd sg13_lv_pmos w=2.67u l=0.26u ng=1
 XMpuq pq en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * RC filter (10 kohm, 1 pF: 16 MHz) keeps the diode's and the NMOS source's noise off q
 XRfq pq pqf vss rppd w=1u l=38u
 XCfq pqf vdd cap_cmim w=25.8u l=25.8u
-XMp4 q pqf vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4
+XMp4 q pqf vdd vdd sg13_lv_pmos w=24u l=0.26u ng=6
 * replica of M1n (8/0.13 over 6) with 6 x Rsn (4.2 kohm)
 XMr1n vb1n vb1n rs1n vss sg13_lv_nmos w=1.33u l=0.13u ng=1
 XRr1n rs1n vss vss rppd w=1u l=15.9u
 * replica of M1p (24/0.13 over 4) with 4 x Rsp (2.8 kohm)
 XRr1p vdd rs1p vss rppd w=1u l=10.6u
 XMr1p vb1p vb1p rs1p vdd sg13_lv_pmos w=6u l=0.13u ng=1
-* vb6: reference for the DC level of s, a supply divider (0.557 VDD: 0.635 V at 1.14 V, 0.70 V at
+* vb6: reference for the DC level of s, a supply divider (0.55 VDD: 0.627 V at 1.14 V, 0.693 V at
 * 1.26 V; 0.5 VDD before La went to 8 nH and vb2c to a divider, docs/failures.md 44, then 0.54 VDD).
 * M6's need is referred to vdd (Vsd6 plus La's drop), M2c's and M2's to vss, so s must
 * follow the supply; a current into a resistor moved it the wrong way (up at wcs resistors and low
 * supply, where M6 had no room). s sits as high as M6 allows: s swings at RF across La, M6's
 * drain d6 is held by Ca, so M6 needs DC margin only, and every mV above M2c's drain is M2c's
-* margin, which sets IIP3 (0.54 to 0.557 VDD, with vb2c below: IIP3 -5.8 to -4.6 dBm at the worst
-* corner; M6 keeps 15 mV at ff, 85 C, 1.14 V; docs/failures.md 49). Two rhigh of one width ratio
+* margin, which sets IIP3 (0.54 to 0.55 VDD, with vb2c below: IIP3 -5.8 to -4.9 dBm at the worst
+* corner; M6 keeps 12 mV at ff, 85 C, 1.14 V, with the 0.45 mA into q; docs/failures.md 49, 53).
+* Two rhigh of one width ratio
 * well; ~25 uA, cut by Mpe6 in power-down, when R6b takes vb6 to vss.
 XMpe6 vb6t enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XR6a vb6t vb6 vss rhigh w=0.5u l=8.86u
-XR6b vb6 vss vss rhigh w=0.5u l=11.14u
+XR6a vb6t vb6 vss rhigh w=0.5u l=9.0u
+XR6b vb6 vss vss rhigh w=0.5u l=11.0u
 * replica of M3p (48/0.13 over 16)
 XMr3p vb3p vb3p vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 * replica of M2 (224/0.13 over 160)

@@ -467,3 +467,17 @@ schematic and on the model fitted from each point's own block runs, in runs/desi
     and the record's end 20 ns later (233 s a corner); the IIP3 runs by trapezoidal steps of 4 ps
     (116 s a corner, IIP3 within 0.002 dB at tt, ss_hot and ff_cold); the grouping by a set lookup (2.5 s a run, the same
     tables). The figures before and after are tabulated in docs/review.md (R27).
+53. **The mirror's ratio spread crossed its 2 % once a device was added to lna_bias** (clean-clone
+    `.ci/run` at the design of entry 49: `mirror_ratio_spread` 2.06 % against 2 %, 1.96 % before).
+    Cause: the spread was the design's own, not the change's: the new Mp6c shifted the fixed-seed
+    draws of every device after it, the mirror's among them (the block bench instantiates lna_bias
+    first), and 120 seeds gave 1.93 % (`signoff sim signoff/ledcds.toml blk_mirror --corner tt
+    --samples 120`), so a 30-seed run reads 1.7 to 2.2 % as the draws fall. The ratio error is
+    M4's and M5's threshold mismatch times their gm/Id. Fix: 0.45 mA into q instead of 0.3 mA
+    (Mp4 24 um): M4 and M5 at a higher density, gm/Id lower: 1.63 % over 120 seeds, 1.72 % over
+    the row's 30; the mirror pole 5.2 to 5.8 GHz at tt. Cost: NF +0.13 dB (4.71 to 4.84 dB at
+    ss_hot), 0.7 mW, and M6's current +0.5 mA through La, so s went from 0.557 to 0.55 VDD to keep
+    M6 12 mV at ff, 85 C, 1.14 V (3 mV otherwise): IIP3 -4.88 dBm at ss_cold (from -4.62), still
+    within the -5 dBm target (extracted, signoff sim iip3 at the five corners: -4.51, -4.16, -4.88,
+    -4.01, -4.72 dBm at tt, ss_hot, ss_cold, ff_hot, ff_cold). Larger mirror units were not tried:
+    each doubling of area halves the mismatch's variance but lowers the pole by about a third.
