@@ -33,70 +33,79 @@ same run; the long records (IIP3 against frequency, a WLAN blocker) run on it. T
 ## Results
 
 Copied from the tables that `signoff run` wrote in `.ci/run` (`make check`) in a clean clone with
-an empty HOME at commit 227966e (2026-12-23, 8 cores, 2111 s in all, with another job of 1 to 3
-ngspice processes on the machine for most of the run). Rows of `signoff/ledcds.toml` simulate
-the four drawn blocks from their extracted layouts, with lna_bias, the inductors and C_OUT on
-their schematics ("four blocks extracted"; signoff's own table calls such a run "schematic"
-while any listed cell has no layout); the model rows judge the Verilog-A model fitted at each
-corner from the extracted blocks; the sequencer rows its RTL and its routed layout; rows of
-`signoff/ledcds_sch.toml` judge operating points on the schematic. Five corners tt, ss_hot,
-ss_cold, ff_hot, ff_cold unless a row names fewer; mismatch rows are 30 fixed seeds at tt.
-Everything that failed is on `signoff/pending`, with its reason. The model's agreement at every
-corner, the CDS record, the wake-up against hold and the blocker are in `docs/datasheet.md`.
-The last clean-clone `.ci/run`, at df7cf16 on the idle machine, ended the same (green, SIGNOFF
-OPEN for ledcds and ledcds_sch, SIGNOFF PASS for the four drawn blocks, every planted fault
-caught) in 2130 s: over the 30-minute aim, the extracted wake bench (1015 s at tt) being the
-longest path (docs/review.md R11).
+an empty HOME at commit e9607c2 (2026-12-24, 8 cores, the machine otherwise idle). That run took
+**648 s of wall time and 4233 s of CPU** (user and system, every child process included, as
+`.ci/run` prints them; `/usr/bin/time` around it read 4173 s of user and 60 s of system time),
+against 1536 s and 10,656 s for the run at 983ce5c before the benches' changes (docs/review.md,
+R27): within the 10,000 s that a two-core machine can spend in CI's 120 minutes. Rows of
+`signoff/ledcds.toml` simulate the four drawn blocks from their extracted layouts, with lna_bias,
+the inductors and C_OUT on their schematics ("four blocks extracted"; signoff's own table calls
+such a run "schematic" while any listed cell has no layout); the model rows judge the Verilog-A
+model fitted at each corner from the extracted blocks; the sequencer rows its RTL and its routed
+layout; rows of `signoff/ledcds_sch.toml` judge operating points on the schematic. Five corners
+tt, ss_hot, ss_cold, ff_hot, ff_cold unless a row names fewer; mismatch rows are 30 fixed seeds at
+tt. The run ended SIGNOFF OPEN for `ledcds` and `ledcds_sch` (everything that failed is on
+`signoff/pending`, with its reason; `mirror_pole` and `input_sizing` are recorded as out of
+reach), SIGNOFF PASS for the four drawn blocks, and every planted fault was caught. The model's
+agreement at every corner, the CDS record, the wake-up against hold and the blocker are in
+`docs/datasheet.md`.
+
+Targets beyond the rows, on the same run (docs/review.md, R26): IIP3 at least -5 dBm met (-4.88
+dBm at ss_cold), NF at most 5.0 dB met (4.84 dB at ss_hot), power at most 16.5 mW at tt met
+(16.1 mW); S21 at least 11 dB missed at ss_hot (10.91 dB; 10.4 dB at a crossing) and S11 at most
+-8.5 dB missed (-7.54 dB at ff_cold), each after three recorded attempts (docs/failures.md 50, 51).
 
 | row | limit | worst (corner) | range over the corners | status |
 |---|---|---|---|---|
-| S21, least from 3.1 to 7 GHz, extracted | at least 10 dB | 10.7 (ss_hot) | 10.7 to 12.7 | met, four blocks extracted |
-| noise figure (source at 290 K), greatest from 3.1 to 7 GHz, from .noise, extracted | at most 5.5 dB | 4.77 (ss_hot) | 3.32 to 4.77 | met, four blocks extracted |
-| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.12 (tt sample 6) | 3.95 to 4.12 | met, four blocks extracted |
-| S11, greatest from 3.1 to 7 GHz, extracted | at most -7 dB | -7.49 (ff_cold) | -7.74 to -7.49 | met, four blocks extracted |
-| IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -5.79 (ff_cold) | -5.79 to -3.99 | met, four blocks extracted |
-| supply power, enabled and settled, twice the 9 mW budget | at most 18 mW | 15.6 (tt) | 15.6 | met, four blocks extracted |
-| from the enable edge until the 5 GHz output is within 1 dB of its settled amplitude | at most 300 ns | 231 (ss_cold) | 179 to 231 | met, four blocks extracted |
-| supply current in power-down, bench reference off | at most 2 uA | 0.799 (ff_hot) | 0.799 | met, four blocks extracted |
-| Rollett K, least from 0.1 to 20 GHz | at least 1 | 2.89 (ff_cold) | 2.89 to 3.21 | met, four blocks extracted |
+| S21, least from 3.1 to 7 GHz, extracted | at least 10 dB | 10.9 (ss_hot) | 10.9 to 12.7 | met, four blocks extracted |
+| noise figure (source at 290 K), greatest from 3.1 to 7 GHz, from .noise, extracted | at most 5.5 dB | 4.84 (ss_hot) | 3.46 to 4.84 | met, four blocks extracted |
+| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.28 (tt sample 6) | 4.09 to 4.28 | met, four blocks extracted |
+| S11, greatest from 3.1 to 7 GHz, extracted | at most -7 dB | -7.54 (ff_cold) | -7.73 to -7.54 | met, four blocks extracted |
+| IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -4.88 (ss_cold) | -4.88 to -4.01 | met, four blocks extracted |
+| supply power, enabled and settled, twice the 9 mW budget | at most 18 mW | 16.1 (tt) | 16.1 | met, four blocks extracted |
+| from the enable edge until the 5 GHz output is within 1 dB of its settled amplitude | at most 300 ns | 233 (ss_cold) | 219 to 233 | met, four blocks extracted |
+| supply current in power-down, bench reference off | at most 2 uA | 0.808 (ff_hot) | 0.808 | met, four blocks extracted |
+| Rollett K, least from 0.1 to 20 GHz | at least 1 | 3.03 (ss_cold) | 3.03 to 3.18 | met, four blocks extracted |
 | mu stability factor, least from 0.1 to 20 GHz | at least 1 | 1.04 (ss_hot) | 1.04 to 1.05 | met, four blocks extracted |
-| least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 51.6 (ff_cold) | 51.6 to 61.2 | met, four blocks extracted |
+| least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 52.1 (ff_cold) | 52.1 to 62.2 | met, four blocks extracted |
 | whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 12.7 (tt) | 12.7 | met, four blocks extracted |
-| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.5 (ss_hot) | 11.5 to 13.6 | met, four blocks extracted |
-| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.347 (ss_hot) | 0.284 to 0.347 | met, model fitted from the extracted blocks |
+| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.7 (ss_hot) | 11.7 to 13.5 | met, four blocks extracted |
+| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.411 (ss_hot) | 0.321 to 0.411 | met, model fitted from the extracted blocks |
 | self-checking sequencer bench: failed checks | at most 0 | 0 (tt) | 0 | met |
 | Icarus reset test: output bits unknown after reset | at most 0 | 0 (tt) | 0 | met |
-| worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | 1.26 (tt) | 1.26 | met |
-| worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.0731 (tt) | 0.0731 | met |
+| worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | 1.03 (tt) | 1.03 | met |
+| worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.0737 (tt) | 0.0737 | met |
 | routing violations of the sequencer after the stock flow | at most 0 | 0 (tt) | 0 | met |
-| iip3_stretch | at least 0 dBm | -5.79 (ff_cold) | -5.79 to -3.99 | missed, four blocks extracted (stretch) |
-| s11_stretch | at most -10 dB | -7.49 (ff_cold) | -7.74 to -7.49 | missed, four blocks extracted (stretch) |
-| supply current in power-down, bench reference on | at most 2 uA | 0.857 (ff_hot) | 0.857 | met, four blocks extracted |
-| mirror pole with the CG pair at q: 13.8 GHz keeps the CG path within 1 dB at 7 GHz (design review R4) | at least 13.8 GHz | 4.5 (ss_hot) | 4.5 to 5.71 | missed, four blocks extracted |
+| iip3_stretch | at least 0 dBm | -4.88 (ss_cold) | -4.88 to -4.01 | missed, four blocks extracted (stretch) |
+| s11_stretch | at most -10 dB | -7.54 (ff_cold) | -7.73 to -7.54 | missed, four blocks extracted (stretch) |
+| supply current in power-down, bench reference on | at most 2 uA | 0.866 (ff_hot) | 0.866 | met, four blocks extracted |
+| mirror pole with the CG pair at q: 13.8 GHz keeps the CG path within 1 dB at 7 GHz (design review R4) | at least 13.8 GHz | 4.99 (ss_hot) | 4.99 to 6.48 | missed, four blocks extracted |
 | en to bias_en, at most 3 periods of the 50 MHz clock | at most 60 ns | 59.3 (ss_hot) | 59.2 to 59.3 | met, four blocks extracted |
 | en falling to clamp high: asynchronous, no clock in the path | at most 5 ns | 0.237 (ss_hot) | 0.163 to 0.237 | met, four blocks extracted |
 | greatest bias_en during a 1.5-period en pulse, which must not wake the macro | at most 0.06 V | 4.53e-06 (ff_hot) | 1.44e-09 to 4.53e-06 | met, four blocks extracted |
-| S21 of the Verilog-A model at 5 GHz, fitted from the block runs of the corner | at least 10 dB | 11.9 (ss_hot) | 11.9 to 13.9 | met, model fitted from the extracted blocks |
-| IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -5.25 (ff_hot) | -5.25 to -1.96 | met, model fitted from the extracted blocks |
-| S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.6 (ff_hot vdd=1.14) | 10.6 | met, four blocks extracted |
-| IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -5.16 (tt sample 7) | -5.16 to -4.35 | met, four blocks extracted |
-| S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.5 (tt sample 6) | 11.5 to 12.2 | met, four blocks extracted |
-| spread of the mirror's current ratio (sigma/mean) across the fixed-seed mismatch run, the plan's 2 % | at most 0.02 | 0.0196 (tt, sigma/mean of 30 samples) | 0.0196 | met, four blocks extracted |
+| S21 of the Verilog-A model at 5 GHz, fitted from the block runs of the corner | at least 10 dB | 12.1 (ss_hot) | 12.1 to 13.9 | met, model fitted from the extracted blocks |
+| IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -3.44 (ff_hot) | -3.44 to -2.31 | met, model fitted from the extracted blocks |
+| the 5 GHz output within 1 dB of its settled amplitude, less the time ready rises (both from the enable edge), at the default hold | at most 0 ns | -26.7 (ss_cold) | -39.8 to -26.7 | met, four blocks extracted |
+| S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.7 (ff_hot vdd=1.14) | 10.7 | met, four blocks extracted |
+| IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -4.88 (tt sample 15) | -4.88 to -4.06 | met, four blocks extracted |
+| S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.5 (tt sample 30) | 11.5 to 12.2 | met, four blocks extracted |
+| spread of the mirror's current ratio (sigma/mean) across the fixed-seed mismatch run, the plan's 2 % | at most 0.02 | 0.0172 (tt, sigma/mean of 30 samples) | 0.0172 | met, four blocks extracted |
 | M1n Vds - Vdsat (design review R1: the DC-separate CG pair keeps both devices saturated) | at least 0 mV | 14.3 (ss_hot) | 14.3 to 200 | met, schematic |
-| M1p Vds - Vdsat (design review R1) | at least 0 mV | 78.5 (ss_hot) | 78.5 to 287 | met, schematic |
+| M1p Vds - Vdsat (design review R1) | at least 0 mV | 42.1 (ss_hot) | 42.1 to 254 | met, schematic |
 | M3n Vds - Vdsat | at least 0 mV | 329 (ff_hot) | 329 to 510 | met, schematic |
 | M3p Vds - Vdsat | at least 0 mV | 249 (ss_hot) | 249 to 435 | met, schematic |
-| M2 Vds - Vdsat | at least 0 mV | 14.9 (ss_hot) | 14.9 to 126 | met, schematic |
-| M2c Vds - Vdsat | at least 0 mV | 44.5 (ff_hot) | 44.5 to 179 | met, schematic |
-| M6 Vsd - Vdsat (the stack M6, La, M2c, M2 at 1.14 V) | at least 0 mV | 61.9 (ff_hot) | 61.9 to 110 | met, schematic |
-| M4 Vds - Vdsat | at least 0 mV | 362 (ff_hot) | 362 to 542 | met, schematic |
-| M8a Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 220 (ss_hot) | 220 to 343 | met, schematic |
-| M8b Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 29.9 (ss_hot) | 29.9 to 202 | met, schematic |
+| M2 Vds - Vdsat | at least 0 mV | 29.8 (ss_hot) | 29.8 to 98.6 | met, schematic |
+| M2c Vds - Vdsat | at least 0 mV | 92.6 (ff_hot) | 92.6 to 169 | met, schematic |
+| M6 Vsd - Vdsat (the stack M6, La, M2c, M2 at 1.14 V) | at least 0 mV | 43.6 (ff_hot) | 43.6 to 83.3 | met, schematic |
+| M4 Vds - Vdsat | at least 0 mV | 379 (ff_hot) | 379 to 556 | met, schematic |
+| M8a Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 210 (ss_hot) | 210 to 331 | met, schematic |
+| M8b Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 14 (ss_hot) | 14 to 188 | met, schematic |
 | lna_bias Mp1 Vsd - Vdsat (vb1n output, design review R15) | at least 0 mV | 17.1 (ss_hot) | 17.1 to 257 | met, schematic |
 | lna_bias Mn2 Vds - Vdsat (vb1p output, design review R15) | at least 0 mV | 91.4 (ss_hot) | 91.4 to 386 | met, schematic |
 | lna_bias Mn3 Vds - Vdsat (vb3p output, design review R15) | at least 0 mV | 181 (ss_hot) | 181 to 468 | met, schematic |
 | lna_bias Mp2 Vsd - Vdsat (vb2 output, design review R15) | at least 0 mV | 264 (ss_hot) | 264 to 488 | met, schematic |
-| lna_bias Mp4 Vsd - Vdsat (the extra bias current into q, design review R15) | at least 0 mV | 89.6 (ss_hot) | 89.6 to 313 | met, schematic |
+| lna_bias Mp4 Vsd - Vdsat (the extra bias current into q, design review R15) | at least 0 mV | 51.8 (ss_hot) | 51.8 to 279 | met, schematic |
+| lna_bias Mp6c Vsd - Vdsat (the constant 25 uA of the cascode bias vb2c, design review R15) | at least 0 mV | 15.6 (ss_hot) | 15.6 to 159 | met, schematic |
 | 1/(gm1(1+A)): gm1 of M1n plus M1p from the operating point, A = \|v(r)/v(x)\| at 5 GHz as blk_cg_pair measures it | at least 45, at most 55 ohm | 103 (tt) | 103 | missed, schematic |
 
 ## Layout
@@ -104,7 +113,8 @@ longest path (docs/review.md R11).
 One Magic Tcl script a block in `layout/` (`make layout`, into `build/layout/`, never committed),
 each with its analog configuration `signoff/lna_<block>.toml` (tt, ss_hot, ff_cold from
 `signoff/corners.toml`). Areas from `signoff run signoff/lna_<block>.toml` in `make check` at
-commit f4b6d3c (DRC zero, LVS match, each block's row met at its three corners):
+commit f4b6d3c (DRC zero, LVS match, each block's row met at its three corners); the clean-clone
+run at e9607c2 gave the same areas and verdicts (no block was redrawn since):
 
 | block | area | size | row of its analog configuration |
 |---|---|---|---|
@@ -133,8 +143,10 @@ Two commands, from the project's root:
     make flow     # the sequencer through the stock OpenROAD flow into build/flow/: slack at the slow and fast corners, routing violations (docs/flow.md)
     make iip3-sweep   # IIP3 of the Verilog-A model against frequency, 3.1-7 GHz, tt ss_hot ff_cold, into runs/ (outside CI)
     make blocker      # the model beside a 5.5 GHz WLAN blocker (4 and 6.5 GHz wanted tones), into runs/ (outside CI)
-    make wake-hold    # wake-up against the sequencer's hold (0, 1, 6, 15), whole circuit at tt, into runs/ (outside CI, ~25 min)
-    make cds-record   # IIP3 with and without the CDS bias, transistors and model, and the limiting stage, into docs/cds.md (outside CI)
+    make wake-hold    # wake-up against the sequencer's hold: tt at 0, 7, 8, 9, 15, ss_cold at 7 and 9, the cold crossings at 7, into runs/ (outside CI, ~30 min on 4 cores)
+    make cds-record   # IIP3 with and without the CDS bias, transistors and model, the slope-3 intercept and the limiting stage, into docs/cds.md (outside CI)
+    make design-points  # the design points of records/points/ on the model fitted from their own block runs and on the transistors, at ss_hot and ff_hot, into runs/ (outside CI)
+    make path-budget  # the CG path and the aux path into s at 3.1, 5 and 7 GHz and the capacitance at x, from the last signoff run's model fits, into runs/
 
 `make plots` redraws the datasheet's curves (needs gnuplot). `make layout` runs each
 `layout/<block>.tcl` in Magic into `build/layout/<block>.gds` and adds the resistor layers that
@@ -160,7 +172,7 @@ signoff/ledcds_sch.toml` judges the DC figures of the devices inside the blocks 
 | `design/` | the five blocks as hand-written SPICE subcircuits (`lna_cg_pair`, `lna_boost`, `lna_aux`, `lna_mirror`, `lna_bias`), the top `ledcds.spice`, and `ledcds_passives.spice`: L1, La, Lo (one inductor subcircuit with its Q = 10 loss) and C_OUT with their values, which the top and every bench share |
 | `model/` | `ledcds.va`: the Verilog-A model of the five blocks between x, s and d6 (input admittance, the CG path through the mirror pole, the aux path, the admittance at s, Taylor coefficients, the equivalent noise of the paper's eq. 13); `scripts/model.tcl` fits and runs it (the `model` bench) |
 | `flow/` | the sequencer's stock OpenROAD flow: `config.mk`, `constraint.sdc` and hooks (`scripts/seq_flow.tcl` runs it, the `seq_flow` bench) |
-| `records/` | configurations outside `signoff/` for the records that CI does not run (wake-up against hold, the CDS record) |
+| `records/` | configurations outside `signoff/` for the records that CI does not run (wake-up against hold, the CDS record), the CDS record's comparison patches (`records/cds/`), the design points' patches (`records/points/`) and the records of the attempts behind the two rows accepted as out of reach (`records/out_of_reach/`) |
 | `runs/` | recorded results of the long make targets, each with the command that made it (`scripts/record.tcl`) |
 | `rtl/`, `tb/` | the wake-up sequencer, its d_cosim wrapper, its self-checking and reset benches |
 | `benches/` | ngspice decks: `sp`, `noise`, `iip3` (and `iip3_mm`, its two-level variant for the mismatch row, both on `iip3_body.inc`), `wake` (and `wake_hold`, both on `wake_body.inc`), `pd`; `benches/model/` the decks that the model bench fills (the model's macro, and the transistors' S21 at 5 GHz); `benches/blocks/` the block benches (among them `core_im.sp`, the two-tone run for the model's Taylor coefficients) and `headroom.sp` (operating points, schematic); `seq_drive.inc` the sequencer with its kit-cell drivers |

@@ -42,29 +42,24 @@ number; `tests/seq_flow.test` holds the cases. The `seq_flow` command bench of
 
 ## Figures
 
-Run: `signoff sim signoff/ledcds.toml seq_flow --corner tt` at commit c667c2e (which runs
-`tclsh scripts/seq_flow.tcl`), on this 8-core machine shared with other jobs (load average about
-9). Figures from the routed layout with the flow's own extraction (OpenRCX), timed by the flow's
-OpenSTA with both corners loaded together.
+Run: `make flow` (`tclsh scripts/seq_flow.tcl`) at commit a45798a, the sequencer with its release
+phase and hold saturation, on this 8-core machine shared with other jobs. Figures from the routed
+layout with the flow's own extraction (OpenRCX), timed by the flow's OpenSTA with both corners
+loaded together. The CI run's `seq_flow` figures are in the README and the datasheet.
 
 | figure | slow | fast | printed (worst) |
 |---|---|---|---|
-| setup slack, all paths | 1.2579 ns | 1.7127 ns | `setup_slack_ns = 1.2579` |
-| hold slack | 0.2432 ns | 0.0731 ns | `hold_slack_ns = 0.0731` |
-| setup slack of the clock group (register to output `clamp`) | 14.69 ns | 15.35 ns | — |
+| setup slack, all paths | 1.0293 ns | 1.6219 ns | `setup_slack_ns = 1.0293` |
+| hold slack | 0.2442 ns | 0.0737 ns | `hold_slack_ns = 0.0737` |
 
-- The worst setup path is the 2 ns bound from `en` to the clear pin of `cnt[1]` (arrival
-  0.44 ns at slow, recovery time 0.30 ns); register-to-register setup slack is 18.27 ns at slow.
-- The worst hold path is `sync1` to `sync2` at the fast corner; the flow's hold repair found no
-  violation after the clock tree or after global routing.
-- `route_violations = 0`: the detailed router went 18, 3, 1, 0 over four iterations. The
-  antenna check after routing found 0 net and 0 pin violations.
-- Cells: 66 without fill (8 flops, 37 multi-input gates, 9 inverters, 9 port buffers, 3 clock
-  buffers), 911 µm² (10 % of the core); 2366 fill cells. Synthesis gave 54 cells, 802 µm².
-- Worst IR drop of the flow's analysis at slow: 0.12 mV on VDD, 0.21 mV on VSS.
-- Wall time: 73 s for the flow (printed by the script, 2 threads), 74 s for the `signoff sim`
-  run; the flow's own steps add up to 27 s (detailed routing 10 s, clock tree 8 s, global
-  routing 5 s), the rest is the flow's start-up at each step.
+- The worst setup path is the 2 ns bound from `en` to the clear pin of `cnt[1]`; it was 1.26 ns
+  with the earlier sequencer, which had fewer flops on the clear.
+- `route_violations = 0`: the detailed router went 11, 4, 1, 0 over four iterations; the antenna
+  check after routing found 0 net and 0 pin violations.
+- Cells: 64 after synthesis (1025 µm²), 78 when finished (1145 µm²).
+- Wall time: 46 s for the flow (printed by the script, 2 threads).
+- Not read from this run (they were, from the run of the earlier sequencer at c667c2e): the
+  clock group's own slack and the flow's IR-drop figures.
 
 ![routed sequencer](flow_seq.png)
 
