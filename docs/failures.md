@@ -442,7 +442,9 @@ schematic and on the model fitted from each point's own block runs, in runs/desi
        (`la_9nh`), M6 18 mV at ss_hot and 9 mV at ff_hot: no room at the fast and hot crossing;
        10 nH left M6 63 mV inside its linear region. Not kept.
     Also tried: C2 3 to 4.5 pF (+0.22 dB, S11 0.3-0.4 dB worse, `c2_4p5pf`), Lo 1.8 and 2.2 nH, L1
-    0.9 and 1.1 nH (within 0.05 dB, extracted). The target stays missed, best 10.95 dB at ss_hot.
+    0.9 and 1.1 nH (within 0.05 dB, extracted). The target stays missed: 10.95 dB at ss_hot
+    (10.44 dB at the crossing) on this design, 10.91 dB in the clean-clone CI run at e9607c2 after
+    entry 53; the best attempt, 2, reached 11.00 dB.
 51. **S11 1 dB above the -8.5 dB target** (sp, extracted: -7.5 to -7.7 dB at every corner, the
     worst at 7 GHz). Cause: the capacitance at x, about 520 fF, of which 368 fF is M2's gate
     through C2 (blk_aux cxa_ff, tt) and 152 fF the CG pair and the boost (blk_cg_pair cx_ff); a
@@ -457,7 +459,7 @@ schematic and on the model fitted from each point's own block runs, in runs/desi
     Each buys S11 with S21 at about 0.3 dB of S21 a dB of S11 and costs M2's or M6's headroom: on
     the extracted core, where S21 at ss_hot is 10.95 dB, the S11 target would take S21 near 10.5
     dB at ss_hot and near the 10 dB row at ss, bcs, 85 C, 1.14 V. Not kept; the target stays
-    missed, best -7.51 dB (ff_cold).
+    missed: -7.51 dB (ff_cold) on this design, -7.54 dB in the clean-clone CI run at e9607c2.
 52. **CI would not land from a two-core machine** (a clean-clone `.ci/run` at 983ce5c: 10,656 s of
     CPU, user and system, 1536 s wall on 8 cores; 25,300 s on the slower machine of design review
     R27). Cause: the extracted wake bench (5 ps steps at reltol 1e-4 over 440 ns, 636-725 s a
