@@ -13,8 +13,10 @@ names the run that made it and says where it comes from:
   extracted blocks.
 
 The performance tables come from one run of CI (`.ci/run`, i.e. `make check`) in a clean clone
-at commit 227966e on 2026-12-23; the records outside CI (`make wake-hold`, `make iip3-sweep`,
-`make blocker`, `make cds-record`, `make crossings`, `make flow`) name their own runs.
+with an empty HOME at commit e9607c2 on 2026-12-24 (648 s of wall time, 4233 s of CPU on 8
+cores); the records outside CI (`make wake-hold`, `make iip3-sweep`, `make blocker`, `make
+cds-record`, `make crossings`, `make design-points`, `make path-budget`, `make flow`) name their
+own runs.
 
 ## Function
 
@@ -23,12 +25,15 @@ at commit 227966e on 2026-12-23; the records outside CI (`make wake-hold`, `make
   Application*, Patel and Koringa, section 3): the common-gate pair (M1n, M1p) matches the input,
   the auxiliary common-source M2 senses the input voltage, and the mirror (1 : 3) adds the
   common-gate current to M2's at the output node s, where the common-gate pair's channel noise
-  cancels (9.8, 5.6 and 2.5 dB at 3.1, 5 and 7 GHz, ss_hot, extracted, the noise bench's
-  `cg_cancel_*_db`, CI run at f7148c0).
+  cancels (12.3, 7.9 and 4.2 dB at 3.1, 5 and 7 GHz, ss_hot, extracted, the noise bench's
+  `cg_cancel_*_db`, CI run at e9607c2). The auxiliary path carries 76-80 % of the current into s
+  at every corner from 3.1 to 7 GHz ([runs/path_budget.md](../runs/path_budget.md), from the model
+  bench's block fits of the same run).
 - Complementary derivative superposition: M1n at moderate inversion, M1p nearer weak inversion
   (gm/Id 8.2 and 10.9, schematic, tt), each PMOS biased by a replica in lna_bias; the boost pair
   M3n/M3p sits near equal inversion (gm/Id 8.7 and 8.2), so it superposes little. The measured
-  worth of the CDS bias is small in this macro: see "The CDS record".
+  worth of the CDS bias in this macro is 0.2 dB of the IIP3 row's figure and 0.8 dB at the
+  intercept where the IM3 slope is 3: see "The CDS record".
 - Input match: ~12 mS of input conductance at x (tt, blk_cg_pair, extracted) matched to 50 ohm
   by the pad, L1 and the capacitance at x; the requirement's sizing rule 1/(gm1(1+A)) = 50 ohm
   is not met (103 ohm, schematic; `signoff/pending`, docs/failures.md 25).
@@ -61,7 +66,7 @@ at commit 227966e on 2026-12-23; the records outside CI (`make wake-hold`, `make
 | vdd, vss | | 1.14-1.26 V | supply |
 | sequencer clk | in | 50 MHz, 1.2 V CMOS | |
 | sequencer rst_n, en | in | asynchronous, 1.2 V CMOS | either low clears the sequencer; en from the duty-cycle controller |
-| sequencer hold[3:0] | in | static | SETTLE length in clock periods, default 6 (see "Wake-up against hold") |
+| sequencer hold[3:0] | in | static | SETTLE length in clock periods, default 8; the sequencer saturates it into its legal range 7 to 9 (see "Wake-up against hold") |
 | sequencer bias_en, clamp, ready | out | 1.2 V CMOS | to the macro's en and clamp; ready to the radio |
 
 L1 (1 nH), La (8 nH) and Lo (2 nH) are lumped inductors outside the core, each with series
@@ -76,87 +81,103 @@ Supply 1.14 to 1.26 V, temperature -40 to 85 C, no trim. Corners of the sign-off
 ## Performance
 
 Copied from the tables that `signoff run` wrote in `.ci/run` (`make check`) in a clean clone at
-commit 227966e (2026-12-23): rows of `signoff/ledcds.toml` with the four drawn blocks extracted
+commit e9607c2 (2026-12-24): rows of `signoff/ledcds.toml` with the four drawn blocks extracted
 (lna_bias, the inductors and C_OUT on their schematics), the model rows on the Verilog-A model
 fitted at each corner from the extracted blocks, the sequencer rows on its RTL and its routed
 layout; rows of `signoff/ledcds_sch.toml` (operating points) on the schematic; five corners unless
 a row names fewer, mismatch rows at tt with 30 fixed seeds. Everything that failed is on
-`signoff/pending`.
+`signoff/pending`; `mirror_pole` and `input_sizing` are recorded there as out of reach.
+
+Beyond the rows, the margin targets of the drawn core on the same run: IIP3 at least -5 dBm at
+every corner (met: -4.88 dBm at ss_cold), NF at most 5.0 dB (met: 4.84 dB at ss_hot), power at
+most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.91 dB at ss_hot), S11 at most
+-8.5 dB (missed: -7.54 dB at ff_cold); the S21 and S11 targets stay missed after three recorded
+attempts each (docs/failures.md 50, 51; runs/design_points.md).
 
 | row | limit | worst (corner) | range over the corners | status |
 |---|---|---|---|---|
-| S21, least from 3.1 to 7 GHz, extracted | at least 10 dB | 10.7 (ss_hot) | 10.7 to 12.7 | met, four blocks extracted |
-| noise figure (source at 290 K), greatest from 3.1 to 7 GHz, from .noise, extracted | at most 5.5 dB | 4.77 (ss_hot) | 3.32 to 4.77 | met, four blocks extracted |
-| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.12 (tt sample 6) | 3.95 to 4.12 | met, four blocks extracted |
-| S11, greatest from 3.1 to 7 GHz, extracted | at most -7 dB | -7.49 (ff_cold) | -7.74 to -7.49 | met, four blocks extracted |
-| IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -5.79 (ff_cold) | -5.79 to -3.99 | met, four blocks extracted |
-| supply power, enabled and settled, twice the 9 mW budget | at most 18 mW | 15.6 (tt) | 15.6 | met, four blocks extracted |
-| from the enable edge until the 5 GHz output is within 1 dB of its settled amplitude | at most 300 ns | 231 (ss_cold) | 179 to 231 | met, four blocks extracted |
-| supply current in power-down, bench reference off | at most 2 uA | 0.799 (ff_hot) | 0.799 | met, four blocks extracted |
-| Rollett K, least from 0.1 to 20 GHz | at least 1 | 2.89 (ff_cold) | 2.89 to 3.21 | met, four blocks extracted |
+| S21, least from 3.1 to 7 GHz, extracted | at least 10 dB | 10.9 (ss_hot) | 10.9 to 12.7 | met, four blocks extracted |
+| noise figure (source at 290 K), greatest from 3.1 to 7 GHz, from .noise, extracted | at most 5.5 dB | 4.84 (ss_hot) | 3.46 to 4.84 | met, four blocks extracted |
+| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.28 (tt sample 6) | 4.09 to 4.28 | met, four blocks extracted |
+| S11, greatest from 3.1 to 7 GHz, extracted | at most -7 dB | -7.54 (ff_cold) | -7.73 to -7.54 | met, four blocks extracted |
+| IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -4.88 (ss_cold) | -4.88 to -4.01 | met, four blocks extracted |
+| supply power, enabled and settled, twice the 9 mW budget | at most 18 mW | 16.1 (tt) | 16.1 | met, four blocks extracted |
+| from the enable edge until the 5 GHz output is within 1 dB of its settled amplitude | at most 300 ns | 233 (ss_cold) | 219 to 233 | met, four blocks extracted |
+| supply current in power-down, bench reference off | at most 2 uA | 0.808 (ff_hot) | 0.808 | met, four blocks extracted |
+| Rollett K, least from 0.1 to 20 GHz | at least 1 | 3.03 (ss_cold) | 3.03 to 3.18 | met, four blocks extracted |
 | mu stability factor, least from 0.1 to 20 GHz | at least 1 | 1.04 (ss_hot) | 1.04 to 1.05 | met, four blocks extracted |
-| least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 51.6 (ff_cold) | 51.6 to 61.2 | met, four blocks extracted |
+| least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 52.1 (ff_cold) | 52.1 to 62.2 | met, four blocks extracted |
 | whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 12.7 (tt) | 12.7 | met, four blocks extracted |
-| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.5 (ss_hot) | 11.5 to 13.6 | met, four blocks extracted |
-| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.347 (ss_hot) | 0.284 to 0.347 | met, model fitted from the extracted blocks |
+| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.7 (ss_hot) | 11.7 to 13.5 | met, four blocks extracted |
+| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.411 (ss_hot) | 0.321 to 0.411 | met, model fitted from the extracted blocks |
 | self-checking sequencer bench: failed checks | at most 0 | 0 (tt) | 0 | met |
 | Icarus reset test: output bits unknown after reset | at most 0 | 0 (tt) | 0 | met |
-| worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | 1.26 (tt) | 1.26 | met |
-| worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.0731 (tt) | 0.0731 | met |
+| worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | 1.03 (tt) | 1.03 | met |
+| worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.0737 (tt) | 0.0737 | met |
 | routing violations of the sequencer after the stock flow | at most 0 | 0 (tt) | 0 | met |
-| iip3_stretch | at least 0 dBm | -5.79 (ff_cold) | -5.79 to -3.99 | missed, four blocks extracted (stretch) |
-| s11_stretch | at most -10 dB | -7.49 (ff_cold) | -7.74 to -7.49 | missed, four blocks extracted (stretch) |
-| supply current in power-down, bench reference on | at most 2 uA | 0.857 (ff_hot) | 0.857 | met, four blocks extracted |
-| mirror pole with the CG pair at q: 13.8 GHz keeps the CG path within 1 dB at 7 GHz (design review R4) | at least 13.8 GHz | 4.5 (ss_hot) | 4.5 to 5.71 | missed, four blocks extracted |
+| iip3_stretch | at least 0 dBm | -4.88 (ss_cold) | -4.88 to -4.01 | missed, four blocks extracted (stretch) |
+| s11_stretch | at most -10 dB | -7.54 (ff_cold) | -7.73 to -7.54 | missed, four blocks extracted (stretch) |
+| supply current in power-down, bench reference on | at most 2 uA | 0.866 (ff_hot) | 0.866 | met, four blocks extracted |
+| mirror pole with the CG pair at q: 13.8 GHz keeps the CG path within 1 dB at 7 GHz (design review R4) | at least 13.8 GHz | 4.99 (ss_hot) | 4.99 to 6.48 | missed, four blocks extracted |
 | en to bias_en, at most 3 periods of the 50 MHz clock | at most 60 ns | 59.3 (ss_hot) | 59.2 to 59.3 | met, four blocks extracted |
 | en falling to clamp high: asynchronous, no clock in the path | at most 5 ns | 0.237 (ss_hot) | 0.163 to 0.237 | met, four blocks extracted |
 | greatest bias_en during a 1.5-period en pulse, which must not wake the macro | at most 0.06 V | 4.53e-06 (ff_hot) | 1.44e-09 to 4.53e-06 | met, four blocks extracted |
-| S21 of the Verilog-A model at 5 GHz, fitted from the block runs of the corner | at least 10 dB | 11.9 (ss_hot) | 11.9 to 13.9 | met, model fitted from the extracted blocks |
-| IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -5.25 (ff_hot) | -5.25 to -1.96 | met, model fitted from the extracted blocks |
-| S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.6 (ff_hot vdd=1.14) | 10.6 | met, four blocks extracted |
-| IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -5.16 (tt sample 7) | -5.16 to -4.35 | met, four blocks extracted |
-| S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.5 (tt sample 6) | 11.5 to 12.2 | met, four blocks extracted |
-| spread of the mirror's current ratio (sigma/mean) across the fixed-seed mismatch run, the plan's 2 % | at most 0.02 | 0.0196 (tt, sigma/mean of 30 samples) | 0.0196 | met, four blocks extracted |
+| S21 of the Verilog-A model at 5 GHz, fitted from the block runs of the corner | at least 10 dB | 12.1 (ss_hot) | 12.1 to 13.9 | met, model fitted from the extracted blocks |
+| IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -3.44 (ff_hot) | -3.44 to -2.31 | met, model fitted from the extracted blocks |
+| the 5 GHz output within 1 dB of its settled amplitude, less the time ready rises (both from the enable edge), at the default hold | at most 0 ns | -26.7 (ss_cold) | -39.8 to -26.7 | met, four blocks extracted |
+| S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.7 (ff_hot vdd=1.14) | 10.7 | met, four blocks extracted |
+| IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -4.88 (tt sample 15) | -4.88 to -4.06 | met, four blocks extracted |
+| S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.5 (tt sample 30) | 11.5 to 12.2 | met, four blocks extracted |
+| spread of the mirror's current ratio (sigma/mean) across the fixed-seed mismatch run, the plan's 2 % | at most 0.02 | 0.0172 (tt, sigma/mean of 30 samples) | 0.0172 | met, four blocks extracted |
 | M1n Vds - Vdsat (design review R1: the DC-separate CG pair keeps both devices saturated) | at least 0 mV | 14.3 (ss_hot) | 14.3 to 200 | met, schematic |
-| M1p Vds - Vdsat (design review R1) | at least 0 mV | 78.5 (ss_hot) | 78.5 to 287 | met, schematic |
+| M1p Vds - Vdsat (design review R1) | at least 0 mV | 42.1 (ss_hot) | 42.1 to 254 | met, schematic |
 | M3n Vds - Vdsat | at least 0 mV | 329 (ff_hot) | 329 to 510 | met, schematic |
 | M3p Vds - Vdsat | at least 0 mV | 249 (ss_hot) | 249 to 435 | met, schematic |
-| M2 Vds - Vdsat | at least 0 mV | 14.9 (ss_hot) | 14.9 to 126 | met, schematic |
-| M2c Vds - Vdsat | at least 0 mV | 44.5 (ff_hot) | 44.5 to 179 | met, schematic |
-| M6 Vsd - Vdsat (the stack M6, La, M2c, M2 at 1.14 V) | at least 0 mV | 61.9 (ff_hot) | 61.9 to 110 | met, schematic |
-| M4 Vds - Vdsat | at least 0 mV | 362 (ff_hot) | 362 to 542 | met, schematic |
-| M8a Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 220 (ss_hot) | 220 to 343 | met, schematic |
-| M8b Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 29.9 (ss_hot) | 29.9 to 202 | met, schematic |
+| M2 Vds - Vdsat | at least 0 mV | 29.8 (ss_hot) | 29.8 to 98.6 | met, schematic |
+| M2c Vds - Vdsat | at least 0 mV | 92.6 (ff_hot) | 92.6 to 169 | met, schematic |
+| M6 Vsd - Vdsat (the stack M6, La, M2c, M2 at 1.14 V) | at least 0 mV | 43.6 (ff_hot) | 43.6 to 83.3 | met, schematic |
+| M4 Vds - Vdsat | at least 0 mV | 379 (ff_hot) | 379 to 556 | met, schematic |
+| M8a Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 210 (ss_hot) | 210 to 331 | met, schematic |
+| M8b Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 14 (ss_hot) | 14 to 188 | met, schematic |
 | lna_bias Mp1 Vsd - Vdsat (vb1n output, design review R15) | at least 0 mV | 17.1 (ss_hot) | 17.1 to 257 | met, schematic |
 | lna_bias Mn2 Vds - Vdsat (vb1p output, design review R15) | at least 0 mV | 91.4 (ss_hot) | 91.4 to 386 | met, schematic |
 | lna_bias Mn3 Vds - Vdsat (vb3p output, design review R15) | at least 0 mV | 181 (ss_hot) | 181 to 468 | met, schematic |
 | lna_bias Mp2 Vsd - Vdsat (vb2 output, design review R15) | at least 0 mV | 264 (ss_hot) | 264 to 488 | met, schematic |
-| lna_bias Mp4 Vsd - Vdsat (the extra bias current into q, design review R15) | at least 0 mV | 89.6 (ss_hot) | 89.6 to 313 | met, schematic |
+| lna_bias Mp4 Vsd - Vdsat (the extra bias current into q, design review R15) | at least 0 mV | 51.8 (ss_hot) | 51.8 to 279 | met, schematic |
+| lna_bias Mp6c Vsd - Vdsat (the constant 25 uA of the cascode bias vb2c, design review R15) | at least 0 mV | 15.6 (ss_hot) | 15.6 to 159 | met, schematic |
 | 1/(gm1(1+A)): gm1 of M1n plus M1p from the operating point, A = \|v(r)/v(x)\| at 5 GHz as blk_cg_pair measures it | at least 45, at most 55 ohm | 103 (tt) | 103 | missed, schematic |
 
 ## The model against the transistors
 
-The `model` bench at each corner (CI run at commit 227966e): the model is fitted from the block
+The `model` bench at each corner (CI run at commit e9607c2): the model is fitted from the block
 benches run on the extracted blocks of that corner (scripts/model.tcl; parameters printed as
 `p_*` in each run's command.log), and the transistors' S21 at 5 GHz is simulated in the same run.
 The transistors' IIP3 and NF are the `iip3` and `noise` benches of the same CI run.
 
 | corner | S21 at 5 GHz, transistors (extracted) | S21 at 5 GHz, model | error | IIP3, transistors (extracted) | IIP3, model | NF at 5 GHz, transistors (extracted) | NF at 5 GHz, model | S11 at 5 GHz, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12.75 dB | 13.06 dB | 0.31 dB | -4.78 dBm | -3.96 dBm | 3.53 dB | 3.64 dB | -11.39 dB |
-| ss_hot | 11.53 dB | 11.88 dB | 0.35 dB | -3.99 dBm | -2.77 dBm | 4.21 dB | 4.34 dB | -10.18 dB |
-| ss_cold | 12.83 dB | 13.17 dB | 0.34 dB | -4.56 dBm | -1.96 dBm | 2.97 dB | 3.06 dB | -11.34 dB |
-| ff_hot | 12.31 dB | 12.60 dB | 0.29 dB | -5.42 dBm | -5.25 dBm | 4.08 dB | 4.16 dB | -11.32 dB |
-| ff_cold | 13.58 dB | 13.86 dB | 0.28 dB | -5.79 dBm | -5.19 dBm | 2.90 dB | 2.95 dB | -12.22 dB |
+| tt | 12.77 dB | 13.12 dB | 0.35 dB | -4.51 dBm | -3.00 dBm | 3.69 dB | 3.70 dB | -11.44 dB |
+| ss_hot | 11.74 dB | 12.15 dB | 0.41 dB | -4.16 dBm | -3.04 dBm | 4.31 dB | 4.33 dB | -10.19 dB |
+| ss_cold | 13.12 dB | 13.51 dB | 0.39 dB | -4.88 dBm | -2.31 dBm | 3.03 dB | 3.05 dB | -11.36 dB |
+| ff_hot | 12.26 dB | 12.59 dB | 0.33 dB | -4.01 dBm | -3.44 dBm | 4.30 dB | 4.27 dB | -11.36 dB |
+| ff_cold | 13.53 dB | 13.85 dB | 0.32 dB | -4.72 dBm | -2.91 dBm | 3.07 dB | 3.03 dB | -12.26 dB |
 
-The agreement row (`model_s21`, at most 1 dB) holds by 0.28 to 0.35 dB. The model's IIP3 lies
-+0.2 to +2.6 dB above the transistors' (the model is the more optimistic; it leaves out the cross
-terms of v(x) and v(s)). Its NF at 5 GHz, from the paper's eq. 13 with gamma = 1 and the drawn
-values of Rsn, Rsp and Rb (neither read from a run), lies 0.05 to 0.13 dB above the transistors'
+The agreement row (`model_s21`, at most 1 dB) holds by 0.32 to 0.41 dB. The model's IIP3 lies
++0.6 to +2.6 dB above the transistors' (the model is the more optimistic; it leaves out the cross
+terms of v(x) and v(s), through which the bias of s and of the cascode now wins the transistors
+more than the model sees). Its NF at 5 GHz, from the paper's eq. 13 with gamma = 1 and the drawn
+values of Rsn, Rsp and Rb (neither read from a run), lies within 0.04 dB of the transistors'
 .noise figure; with gamma and the resistors assumed, that closeness is not evidence that each
-term is right. Its parameters at tt, for a
-user: gin=0.01249 cx=5.203e-13 n0=2.813 fq=1.27e+10 gq0=0.007346 f1=1.142e+10 g20=0.06345 f2=2.412e+10 gs=0.002488 cs=3.41e-13 gd6=0.03344 cd6=1.751e-12 a2x=-0.001009 a3x=-0.1662 a2s=0.1251 a3s=-0.5384 b2s=-0.005133 b3s=0.008973 gamma=1 gm2n=0.06251 gm4=0.003428 kshare=0.7043 rsn=700 rsp=700 rb=2200.
+term is right. Its parameters at tt, for a user: gin=0.01254 cx=5.201e-13 n0=2.804 fq=1.454e+10
+gq0=0.007559 f1=1.195e+10 g20=0.0631 f2=2.405e+10 gs=0.002518 cs=3.399e-13 gd6=0.03501
+cd6=1.757e-12 a2x=-0.0005819 a3x=-0.1659 a2s=0.1197 a3s=-0.5365 b2s=-0.004344 b3s=0.006979
+gamma=1 gm2n=0.06216 gm4=0.003958 kshare=0.734 rsn=700 rsp=700 rb=2200.
 
+Design points tried on the model before any block was resized (docs/failures.md 49-53): each
+patch of `records/points/` fitted from its own block runs at ss_hot and ff_hot, beside the
+transistors' figures, in [runs/design_points.md](../runs/design_points.md) (schematic, `make
+design-points`). The paths into s and the capacitance at x by block, from the fits of the CI
+run: [runs/path_budget.md](../runs/path_budget.md).
 
 ## Curves at typical
 
@@ -228,7 +249,10 @@ IM3 at -20 dBm per tone, and with s held at AC ground that branch's own intercep
 
 Enable and disable with the sequencer in the loop (`wake` bench, tt, extracted; `make plots`):
 en rises at 22 ns, bias_en follows within three clock periods, the clamp is released after the
-hold of 6 periods, and en falling at 400 ns clamps the output and cuts the biases at once.
+default hold of 8 periods, ready rises two periods (40 ns) after the clamp's release, once the
+output has settled, and en falling at 350 ns clamps the output and cuts the biases at once.
+The row `wake_ready_settled` holds the output's settling to ready at every corner: the output is
+within 1 dB 39.8 ns before ready at tt and 26.7 ns before it at ss_cold (CI run at e9607c2).
 
 ![Enable and disable](wake_tt.png)
 
@@ -256,25 +280,30 @@ a clock edge (`make wake-hold`, record [runs/wake_hold.md](../runs/wake_hold.md)
 
 | figure | value | where from |
 |---|---|---|
-| supply power, enabled and settled (380-400 ns of the wake run) | 15.6 mW at tt (limit 18 mW) | wake bench, tt, extracted, CI run at 227966e |
-| supply current in power-down, bench reference off | 0.80 uA at ff_hot, 1.26 V, 85 C (limit 2 uA) | pd bench, extracted, same run |
-| supply current in power-down, bench reference on | 0.86 uA at ff_hot (own row, limit 2 uA) | pd bench, extracted, same run |
+| supply power, enabled and settled (330-350 ns of the wake run) | 16.1 mW at tt (limit 18 mW, target 16.5 mW) | wake bench, tt, extracted, CI run at e9607c2 |
+| supply current in power-down, bench reference off | 0.81 uA at ff_hot, 1.26 V, 85 C (limit 2 uA) | pd bench, extracted, same run |
+| supply current in power-down, bench reference on | 0.87 uA at ff_hot (own row, limit 2 uA) | pd bench, extracted, same run |
 
 Power and power-down currents are transient averages (never .op). The sequencer's own supply is
-not included (it is fed apart in the benches).
+not included (it is fed apart in the benches). What margin cost in power (docs/failures.md 49-53):
+the new cascode bias 25 uA (0.03 mW); 0.15 mA more into q, mirrored threefold, 0.7 mW for the
+mirror's matching; M2 at 8.4 mA would have given 0.05 dB of S21 at ss_hot for 0.48 mW (about
+10 mW a dB), and was not kept.
 
 ## Mismatch
 
-Fixed seeds, 30 samples at tt, four blocks extracted (CI run above):
+Fixed seeds, 30 samples at tt, four blocks extracted (CI run at e9607c2):
 
 | figure | limit | worst of 30 samples | range |
 |---|---|---|---|
-| NF, greatest 3.1-7 GHz | at most 5.5 dB | 4.12 dB | 3.95 to 4.12 dB |
-| IIP3 (two-level variant, -25 and -20 dBm) | at least -8 dBm | -5.16 dBm | -5.16 to -4.35 dBm |
+| NF, greatest 3.1-7 GHz | at most 5.5 dB | 4.28 dB | 4.09 to 4.28 dB |
+| IIP3 (two-level variant, -25 and -20 dBm) | at least -8 dBm | -4.88 dBm | -4.88 to -4.06 dBm |
 | S21, least 3.1-7 GHz | at least 10 dB | 11.5 dB | 11.5 to 12.2 dB |
-| mirror current ratio, sigma/mean | at most 2 % | 1.96 % | (one figure) |
+| mirror current ratio, sigma/mean | at most 2 % | 1.72 % | (one figure) |
 
-The mirror-ratio spread meets its 2 % with little margin.
+The mirror-ratio spread over 120 seeds is 1.63 % (`signoff sim signoff/ledcds.toml blk_mirror
+--corner tt --samples 120`, docs/failures.md 53); a 30-seed figure scatters by about a tenth of
+itself as the draws fall.
 
 ## Crossings
 
@@ -288,9 +317,10 @@ the sizing rule); the fast, hot, low-supply case is kept as the row `s21_lowv_ho
 ## The sequencer's flow
 
 The sequencer goes through the stock OpenROAD flow on ihp-sg13g2 (slow and fast corners, 5 %
-derate, 50 MHz, `en` and `rst_n` under their own named exception): [flow.md](flow.md). The run of docs/flow.md (commit c667c2e): worst setup slack 1.26 ns
-(slow), worst hold slack 0.073 ns (fast), no routing violation, 66 cells, 911 um2 of cells on a
-140 x 140 um die, 73 s; the CI run's `seq_flow` figures are in the performance table.
+derate, 50 MHz, `en` and `rst_n` under their own named exception): [flow.md](flow.md). The run of
+docs/flow.md (commit a45798a, the sequencer with its release phase): worst setup slack 1.03 ns
+(slow), worst hold slack 0.074 ns (fast), no routing violation, 78 cells, 1145 um2 of cells on a
+140 x 140 um die, 46 s; the CI run's `seq_flow` figures (the same) are in the performance table.
 
 ![Routed sequencer](flow_seq.png)
 
@@ -298,7 +328,7 @@ derate, 50 MHz, `en` and `rst_n` under their own named exception): [flow.md](flo
 
 The four gain stages are drawn (`layout/*.tcl`, Magic with the kit's generators) and each is signed
 alone by `signoff run signoff/lna_<block>.toml` at tt, ss_hot and ff_cold (zero DRC errors, LVS
-match, its row met; CI run above):
+match, its row met; CI run at e9607c2, the same areas as when drawn):
 
 | block | area | size |
 |---|---|---|
@@ -309,7 +339,7 @@ match, its row met; CI run above):
 | the four blocks | 18043 um2 | |
 | core, estimated (docs/floorplan.md, with lna_bias) | ~23000 um2 | ~140 x 165 um |
 | macro without inductors, estimated (core and C_OUT, 5 pF of MIM, ~60 x 60 um) | ~26600 um2 | |
-| sequencer, routed (docs/flow.md) | 911 um2 of cells | 140 x 140 um die |
+| sequencer, routed (docs/flow.md) | 1145 um2 of cells | 140 x 140 um die |
 
 The wires between blocks are estimated from that floorplan (docs/floorplan.md); no top cell is
 drawn.
@@ -322,16 +352,19 @@ drawn.
 - No top cell is drawn: the core's floorplan and the wires between blocks are estimates
   (docs/floorplan.md); lna_bias, C_OUT and the inductors are schematic only. Extraction is C
   only (no resistance, no inductance of the wiring).
-- Two own rows stay unmet, with their attempts: the mirror pole (4.5-5.7 GHz against 13.8 GHz)
-  and the sizing rule 1/(gm1(1+A)) = 50 ohm (103 ohm) (`signoff/pending`); the stretch rows
-  (IIP3 0 dBm, S11 -10 dB), which gate nothing, are missed.
+- Two own rows stay unmet and are recorded as out of reach, each with three attempts
+  (`records/out_of_reach/`): the mirror pole (5.0-6.5 GHz against 13.8 GHz) and the sizing rule
+  1/(gm1(1+A)) = 50 ohm (103 ohm) (`signoff/pending`); the stretch rows (IIP3 0 dBm, S11 -10 dB),
+  which gate nothing, are missed. Of the margin targets, S21 11 dB (10.91 dB at ss_hot) and S11
+  -8.5 dB (-7.54 dB) are missed after three recorded attempts each (docs/failures.md 50, 51).
 - The boost pair's noise adds at the output rather than cancelling (3-7 % of the output noise at
   tt; `signoff/pending`).
 - The model: its distortion is a cubic polynomial of the weak-distortion range with no cross
   terms of v(x) and v(s); its noise takes gamma = 1 and the drawn values of Rsn, Rsp and Rb, not
   readings from a run; each linear path is fitted to its block run at 5 GHz with one pole, so
   away from 5 GHz its curves are the model's. The blocker's NF is an estimate (no periodic noise).
-- The sequencer: no LVS or gate-level simulation of the routed netlist; the flow's own KLayout
+- The sequencer: no LVS or gate-level simulation of the routed netlist; an illegal state code
+  reads as OFF at the outputs one clock after it appears (the outputs come from their own flops); the flow's own KLayout
   DRC shows density and fill rules only (no metal fill on a bare die); the `en` to `clamp` path
   through the flops' clear is not timed by the flow (OpenSTA skips clear arcs); on transistors it
   is the row `seq_pd_clamp_time` (RTL in d_cosim with kit cells on its pins).
