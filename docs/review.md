@@ -103,3 +103,10 @@ The wake run's figures at every corner (before / after): wake_ns 179.395 / 179.3
 11.511 / 11.501 (ss_hot), 12.813 / 12.808 (ss_cold), 12.283 / 12.270 (ff_hot), 13.557 / 13.546
 (ff_cold); power_mw within 0.01 mW. The wake run took 233 s a corner against 636 s (the same
 machine, one process a core); the IIP3 row's run 116 s against 226 s.
+
+Where the CPU went (ngspice's own elapsed time a run, one thread each, summed over each bench's
+runs of `signoff run signoff/ledcds.toml` in the clean-clone CI runs): the 30-sample IIP3 mismatch
+row 3876 s before, 1715 s after (e9607c2); the wake bench's five corners 3601 s and 1181 s; the
+IIP3 row 1259 s and 560 s; the noise bench's 35 runs 64 s and 62 s of simulation, and about 27 s
+and 2.5 s of Tcl a run after it. The whole `.ci/run`: 10,656 s of CPU and 1536 s of wall time
+before, 4233 s and 648 s after (8 cores); at two cores the same CPU is about 36 minutes.
