@@ -192,8 +192,10 @@ auxiliary path and without it (schematic): [noise_breakdown.md](noise_breakdown.
 
 IIP3 against frequency, tones 100 MHz apart, on the model fitted at tt, ss_hot and ff_cold
 (`make iip3-sweep`, record [runs/iip3_sweep.md](../runs/iip3_sweep.md)). The transistors' IIP3
-is measured at 5 GHz only (the iip3 row); the model's IIP3 at 5 GHz lies 0.2 to 2.6 dB above
+is measured at 5 GHz only (the iip3 row); the model's IIP3 at 5 GHz lies 0.6 to 2.6 dB above
 it at the five corners (table above), so the curve's shape is the model's, not a measurement.
+Record at commit e9607c2: the model's IIP3 falls from about 0.4 dBm at 3.1 GHz to about -4.9 dBm
+at 6.7 GHz at tt, alike at ss_hot and ff_cold.
 
 ![IIP3 against frequency](iip3_sweep.png)
 
@@ -204,18 +206,18 @@ model fitted at tt (`make blocker`, record [runs/blocker.md](../runs/blocker.md)
 
 | blocker at 5.5 GHz (dBm, available) | 4 GHz wanted: gain change | 4 GHz wanted: NF, estimate | 6.5 GHz wanted: gain change | 6.5 GHz wanted: NF, estimate |
 |---|---|---|---|---|
-| none | 0 (12.45 dB gain) | 3.45 dB | 0 (12.99 dB gain) | 4.08 dB |
-| -40 | 0.00 dB | 3.45 dB | -0.01 dB | 4.08 dB |
-| -30 | -0.04 dB | 3.47 dB | -0.06 dB | 4.12 dB |
-| -25 | -0.11 dB | 3.51 dB | -0.18 dB | 4.19 dB |
-| -20 | -0.33 dB | 3.63 dB | -0.54 dB | 4.42 dB |
-| -15 | -0.92 dB | 3.98 dB | -1.49 dB | 5.05 dB |
-| -10 | -2.26 dB | 4.82 dB | beyond the model's range | |
+| none | 0 (12.50 dB gain) | 3.51 dB | 0 (13.09 dB gain) | 4.13 dB |
+| -40 | 0.00 dB | 3.52 dB | 0.00 dB | 4.13 dB |
+| -30 | -0.03 dB | 3.53 dB | -0.05 dB | 4.16 dB |
+| -25 | -0.09 dB | 3.56 dB | -0.15 dB | 4.22 dB |
+| -20 | -0.27 dB | 3.67 dB | -0.44 dB | 4.41 dB |
+| -15 | -0.78 dB | 3.97 dB | -1.25 dB | 4.94 dB |
+| -10 | -1.98 dB | 4.72 dB | beyond the model's range | |
 | -5 | beyond the model's range | | beyond the model's range | |
 
-About 1 dB of desensitisation at a -15 dBm blocker for the 4 GHz tone, at about -17 dBm for the
-6.5 GHz tone (model, tt). The unblocked NF here is the model's (eq. 13); at 5 GHz the model's NF
-lies 0.05 to 0.13 dB above the transistors' over the corners (table above).
+Record at commit e9607c2. About 1 dB of desensitisation at a -14 dBm blocker for the 4 GHz tone,
+at about -16 dBm for the 6.5 GHz tone (model, tt). The unblocked NF here is the model's (eq. 13); at 5 GHz the model's NF
+lies within 0.04 dB of the transistors' over the corners (table above).
 
 The NF column is an estimate: ngspice has no periodic noise analysis, so the noise of the
 model's own sources is taken as unchanged by the blocker while the wanted tone's gain falls,
