@@ -51,8 +51,8 @@ agreement at every corner, the CDS record, the wake-up against hold and the bloc
 `docs/datasheet.md`.
 
 Targets beyond the rows, on the same run (docs/review.md, R26): IIP3 at least -5 dBm met (-4.88
-dBm at ss_cold), NF at most 5.0 dB met (4.84 dB at ss_hot), power at most 16.5 mW at tt met
-(16.1 mW); S21 at least 11 dB missed at ss_hot (10.91 dB; 10.4 dB at a crossing) and S11 at most
+dBm at ss_cold), NF at most 5.0 dB met at the corners (4.84 dB at ss_hot; 5.02 dB at one crossing, docs/crossings.md), power at most 16.5 mW at tt met
+(16.1 mW); S21 at least 11 dB missed at ss_hot (10.91 dB; 10.43 dB at a crossing) and S11 at most
 -8.5 dB missed (-7.54 dB at ff_cold), each after three recorded attempts (docs/failures.md 50, 51).
 
 | row | limit | worst (corner) | range over the corners | status |

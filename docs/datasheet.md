@@ -89,7 +89,8 @@ a row names fewer, mismatch rows at tt with 30 fixed seeds. Everything that fail
 `signoff/pending`; `mirror_pole` and `input_sizing` are recorded there as out of reach.
 
 Beyond the rows, the margin targets of the drawn core on the same run: IIP3 at least -5 dBm at
-every corner (met: -4.88 dBm at ss_cold), NF at most 5.0 dB (met: 4.84 dB at ss_hot), power at
+every corner (met: -4.88 dBm at ss_cold), NF at most 5.0 dB (met at the corners: 4.84 dB at
+ss_hot; 5.02 dB at the crossing of ss devices, bcs passives, 85 C, 1.14 V), power at
 most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.91 dB at ss_hot), S11 at most
 -8.5 dB (missed: -7.54 dB at ff_cold); the S21 and S11 targets stay missed after three recorded
 attempts each (docs/failures.md 50, 51; runs/design_points.md).
@@ -312,9 +313,11 @@ itself as the draws fall.
 Each block bench, `sp`, `noise` and the operating points ran once at the crossings of the
 ranges (slow and cold; fast and hot at low supply; passives against transistors at both
 temperature ends; sf and fs), outside CI: [crossings.md](crossings.md) (`make crossings`, four
-blocks extracted, at the design of commit da65064, which the later work changed only in benches
-and records). Every row held there but the two open at the CI corners too (the mirror pole and
-the sizing rule); the fast, hot, low-supply case is kept as the row `s21_lowv_hot`.
+blocks extracted, at commit e9607c2). Every row held there but the two open at the CI corners too
+(the mirror pole and the sizing rule, both recorded as out of reach); the fast, hot, low-supply
+case is kept as the row `s21_lowv_hot`. The least S21 there is 10.43 dB (ss devices, bcs
+passives, 85 C, 1.14 V), the greatest NF 5.02 dB at the same crossing, the least headroom 12 mV
+(M6 at ff, 85 C, 1.14 V; headroom, schematic).
 
 ## The sequencer's flow
 

@@ -431,7 +431,7 @@ schematic and on the model fitted from each point's own block runs, in runs/desi
     (sp, extracted: 10.95 dB, the band's two ends alike, 10.95 at 3.1 GHz and 10.97 at 7 GHz;
     10.44 dB at the crossing, docs/crossings.md; 10.75 dB at ff, 85 C, 1.14 V). Three attempts, each on the design of entry 49:
     1. Ca 1 to 4 pF, which lowers La's shunt of s at the low band (La and Ca in series from s):
-       +0.28 dB at ss_hot and +0.23 at ff_hot on the schematic (runs/design_points.md,
+       +0.28 dB at ss_hot and +0.19 at ff_hot on the schematic (runs/design_points.md,
        `ca_4pf`), but the extracted core's 7 GHz end is as low as its 3.1 GHz end, and 1 pF more
        at d6 on the extracted core moved the least S21 at ss_hot by 0.01 dB: not kept.
     2. M2 at 8.4 mA instead of 8 mA (+0.48 mW; s at 0.55 VDD for M6, whose current grows):
@@ -439,9 +439,9 @@ schematic and on the model fitted from each point's own block runs, in runs/desi
        10 mV at ff, 85 C, 1.14 V, M8b 13 mV at ss_hot: 0.05 dB at ss_hot for 0.48 mW, about
        10 mW a dB: not kept.
     3. La 8 to 9 nH (Q = 10: 3 ohm and 31 mV of DC drop more): +0.25 dB at ss_hot on the schematic
-       (`la_9nh`), M6 18 mV at ss_hot and 9 mV at ff_hot: no room at the fast and hot crossing;
+       (`la_9nh`), M6 14 mV at ss_hot and 4 mV at ff_hot: no room at the fast and hot crossing;
        10 nH left M6 63 mV inside its linear region. Not kept.
-    Also tried: C2 3 to 4.5 pF (+0.22 dB, S11 0.3-0.4 dB worse, `c2_4p5pf`), Lo 1.8 and 2.2 nH, L1
+    Also tried: C2 3 to 4.5 pF (+0.23 dB, S11 0.3-0.4 dB worse, `c2_4p5pf`), Lo 1.8 and 2.2 nH, L1
     0.9 and 1.1 nH (within 0.05 dB, extracted). The target stays missed: 10.95 dB at ss_hot
     (10.44 dB at the crossing) on this design, 10.91 dB in the clean-clone CI run at e9607c2 after
     entry 53; the best attempt, 2, reached 11.00 dB.
@@ -451,11 +451,12 @@ schematic and on the model fitted from each point's own block runs, in runs/desi
     negative 50 fF at x moved S11 by -1.1 dB and S21 by +0.1 dB (extracted, a sensitivity run, not
     kept), and the pi network (pad, L1, C at x) cannot be retuned round it (L1 0.9 and 1.1 nH:
     within 0.1 dB). Three attempts on M2's width (runs/design_points.md, schematic, ss_hot):
-    1. 176 um (22 fingers) at 8 mA: S11 -9.55 to -10.53 dB, S21 10.97 to 10.35 dB, M2 11 mV.
-    2. 176 um at 8.8 mA (+0.96 mW): S11 -10.51 dB, S21 10.45 dB, M2 -6 mV (linear region), M6
-       22 mV.
-    3. 192 um (24 fingers) at 8.8 mA: S11 -10.40 dB, S21 10.73 dB, M2 1 mV, M6 22 mV (17 at
+    1. 176 um (22 fingers) at 8 mA: S11 -9.56 to -10.54 dB, S21 10.95 to 10.33 dB, M2 10 mV.
+    2. 176 um at 8.8 mA (+0.96 mW): S11 -10.52 dB, S21 10.44 dB, M2 -6 mV (linear region), M6
+       20 mV.
+    3. 192 um (24 fingers) at 8.8 mA: S11 -10.41 dB, S21 10.71 dB, M2 1 mV, M6 20 mV (14 at
        ff_hot).
+    (Figures of the record at e9607c2, against the design's -9.56 dB and 10.95 dB there.)
     Each buys S11 with S21 at about 0.3 dB of S21 a dB of S11 and costs M2's or M6's headroom: on
     the extracted core, where S21 at ss_hot is 10.95 dB, the S11 target would take S21 near 10.5
     dB at ss_hot and near the 10 dB row at ss, bcs, 85 C, 1.14 V. Not kept; the target stays
@@ -468,7 +469,8 @@ schematic and on the model fitted from each point's own block runs, in runs/desi
     of 4,581 columns (27 s a run, 35 runs). Fix: the wake run at reltol 1e-3, the disable at 350 ns
     and the record's end 20 ns later (233 s a corner); the IIP3 runs by trapezoidal steps of 4 ps
     (116 s a corner, IIP3 within 0.002 dB at tt, ss_hot and ff_cold); the grouping by a set lookup (2.5 s a run, the same
-    tables). The figures before and after are tabulated in docs/review.md (R27).
+    tables). The figures before and after are tabulated in docs/review.md (R27). The clean-clone
+    `.ci/run` at e9607c2: 4233 s of CPU and 648 s of wall time on 8 cores.
 53. **The mirror's ratio spread crossed its 2 % once a device was added to lna_bias** (clean-clone
     `.ci/run` at the design of entry 49: `mirror_ratio_spread` 2.06 % against 2 %, 1.96 % before).
     Cause: the spread was the design's own, not the change's: the new Mp6c shifted the fixed-seed
@@ -483,3 +485,5 @@ schematic and on the model fitted from each point's own block runs, in runs/desi
     within the -5 dBm target (extracted, signoff sim iip3 at the five corners: -4.51, -4.16, -4.88,
     -4.01, -4.72 dBm at tt, ss_hot, ss_cold, ff_hot, ff_cold). Larger mirror units were not tried:
     each doubling of area halves the mismatch's variance but lowers the pole by about a third.
+    At the crossings (docs/crossings.md, make crossings at e9607c2) NF is 5.02 dB at ss, bcs, 85 C,
+    1.14 V (4.88 dB before): the 5.0 dB target is missed there by 0.02 dB, the 5.5 dB row met.

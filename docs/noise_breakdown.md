@@ -8,12 +8,12 @@ Output noise power density of each pair, in (nV)^2/Hz, with the auxiliary path a
 
 | pair | | 3.1 GHz | 5 GHz | 7 GHz |
 |---|---|---|---|---|
-| CG pair M1n, M1p | with | 0.0201 | 0.0449 | 0.0726 |
-| | without | 0.125 | 0.12 | 0.102 |
-| | cancelled by | 7.9 dB | 4.3 dB | 1.5 dB |
-| boost pair M3n, M3p | with | 0.0841 | 0.21 | 0.326 |
-| | without | 0.0657 | 0.0542 | 0.0367 |
-| | cancelled by | -1.1 dB | -5.9 dB | -9.5 dB |
+| CG pair M1n, M1p | with | 0.0215 | 0.0476 | 0.08 |
+| | without | 0.137 | 0.135 | 0.117 |
+| | cancelled by | 8.0 dB | 4.5 dB | 1.7 dB |
+| boost pair M3n, M3p | with | 0.0869 | 0.217 | 0.342 |
+| | without | 0.0713 | 0.0602 | 0.0417 |
+| | cancelled by | -0.9 dB | -5.6 dB | -9.1 dB |
 
 Read off this run: the auxiliary path cancels most of the CG pair's noise at 3.1 GHz and less towards 7 GHz. The boost pair's noise is larger with the auxiliary path than without it across the band: at the output the two paths carry it in the same sense, not in opposite senses. The pair's share is 3-7 % of the output noise; finding its cause and cancelling it is open (docs/failures.md, docs/review.md).
 
@@ -23,30 +23,30 @@ Share of the output noise power density, percent (instances above 0.5 % at 5 GHz
 
 | instance | 3.1 GHz | 5 GHz | 7 GHz |
 |---|---|---|---|
-| xdut.xaux.xm2 | 40.36 | 40.48 | 39.20 |
-| xdut.xbias.xmp4 | 9.28 | 8.17 | 6.87 |
-| xdut.xcg.xrsn | 7.04 | 7.12 | 6.94 |
-| xdut.xcg.xrsp | 6.88 | 6.97 | 6.79 |
-| xdut.xl1 | 5.60 | 5.11 | 4.34 |
-| xdut.xmir.xm4 | 5.55 | 4.85 | 4.05 |
-| xdut.xmir.xm4b | 5.55 | 4.85 | 4.05 |
-| xdut.xaux.xm2c | 1.53 | 3.08 | 5.21 |
-| xdut.xbst.xm3p | 1.55 | 2.94 | 4.18 |
-| xdut.xbst.xrl3 | 1.22 | 2.33 | 3.28 |
-| xdut.xbst.xm3n | 0.92 | 1.74 | 2.46 |
-| xdut.xcg.xrb | 1.78 | 1.56 | 1.31 |
-| xdut.xmir.xm5a | 1.05 | 1.11 | 1.16 |
-| xdut.xmir.xm5b | 1.05 | 1.11 | 1.16 |
-| xdut.xmir.xm5c | 1.05 | 1.11 | 1.16 |
-| xdut.xmir.xm5d | 1.05 | 1.11 | 1.16 |
-| xdut.xmir.xm5e | 1.05 | 1.11 | 1.16 |
-| xdut.xmir.xm5f | 1.05 | 1.11 | 1.16 |
-| xdut.xaux.xrg2 | 1.00 | 1.01 | 0.99 |
-| xdut.xaux.xm6 | 2.75 | 0.64 | 0.20 |
-| xdut.xcg.xm1p | 0.35 | 0.57 | 0.83 |
-| xdut.xcg.xm1n | 0.24 | 0.43 | 0.65 |
+| xdut.xaux.xm2 | 37.01 | 37.06 | 36.00 |
+| xdut.xbias.xmp4 | 13.06 | 11.73 | 10.10 |
+| xdut.xcg.xrsn | 6.82 | 6.96 | 6.87 |
+| xdut.xcg.xrsp | 6.66 | 6.81 | 6.71 |
+| xdut.xmir.xm4 | 6.14 | 5.48 | 4.68 |
+| xdut.xmir.xm4b | 6.14 | 5.48 | 4.68 |
+| xdut.xl1 | 5.41 | 4.98 | 4.28 |
+| xdut.xbst.xm3p | 1.42 | 2.69 | 3.87 |
+| xdut.xaux.xm2c | 1.28 | 2.67 | 4.62 |
+| xdut.xbst.xrl3 | 1.12 | 2.12 | 3.03 |
+| xdut.xbst.xm3n | 0.84 | 1.59 | 2.28 |
+| xdut.xcg.xrb | 1.68 | 1.50 | 1.29 |
+| xdut.xmir.xm5a | 1.12 | 1.18 | 1.24 |
+| xdut.xmir.xm5b | 1.12 | 1.18 | 1.24 |
+| xdut.xmir.xm5c | 1.12 | 1.18 | 1.24 |
+| xdut.xmir.xm5d | 1.12 | 1.18 | 1.24 |
+| xdut.xmir.xm5e | 1.12 | 1.18 | 1.24 |
+| xdut.xmir.xm5f | 1.12 | 1.18 | 1.24 |
+| xdut.xaux.xrg2 | 0.96 | 0.98 | 0.97 |
+| xdut.xaux.xm6 | 2.26 | 0.56 | 0.18 |
+| xdut.xcg.xm1p | 0.32 | 0.53 | 0.80 |
+| xdut.xcg.xm1n | 0.24 | 0.41 | 0.64 |
 
-Total output noise density: 1.845, 2.118, 2.215 nV/sqrt(Hz).
+Total output noise density: 1.961, 2.25, 2.357 nV/sqrt(Hz).
 
 ## Without the auxiliary path
 
@@ -54,25 +54,25 @@ Share of the output noise power density, percent (instances above 0.5 % at 5 GHz
 
 | instance | 3.1 GHz | 5 GHz | 7 GHz |
 |---|---|---|---|
-| xdut.xaux.xm2c | 54.55 | 60.49 | 65.06 |
-| xdut.xbias.xmp4 | 7.70 | 6.93 | 5.82 |
-| xdut.xmir.xm4 | 4.60 | 4.12 | 3.43 |
-| xdut.xmir.xm4b | 4.60 | 4.12 | 3.43 |
-| xdut.xcg.xm1p | 4.30 | 4.09 | 3.83 |
-| xdut.xcg.xm1n | 3.06 | 2.97 | 2.83 |
-| xdut.xbst.xm3p | 2.41 | 1.98 | 1.49 |
-| xdut.xbst.xrl3 | 2.11 | 1.77 | 1.33 |
-| xdut.xcg.xrb | 1.46 | 1.32 | 1.10 |
-| xdut.xbst.xm3n | 1.46 | 1.21 | 0.91 |
-| xdut.xmir.xm5a | 1.03 | 1.13 | 1.20 |
-| xdut.xmir.xm5b | 1.03 | 1.13 | 1.20 |
-| xdut.xmir.xm5c | 1.03 | 1.13 | 1.20 |
-| xdut.xmir.xm5d | 1.03 | 1.13 | 1.20 |
-| xdut.xmir.xm5e | 1.03 | 1.13 | 1.20 |
-| xdut.xmir.xm5f | 1.03 | 1.13 | 1.20 |
-| xdut.xlo | 0.83 | 0.86 | 1.23 |
-| xdut.xaux.xm6 | 2.69 | 0.65 | 0.20 |
-| xdut.xcg.xrsn | 0.62 | 0.55 | 0.45 |
+| xdut.xaux.xm2c | 50.56 | 55.72 | 60.15 |
+| xdut.xbias.xmp4 | 11.22 | 10.27 | 8.83 |
+| xdut.xmir.xm4 | 5.28 | 4.80 | 4.09 |
+| xdut.xmir.xm4b | 5.28 | 4.80 | 4.09 |
+| xdut.xcg.xm1p | 4.21 | 4.06 | 3.89 |
+| xdut.xcg.xm1n | 3.01 | 2.97 | 2.89 |
+| xdut.xbst.xm3p | 2.33 | 1.95 | 1.50 |
+| xdut.xbst.xrl3 | 2.05 | 1.74 | 1.34 |
+| xdut.xcg.xrb | 1.43 | 1.31 | 1.12 |
+| xdut.xmir.xm5a | 1.12 | 1.22 | 1.30 |
+| xdut.xmir.xm5b | 1.12 | 1.22 | 1.30 |
+| xdut.xmir.xm5c | 1.12 | 1.22 | 1.30 |
+| xdut.xmir.xm5d | 1.12 | 1.22 | 1.30 |
+| xdut.xmir.xm5e | 1.12 | 1.22 | 1.30 |
+| xdut.xmir.xm5f | 1.12 | 1.22 | 1.30 |
+| xdut.xbst.xm3n | 1.42 | 1.19 | 0.91 |
+| xdut.xlo | 0.71 | 0.75 | 1.09 |
+| xdut.xaux.xm6 | 2.25 | 0.57 | 0.19 |
+| xdut.xcg.xrsn | 0.60 | 0.54 | 0.46 |
 
-Total output noise density: 1.303, 1.303, 1.237 nV/sqrt(Hz).
+Total output noise density: 1.379, 1.385, 1.316 nV/sqrt(Hz).
 
