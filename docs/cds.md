@@ -1,6 +1,6 @@
 # The CDS record of ledcds
 
-IIP3 of the macro with the design's CDS bias and with the CDS pairs' PMOS devices at their NMOS partners' inversion level, and the stage that limits IIP3 (design review R17). Written by `make cds-record` (`tclsh scripts/cds_record.tcl docs/cds.md`, outside CI) at commit 5c9f4e5, typical corner (tt, 1.2 V, 27 C), one run at a time, runs kept under `/tmp/cds_work`. Technique: complementary derivative superposition in the CG pair and the gm-boosting pair, after *Linearity Enhanced Noise Cancelling Low Noise Amplifier for Ultra-Wideband Application* (Patel, Koringa), section 3-1 and section 3-4 "Distortion Cancellation".
+IIP3 of the macro with the design's CDS bias and with the CDS pairs' PMOS devices at their NMOS partners' inversion level, and the stage that limits IIP3 (design review R17). Written by `make cds-record` (`tclsh scripts/cds_record.tcl docs/cds.md`, outside CI) at commit e9607c2, typical corner (tt, 1.2 V, 27 C), one run at a time, runs kept under `/tmp/cds_work2`. Technique: complementary derivative superposition in the CG pair and the gm-boosting pair, after *Linearity Enhanced Noise Cancelling Low Noise Amplifier for Ultra-Wideband Application* (Patel, Koringa), section 3-1 and section 3-4 "Distortion Cancellation".
 
 Every figure names its run below its table and says whether it comes from the schematic (all five blocks as drawn in `design/`) or from the extracted core (lna_cg_pair, lna_boost, lna_aux and lna_mirror from their layouts' extracted netlists, lna_bias and the top from their schematics).
 
@@ -19,92 +19,92 @@ Each comparison case is the patch applied by the record to a temporary copy of t
 | figure | design | equal | equal_m1p |
 |---|---|---|---|
 | M1n gm/Id (1/V) | 8.22 | 8.22 | 8.22 |
-| M1p gm/Id (1/V) | 10.93 | 8.24 | 8.24 |
+| M1p gm/Id (1/V) | 10.89 | 8.07 | 8.07 |
 | M3n gm/Id (1/V) | 8.66 | 10.78 | 8.66 |
 | M3p gm/Id (1/V) | 8.22 | 10.78 | 8.22 |
 | M1n Id (uA) | 298 | 298 | 298 |
-| M1p Id (uA) | 183 | 321 | 321 |
+| M1p Id (uA) | 180 | 317 | 317 |
 | M3n Id (uA) | 777 | 409 | 777 |
 | M3p Id (uA) | 777 | 409 | 777 |
 | M1n gm (mS) | 2.45 | 2.45 | 2.45 |
-| M1p gm (mS) | 1.99 | 2.65 | 2.65 |
+| M1p gm (mS) | 1.97 | 2.56 | 2.56 |
 | M3n gm (mS) | 6.73 | 4.41 | 6.73 |
 | M3p gm (mS) | 6.39 | 4.41 | 6.39 |
-| gm1 = gm1n + gm1p (mS) | 4.45 | 5.10 | 5.10 |
-| M4 Id (uA) | 460 | 464 | 464 |
-| M1p Vds - Vdsat (mV) | 183 | 46 | 46 |
+| gm1 = gm1n + gm1p (mS) | 4.42 | 5.01 | 5.01 |
+| M4 Id (uA) | 592 | 592 | 592 |
+| M1p Vds - Vdsat (mV) | 148 | 13 | 13 |
 | M3p Vds - Vdsat (mV) | 342 | 443 | 342 |
 | replica Mr1p gm/Id (1/V) | 10.87 | 8.54 | 8.54 |
 | replica Mr3p gm/Id (1/V) | 8.18 | 10.92 | 8.18 |
-| supply current at the operating point (mA) | 12.93 | 12.57 | 12.94 |
-| boost gain A at 5 GHz | 1.190 | 0.845 | 1.188 |
-| 1/(gm1(1+A)) (ohm) | 102.7 | 106.4 | 89.7 |
+| supply current at the operating point (mA) | 13.43 | 13.05 | 13.42 |
+| boost gain A at 5 GHz | 1.196 | 0.849 | 1.194 |
+| 1/(gm1(1+A)) (ohm) | 103.1 | 107.9 | 91.0 |
 | M2 Vds - Vdsat (mV) | 65 | 65 | 65 |
-| M2c Vds - Vdsat (mV) | 137 | 137 | 137 |
-| M6 Vsd - Vdsat (mV) | 65 | 64 | 64 |
+| M2c Vds - Vdsat (mV) | 129 | 129 | 129 |
+| M6 Vsd - Vdsat (mV) | 62 | 62 | 62 |
 
-Runs (schematic): `signoff sim records/cds_sch.toml cds_op --corner tt --samples 0 --out /tmp/cds_work/design/cds_op` and `signoff sim signoff/ledcds_sch.toml headroom --corner tt --samples 0 --out /tmp/cds_work/design/headroom`; the comparison cases ran the same commands in their patched copies, into `/tmp/cds_work/<case>/`.
+Runs (schematic): `signoff sim records/cds_sch.toml cds_op --corner tt --samples 0 --out /tmp/cds_work2/design/cds_op` and `signoff sim signoff/ledcds_sch.toml headroom --corner tt --samples 0 --out /tmp/cds_work2/design/headroom`; the comparison cases ran the same commands in their patched copies, into `/tmp/cds_work2/<case>/`.
 
 ## The macro (extracted core)
 
 | figure | design | equal | equal_m1p |
 |---|---|---|---|
-| IIP3 (dBm), the iip3 row's bench | -4.28 | -4.50 | -4.30 |
-| IIP3 (dBm) at -25 and -20 dBm, the stage bench | -4.28 | -4.50 | -4.30 |
-| swing at s, each tone, at -20 dBm per tone (mV) | 192 | 195 | 191 |
-| S21 at 5 GHz (dB) | 12.76 | 12.96 | 12.76 |
-| S21, least 3.1-7 GHz (dB) | 11.97 | 12.12 | 11.95 |
-| S11, greatest 3.1-7 GHz (dB) | -7.70 | -7.59 | -7.82 |
-| NF at 5 GHz (dB) | 3.54 | 3.38 | 3.46 |
-| NF, greatest 3.1-7 GHz (dB) | 4.03 | 3.83 | 3.96 |
-| IIP3 of each counting level (dBm), the iip3 row's bench | -30: -3.22, -25: -3.75, -20: -4.28 | -30: -3.56, -25: -4.07, -20: -4.50 | -30: -3.40, -25: -3.87, -20: -4.30 |
-| IIP3 where the IM3 slope is 3 (dBm): adjacent levels, their local slope | -3.49 (-30 and -25 dBm, slope 3.21) | -4.29 (-25 and -20 dBm, slope 3.17) | -4.08 (-25 and -20 dBm, slope 3.17) |
+| IIP3 (dBm), the iip3 row's bench | -4.51 | -4.67 | -4.50 |
+| IIP3 (dBm) at -25 and -20 dBm, the stage bench | -4.51 | -4.67 | -4.49 |
+| swing at s, each tone, at -20 dBm per tone (mV) | 191 | 195 | 191 |
+| S21 at 5 GHz (dB) | 12.77 | 12.96 | 12.77 |
+| S21, least 3.1-7 GHz (dB) | 11.93 | 12.12 | 11.91 |
+| S11, greatest 3.1-7 GHz (dB) | -7.73 | -7.58 | -7.82 |
+| NF at 5 GHz (dB) | 3.69 | 3.53 | 3.62 |
+| NF, greatest 3.1-7 GHz (dB) | 4.16 | 3.98 | 4.10 |
+| IIP3 of each counting level (dBm), the iip3 row's bench | -30: -3.58, -25: -4.10, -20: -4.51 | -30: -3.84, -25: -4.35, -20: -4.67 | -30: -3.67, -25: -4.15, -20: -4.50 |
+| IIP3 where the IM3 slope is 3 (dBm): adjacent levels, their local slope | -4.30 (-25 and -20 dBm, slope 3.16) | -4.51 (-25 and -20 dBm, slope 3.13) | -4.33 (-25 and -20 dBm, slope 3.14) |
 
 The iip3 row keeps its rule, the lowest extrapolation over its counting levels (first row); beside it, the intercept where the IM3 slope is 3 is the mean of the two adjacent counting levels whose local slope, 3 - 2 dX/dP with X each level's own figure, lies nearest 3 (scripts/cds_record.tcl ::rec::slope3): there the third-order term is clean, and the CDS bias's effect shows without the output stage's compression.
 
-Runs (extracted): `signoff sim signoff/ledcds.toml iip3 --corner tt --samples 0 --out /tmp/cds_work/design/iip3`, `signoff sim signoff/ledcds.toml sp --corner tt --samples 0 --out /tmp/cds_work/design/sp`, `signoff sim signoff/ledcds.toml noise --corner tt --samples 0 --out /tmp/cds_work/design/noise`, `signoff sim records/cds.toml cds_stages --corner tt --samples 0 --out /tmp/cds_work/design/cds_stages`; the comparison cases ran the same commands in their patched copies, into `/tmp/cds_work/<case>/`.
+Runs (extracted): `signoff sim signoff/ledcds.toml iip3 --corner tt --samples 0 --out /tmp/cds_work2/design/iip3`, `signoff sim signoff/ledcds.toml sp --corner tt --samples 0 --out /tmp/cds_work2/design/sp`, `signoff sim signoff/ledcds.toml noise --corner tt --samples 0 --out /tmp/cds_work2/design/noise`, `signoff sim records/cds.toml cds_stages --corner tt --samples 0 --out /tmp/cds_work2/design/cds_stages`; the comparison cases ran the same commands in their patched copies, into `/tmp/cds_work2/<case>/`.
 
 ## The stage that limits IIP3 (extracted core)
 
-- `design`: the swing at s, through M2c's drain: M2 through M2c, with 76 % of the output IM3 (own intercept -2.9 dBm); in its own current the branch's own intercept is -3.8 dBm with s free and 4.0 dBm with s held at AC ground.
-- `equal`: the swing at s, through M2c's drain: M2 through M2c, with 74 % of the output IM3 (own intercept -3.1 dBm); in its own current the branch's own intercept is -4.0 dBm with s free and 4.1 dBm with s held at AC ground.
-- `equal_m1p`: the swing at s, through M2c's drain: M2 through M2c, with 70 % of the output IM3 (own intercept -2.7 dBm); in its own current the branch's own intercept is -3.6 dBm with s free and 4.4 dBm with s held at AC ground.
+- `design`: the swing at s, through M2c's drain: M2 through M2c, with 76 % of the output IM3 (own intercept -3.2 dBm); in its own current the branch's own intercept is -4.0 dBm with s free and 4.0 dBm with s held at AC ground.
+- `equal`: the swing at s, through M2c's drain: M2 through M2c, with 75 % of the output IM3 (own intercept -3.4 dBm); in its own current the branch's own intercept is -4.2 dBm with s free and 4.0 dBm with s held at AC ground.
+- `equal_m1p`: the swing at s, through M2c's drain: M2 through M2c, with 71 % of the output IM3 (own intercept -2.9 dBm); in its own current the branch's own intercept is -3.9 dBm with s free and 4.3 dBm with s held at AC ground.
 
-In `design`, the stages whose devices the CDS bias sets (the input node x, which the CG pair loads; the input pair; the boost) carry together 12 % of the output IM3 at -20 dBm per tone, and the two branches into s (M2 through M2c, the mirror) 88 % (extracted). There s swings 192 mV per tone (383 mV at the two tones' peak, extracted) against M2c's Vds - Vdsat of 137 mV and M6's Vsd - Vdsat of 65 mV at the operating point (schematic). IIP3 with the design's CDS bias less IIP3 of `equal` (M1p and M3p at the gm/Id of M1n and M3n: no derivative superposition): +0.22 dB (extracted, the iip3 row's bench). IIP3 with the design's CDS bias less IIP3 of `equal_m1p` (M1p alone at M1n's gm/Id, the boost pair as designed): +0.02 dB (extracted, the iip3 row's bench).
+In `design`, the stages whose devices the CDS bias sets (the input node x, which the CG pair loads; the input pair; the boost) carry together 12 % of the output IM3 at -20 dBm per tone, and the two branches into s (M2 through M2c, the mirror) 88 % (extracted). There s swings 191 mV per tone (383 mV at the two tones' peak, extracted) against M2c's Vds - Vdsat of 129 mV and M6's Vsd - Vdsat of 62 mV at the operating point (schematic). IIP3 with the design's CDS bias less IIP3 of `equal` (M1p and M3p at the gm/Id of M1n and M3n: no derivative superposition): +0.16 dB (extracted, the iip3 row's bench). IIP3 with the design's CDS bias less IIP3 of `equal_m1p` (M1p alone at M1n's gm/Id, the boost pair as designed): -0.01 dB (extracted, the iip3 row's bench).
 
 Each stage's own intercept referred to the input (dBm) / its share of the output IM3 (at -20 dBm per tone):
 
 | stage | design | equal | equal_m1p |
 |---|---|---|---|
-| input node x | 1.2 / 0.02 | 2.6 / 0.07 | 1.2 / 0.05 |
-| boost (M3n, M3p) | 12.9 / -0.01 | 11.6 / -0.01 | 13.3 / -0.01 |
-| input pair (M1n, M1p) | 1.9 / 0.10 | 3.4 / 0.06 | 1.7 / 0.10 |
-| mirror (M4, M5) | 3.9 / 0.13 | 3.8 / 0.13 | 3.0 / 0.16 |
-| M2 through M2c | -2.9 / 0.76 | -3.1 / 0.74 | -2.7 / 0.70 |
-| load at s | 20.6 / 0.00 | 22.3 / 0.00 | 22.9 / 0.00 |
-| output network | 19.5 / -0.00 | 21.5 / 0.00 | 21.4 / 0.00 |
+| input node x | 1.3 / 0.02 | 2.6 / 0.07 | 1.2 / 0.05 |
+| boost (M3n, M3p) | 13.0 / -0.01 | 11.6 / -0.00 | 13.2 / -0.01 |
+| input pair (M1n, M1p) | 2.1 / 0.10 | 3.9 / 0.05 | 2.1 / 0.09 |
+| mirror (M4, M5) | 3.9 / 0.12 | 3.9 / 0.12 | 3.3 / 0.15 |
+| M2 through M2c | -3.2 / 0.76 | -3.4 / 0.75 | -2.9 / 0.71 |
+| load at s | 22.2 / 0.00 | 21.2 / 0.00 | 21.2 / 0.00 |
+| output network | 20.7 / -0.00 | 21.6 / 0.00 | 21.1 / 0.00 |
 
 The two branches into s in their own currents (own intercept, dBm), and each signal's cumulative intercept P + (F - IM3)/2 (dBm):
 
 | signal | design | equal | equal_m1p |
 |---|---|---|---|
-| M2 branch, s free | -3.8 | -4.0 | -3.6 |
-| M2 branch, s held | 4.0 | 4.1 | 4.4 |
-| mirror branch, s free | -3.1 | -3.4 | -3.7 |
-| mirror branch, s held | 4.6 | 1.4 | 0.5 |
-| node x | 1.4 | 2.8 | 1.4 |
-| node r | 2.3 | 0.2 | 2.2 |
-| node a | -3.7 | -1.6 | -2.4 |
-| node q | -3.9 | -1.8 | -2.6 |
-| node d2 | -4.2 | -4.1 | -4.2 |
-| node s | -4.3 | -4.5 | -4.3 |
-| node rfout | -4.3 | -4.5 | -4.3 |
-| current cg (into q) | -4.2 | -2.9 | -4.1 |
-| current mir (M5) | -6.1 | -5.8 | -6.3 |
-| current aux (M2c) | -4.1 | -4.4 | -4.0 |
-| current la (M6 branch) | -4.2 | -4.4 | -4.2 |
+| M2 branch, s free | -4.0 | -4.2 | -3.9 |
+| M2 branch, s held | 4.0 | 4.0 | 4.3 |
+| mirror branch, s free | -3.1 | -3.4 | -3.5 |
+| mirror branch, s held | 6.5 | 3.3 | 2.5 |
+| node x | 1.4 | 2.7 | 1.3 |
+| node r | 2.3 | 0.3 | 2.3 |
+| node a | -4.0 | -2.0 | -2.9 |
+| node q | -4.1 | -2.0 | -2.9 |
+| node d2 | -4.6 | -4.5 | -4.6 |
+| node s | -4.6 | -4.7 | -4.5 |
+| node rfout | -4.5 | -4.7 | -4.5 |
+| current cg (into q) | -4.1 | -2.5 | -3.8 |
+| current mir (M5) | -6.2 | -5.7 | -6.1 |
+| current aux (M2c) | -4.3 | -4.6 | -4.3 |
+| current la (M6 branch) | -4.5 | -4.6 | -4.4 |
 
-Run (extracted): `signoff sim records/cds.toml cds_stages --corner tt --samples 0 --out /tmp/cds_work/design/cds_stages` and the same in each patched copy; the per-level table is `stages.tsv` in each run's folder.
+Run (extracted): `signoff sim records/cds.toml cds_stages --corner tt --samples 0 --out /tmp/cds_work2/design/cds_stages` and the same in each patched copy; the per-level table is `stages.tsv` in each run's folder.
 
 ### How the stage figures are derived
 
@@ -116,23 +116,23 @@ The Verilog-A model (model/ledcds.va) fitted in each case from the block runs of
 
 | case | model IIP3 (dBm) | transistors' IIP3 (dBm) | model S21 at 5 GHz (dB) | transistors' S21 at 5 GHz (dB) |
 |---|---|---|---|---|
-| `design` | -2.63 | -4.28 | 13.06 | 12.76 |
-| `equal` | -3.01 | -4.50 | 13.19 | 12.96 |
-| `equal_m1p` | -2.84 | -4.30 | 13.01 | 12.76 |
+| `design` | -3.00 | -4.51 | 13.12 | 12.77 |
+| `equal` | -3.28 | -4.67 | 13.23 | 12.96 |
+| `equal_m1p` | -3.03 | -4.50 | 13.07 | 12.77 |
 
-Runs (model): `signoff sim signoff/ledcds.toml model --corner tt --samples 0 --out /tmp/cds_work/design/model`, `signoff sim signoff/ledcds.toml model --corner tt --samples 0 --out /tmp/cds_work/equal/model`, `signoff sim signoff/ledcds.toml model --corner tt --samples 0 --out /tmp/cds_work/equal_m1p/model`, each in its case's copy.
+Runs (model): `signoff sim signoff/ledcds.toml model --corner tt --samples 0 --out /tmp/cds_work2/design/model`, `signoff sim signoff/ledcds.toml model --corner tt --samples 0 --out /tmp/cds_work2/equal/model`, `signoff sim signoff/ledcds.toml model --corner tt --samples 0 --out /tmp/cds_work2/equal_m1p/model`, each in its case's copy.
 
 ## Rows missed in these runs
 
-- `design` headroom (schematic): row input_sizing: 102.716 ohm (at least 45, at most 55) at tt
-- `design` iip3 (extracted): row iip3_stretch: -4.27929 dBm (at least 0) at tt
-- `design` sp (extracted): row s11_stretch: -7.695237 dB (at most -10) at tt
-- `equal` headroom (schematic): row input_sizing: 106.361 ohm (at least 45, at most 55) at tt
-- `equal` iip3 (extracted): row iip3_stretch: -4.49701 dBm (at least 0) at tt
-- `equal` sp (extracted): row s11_stretch: -7.585909 dB (at most -10) at tt
-- `equal_m1p` headroom (schematic): row input_sizing: 89.6745 ohm (at least 45, at most 55) at tt
-- `equal_m1p` iip3 (extracted): row iip3_stretch: -4.30023 dBm (at least 0) at tt
-- `equal_m1p` sp (extracted): row s11_stretch: -7.824549 dB (at most -10) at tt
+- `design` headroom (schematic): row input_sizing: 103.095 ohm (at least 45, at most 55) at tt
+- `design` iip3 (extracted): row iip3_stretch: -4.51197 dBm (at least 0) at tt
+- `design` sp (extracted): row s11_stretch: -7.729097 dB (at most -10) at tt
+- `equal` headroom (schematic): row input_sizing: 107.928 ohm (at least 45, at most 55) at tt
+- `equal` iip3 (extracted): row iip3_stretch: -4.67295 dBm (at least 0) at tt
+- `equal` sp (extracted): row s11_stretch: -7.5847 dB (at most -10) at tt
+- `equal_m1p` headroom (schematic): row input_sizing: 90.9738 ohm (at least 45, at most 55) at tt
+- `equal_m1p` iip3 (extracted): row iip3_stretch: -4.49505 dBm (at least 0) at tt
+- `equal_m1p` sp (extracted): row s11_stretch: -7.815763 dB (at most -10) at tt
 
 signoff judged these rows of the configurations at tt while the record ran their benches (stretch rows included); the record reads the figures, not the verdicts.
 

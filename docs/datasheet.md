@@ -32,7 +32,7 @@ own runs.
 - Complementary derivative superposition: M1n at moderate inversion, M1p nearer weak inversion
   (gm/Id 8.2 and 10.9, schematic, tt), each PMOS biased by a replica in lna_bias; the boost pair
   M3n/M3p sits near equal inversion (gm/Id 8.7 and 8.2), so it superposes little. The measured
-  worth of the CDS bias in this macro is 0.2 dB of the IIP3 row's figure and 0.8 dB at the
+  worth of the CDS bias in this macro is 0.16 dB of the IIP3 row's figure and 0.21 dB at the
   intercept where the IM3 slope is 3: see "The CDS record".
 - Input match: ~12 mS of input conductance at x (tt, blk_cg_pair, extracted) matched to 50 ohm
   by the pad, L1 and the capacitance at x; the requirement's sizing rule 1/(gm1(1+A)) = 50 ohm
@@ -232,21 +232,22 @@ and the figures there are not used.
 
 IIP3 at tt with the design's CDS bias and with M1p and M3p at their NMOS partners' inversion
 level (same gm/Id: no derivative superposition), on the transistors (four blocks extracted) and
-on the model (`make cds-record` at commit 227966e; full record in [cds.md](cds.md)):
+on the model (`make cds-record` at commit e9607c2; full record in [cds.md](cds.md)):
 
-| case | gm/Id M1n / M1p, M3n / M3p (schematic) | IIP3, transistors (extracted) | IIP3, model |
-|---|---|---|---|
-| the design's CDS bias | 8.22 / 10.93, 8.66 / 8.22 | -4.78 dBm | -3.96 dBm |
-| M1p and M3p at their partners' gm/Id | 8.22 / 8.24, 10.78 / 10.78 | -4.96 dBm | -4.25 dBm |
-| M1p alone at M1n's gm/Id | 8.22 / 8.24, 8.66 / 8.22 | -4.78 dBm | -4.06 dBm |
+| case | gm/Id M1n / M1p, M3n / M3p (schematic) | IIP3, transistors (extracted), the row's rule | IIP3 where the IM3 slope is 3 (extracted) | IIP3, model |
+|---|---|---|---|---|
+| the design's CDS bias | 8.22 / 10.89, 8.66 / 8.22 | -4.51 dBm | -4.30 dBm | -3.00 dBm |
+| M1p and M3p at their partners' gm/Id | 8.22 / 8.07, 10.78 / 10.78 | -4.67 dBm | -4.51 dBm | -3.28 dBm |
+| M1p alone at M1n's gm/Id | 8.22 / 8.07, 8.66 / 8.22 | -4.50 dBm | -4.33 dBm | -3.03 dBm |
 
-The CDS bias is worth 0.18 dB of IIP3 here (transistors; 0.29 dB on the model). The stage that
-limits IIP3 is the swing at s, acting on M2c's drain: M2 through M2c carries 76 % of the output
-IM3 at -20 dBm per tone, and with s held at AC ground that branch's own intercept rises from
--4.3 to +4.2 dBm; the stages the CDS bias sets (the input node, the input pair, the boost) carry
-12 % (stage bench `scripts/cds_stages.tcl`, extracted). The 0 dBm stretch row is to be won at s
-(less swing for the gain, or more room for M2c and M6), not by the CDS bias
-(docs/failures.md 47).
+The CDS bias is worth 0.16 dB of IIP3 by the row's rule (the lowest extrapolation over its
+levels) and 0.21 dB at the intercept where the IM3 slope is 3 (the adjacent levels -25 and
+-20 dBm, local slope 3.16), on the transistors; 0.28 dB on the model. The stage that limits IIP3
+is still the swing at s, acting through M2c's drain: the branches into s carry 88 % of the output
+IM3 at -20 dBm per tone, the stages the CDS bias sets 12 % (stage bench `scripts/cds_stages.tcl`,
+extracted). The bias of s and of the cascode (docs/failures.md 49) gave M2c 129 mV of Vds - Vdsat
+at tt (111 mV before) and raised the worst corner's IIP3 from -5.79 to -4.88 dBm; the 0 dBm
+stretch row stays missed.
 
 ## Enable, disable and wake-up
 
