@@ -262,23 +262,40 @@ within 1 dB 39.8 ns before ready at tt and 26.7 ns before it at ss_cold (CI run 
 
 ### Wake-up against hold
 
-The whole circuit with the sequencer in d_cosim, tt, four blocks extracted, en rising 1 ns after
-a clock edge (`make wake-hold`, record [runs/wake_hold.md](../runs/wake_hold.md), commit 44b78e5):
+The sequencer accepts hold values 7 to 9 and saturates any other value into that range
+(rtl/ledcds_seq.sv: HOLD_MIN 7, HOLD_MAX 9; the self-checking bench covers 0, 1, 6, 7, 8, 9 and
+15); the default is 8. Timeline at 50 MHz with en rising just after a clock edge: at most 60 ns
+to bias_en, hold periods to the clamp's release, two periods (40 ns) to ready. The legal range
+comes from the slowest corner: at ss_cold the output settles 232.5 ns after en, so hold 7 (ready
+at 239 ns) is the least with ready after settling, and hold 9 (ready at 279 ns) the most with
+ready within the 300 ns wake-up.
 
-| hold | ready after en | wake-up (output within 1 dB of settled) | gain after ready |
-|---|---|---|---|
-| 0 | 79 ns | 148 ns | 12.7 dB |
-| 1 | 79 ns | 148 ns | 12.7 dB |
-| 6 (default) | 179 ns | 179 ns | 12.7 dB |
-| 15 | 359 ns | 359 ns | 12.7 dB |
+The whole circuit with the sequencer in d_cosim, four blocks extracted, en rising 1 ns after a
+clock edge (`make wake-hold`, record [runs/wake_hold.md](../runs/wake_hold.md), commit e9607c2):
 
-- hold 0 and 1 both give one SETTLE period (the counter treats 0 as 1): ready rises 79 ns after
-  en, while the output is still 69 ns from its settled amplitude. Below some hold between 1 and
-  6, ready comes before the macro has settled; this was not searched further (only 0, 1, 6 and
-  15 were run).
-- From hold 6 on, the wake-up is the clamp's release: 59 ns to bias_en plus 20 ns a period.
-  Against the 300 ns wake-up row, hold 15 misses it (359 ns): the row holds at the default 6
-  at every corner (performance table), and by this timeline up to hold 12 at tt (not run).
+| corner | hold set (used) | ready after en | output within 1 dB of settled | settled less ready | gain after ready |
+|---|---|---|---|---|---|
+| tt | 0 (7) | 239.2 ns | 199.4 ns | -39.8 ns | 12.7 dB |
+| tt | 7 | 239.2 ns | 199.4 ns | -39.8 ns | 12.7 dB |
+| tt | 8 (default) | 259.2 ns | 219.4 ns | -39.8 ns | 12.7 dB |
+| tt | 9 | 279.2 ns | 239.4 ns | -39.8 ns | 12.7 dB |
+| tt | 15 (9) | 279.2 ns | 239.4 ns | -39.8 ns | 12.7 dB |
+| ss_cold | 7 | 239.2 ns | 232.5 ns | -6.7 ns | 13.1 dB |
+| ss_cold | 9 | 279.2 ns | 239.4 ns | -39.8 ns | 13.1 dB |
+| ss, bcs, -40 C, 1.14 V | 7 | 239.2 ns | 199.4 ns | -39.8 ns | 12.6 dB |
+| ff, wcs, -40 C, 1.26 V | 7 | 239.2 ns | 199.4 ns | -39.8 ns | 13.9 dB |
+| sf, -40 C, 1.2 V | 7 | 239.2 ns | 199.4 ns | -39.8 ns | 13.3 dB |
+| fs, -40 C, 1.2 V | 7 | 239.2 ns | 199.4 ns | -39.8 ns | 13.4 dB |
+
+- Where the bias has settled, the output is within 1 dB a few tenths of a ns after the clamp's
+  release, so "output within 1 dB" reads the release (59 ns + 20 ns a hold period) and ready
+  follows 40 ns later. At ss_cold the M6 gate loop is still slewing after the release at hold 7;
+  the output settles 6.7 ns before ready there, the thinnest margin of the record.
+- The row `wake_ready_settled` judges the default hold at the five corners in CI: -39.8 to
+  -26.7 ns (CI run at e9607c2). At every hold the sequencer accepts, ready and the output both
+  come within the 300 ns wake-up at every corner of this record.
+- The 5 GHz output's power in this record at ff, wcs, -40 C, 1.26 V: 18.4 mW (the power row, 18
+  mW, is judged at tt: 16.1 mW).
 
 ## Power and power-down
 
