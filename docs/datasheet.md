@@ -294,7 +294,7 @@ clock edge (`make wake-hold`, record [runs/wake_hold.md](../runs/wake_hold.md), 
 - The row `wake_ready_settled` judges the default hold at the five corners in CI: -39.8 to
   -26.7 ns (CI run at e9607c2). At every hold the sequencer accepts, ready and the output both
   come within the 300 ns wake-up at every corner of this record.
-- The 5 GHz output's power in this record at ff, wcs, -40 C, 1.26 V: 18.4 mW (the power row, 18
+- The supply power in this record at ff, wcs, -40 C, 1.26 V: 18.4 mW (the power row, 18
   mW, is judged at tt: 16.1 mW).
 
 ## Power and power-down

@@ -17,11 +17,11 @@ run at 227966e (R6, R7, R9, R17, R23); those marked "schematic" name their run.
 | R4 | mirror pole in band | row `mirror_pole` (bench `blk_mirror`: 3 dB point of the q-to-s current gain with the CG pair at q); `noise` at ss_hot | open, on signoff/pending: extracted 4.50 (ss_hot) to 5.71 GHz against 13.8 GHz. Attempts recorded in docs/failures.md 2, 23, 26, 28, 34, 38-39 (gate resistor, more current into q, a smaller M1p, C_A's plate off q and smaller, two-finger half units); the ceiling fT/(1+N) with the CG pair's drains at q is below the figure. The noise bench prints the CG pair's cancellation (`cg_cancel_*_db`, scripts/cancel.tcl): extracted, ss_hot 9.8, 5.6 and 2.5 dB at 3.1, 5 and 7 GHz. S21 and NF meet their rows at every corner on the extracted core |
 | R5 | power-down leaks through self-bias paths | every loop opened or its node held in power-down (docs/failures.md 14); `pd` bench: rows `pd_current` (locked) and `pd_current_iref_on` (own), both at ff_hot; the wake bench starts from power-down | met, extracted: 0.80 uA (reference off) and 0.85 uA (on) at ff_hot. The resistor tail of the M6 loop first leaked 12.5 uA in power-down (s is pulled to vdd there); an en-gated switch in the tail fixed it (docs/failures.md 27). Planted fault `iref_shunt_polarity` fails `pd_current_iref_on` |
 | R6 | the model would miss the 1 dB agreement | `model/ledcds.va` carries k, r_S, f_Q and C_X (and the CG path's and the aux path's poles, the admittance at d6, Taylor coefficients, eq. 13 noise), each from a block bench under its real load on the extracted blocks (blk_cg_pair `gq`, `gin`, `cx`, `k_share`; blk_mirror `n_ratio`, `n5`; blk_aux `gs`, `cs`, `g2`, `gxa`, `gd6`; benches/blocks/core_im.sp), none from the whole macro's S21; the `model` command bench (scripts/model.tcl, tests/model_fit.test) fits and runs it at every corner beside the transistors' S21 at 5 GHz (row `model_s21`); the planted fault `m2_replica_per_finger_width` in lna_bias fails the model's own row `model_s21_5g` | met: `s21_error_db` 0.28 to 0.35 dB over the five corners (CI run at 227966e, four blocks extracted); the model's IIP3 lies 0.2 to 2.6 dB above the transistors' and its NF 0.05 to 0.13 dB above (docs/datasheet.md); the fault is caught (faults check, same run) |
-| R7 | wake-up holds only for one hold value and enable phase | sequencer counts up and saturates; `seq_rtl` bench (hold 0, 1, 6, 15; en pulses at several phases), rows `seq_bench`, `seq_reset`; `wake` at the default hold with en 1 ns after a clock edge, timed from the sequencer's en; `blk_seq` row `seq_bias_en_time`; `make wake-hold` (records/wake_hold.toml: the wake bench at hold 0, 1, 6, 15 on the whole circuit, tt, four blocks extracted), tabulated in the datasheet | met at the default hold: 0 failures in the RTL bench; wake 179 to 231 ns over the corners (extracted). Against hold (runs/wake_hold.md, commit 44b78e5): 148, 148, 179 and 359 ns for hold 0, 1, 6 and 15: hold 15 misses 300 ns, and at hold 0 and 1 ready rises 69 ns before the output has settled, as the finding said; the default 6 is the datasheet's setting |
+| R7 | wake-up holds only for one hold value and enable phase | sequencer counts up and saturates; `seq_rtl` bench (hold 0, 1, 6, 15; en pulses at several phases), rows `seq_bench`, `seq_reset`; `wake` at the default hold with en 1 ns after a clock edge, timed from the sequencer's en; `blk_seq` row `seq_bias_en_time`; `make wake-hold` (records/wake_hold.toml: the wake bench at hold 0, 1, 6, 15 on the whole circuit, tt, four blocks extracted), tabulated in the datasheet | met at the default hold: 0 failures in the RTL bench; wake 179 to 231 ns over the corners (extracted). Against hold (runs/wake_hold.md, commit 44b78e5): 148, 148, 179 and 359 ns for hold 0, 1, 6 and 15: hold 15 misses 300 ns, and at hold 0 and 1 ready rises 69 ns before the output has settled, as the finding said; the default 6 is the datasheet's setting Since then (R28, R35): hold is saturated into 7 to 9, ready follows the clamp's release by 2 periods, the default is 8, and at e9607c2 the wake row reads 219 to 233 ns over the corners (CI) and runs/wake_hold.md covers the legal range's ends at ss_cold |
 | R8 | the IIP3 slope check fails where CDS works best | scripts/iip3.tcl: floor measured in the same deck with one tone, lowest extrapolation among levels 20 dB above it, else the floor's bound with a note; tcltest cases on a known cubic and a below-floor record | met: tests pass; row `iip3` met at every corner, extracted (least -6.6 dBm at ss_cold, -5.1 dBm at tt); the mismatch row on a two-level variant (`iip3_mm`, -25 and -20 dBm, both above the floor) |
-| R9 | en low returning to OFF at once bypasses the synchroniser | en low clears both synchroniser flops, the state and the counter; `seq_rtl` pulses of 0.3, 1, 2, 3 clocks at 5 phases; `blk_seq` row `seq_short_pulse` (a 1.5-period pulse on transistors) and `seq_pd_clamp_time`; planted fault `seq_one_sync_flop` fails `seq_bench`; in the flow (flow/constraint.sdc) en and rst_n each have their own named exception (a 2 ns bound to the clears, no hold check), the `seq_flow` bench (rows `seq_setup_slack`, `seq_hold_slack`, `seq_route`) | met: setup slack 1.26 ns, hold slack 0.073 ns, no routing violation (`seq_flow`, CI run at 227966e; docs/flow.md); the en-to-clamp path through the clears is not timed by the flow's OpenSTA (docs/flow.md) |
+| R9 | en low returning to OFF at once bypasses the synchroniser | en low clears both synchroniser flops, the state and the counter; `seq_rtl` pulses of 0.3, 1, 2, 3 clocks at 5 phases; `blk_seq` row `seq_short_pulse` (a 1.5-period pulse on transistors) and `seq_pd_clamp_time`; planted fault `seq_one_sync_flop` fails `seq_bench`; in the flow (flow/constraint.sdc) en and rst_n each have their own named exception (a 2 ns bound to the clears, no hold check), the `seq_flow` bench (rows `seq_setup_slack`, `seq_hold_slack`, `seq_route`) | met: setup slack 1.26 ns, hold slack 0.073 ns, no routing violation (`seq_flow`, CI run at 227966e; docs/flow.md); the en-to-clamp path through the clears is not timed by the flow's OpenSTA (docs/flow.md) With the release phase (R28) the flow at a45798a gives setup slack 1.03 ns, hold slack 0.074 ns, no violation (docs/flow.md; the same in CI at e9607c2) |
 | R10 | internal loops' stability and start-up not shown | `loops` command bench (scripts/loops.tcl): Middlebrook double injection at each DC loop (M6 gate loop, opened at La's end at s in the top; Rf self-bias, opened at the switch between rf1 and g3n in lna_boost, found by its terminal nets), row `loops`; the wake row starts every block from power-down at every corner | met, extracted: least phase margin 52 degrees (ff_cold); the M6 loop's pair now has a resistor tail (docs/failures.md 27). The wake run found a start-up fault (s held at ground for 300 ns at tt) that the loops bench could not show; a smaller C6 and Ca with a start-up clamp fixed it (docs/failures.md 12). The sf and fs crossings at both temperature ends are in docs/crossings.md (`make crossings`) |
-| R11 | CI time of faults and long benches | CI prints each bench's wall time at tt (scripts/walltime.tcl) and its own; faults aimed at `pd` and `seq_rtl` | extracted (commit f4b6d3c, `make check`, 8 cores): 30 min in all, of which `signoff run signoff/ledcds.toml` 29 min; one extracted wake run 683 s at tt (228 s on the schematic) and one iip3 run 229 s. The IIP3 mismatch row then moved to a two-level variant (`iip3_mm`, 122 s a run at tt); in a clean clone with an empty HOME (commit f7148c0) `.ci/run` took 1424 s in all, the extracted wake 723 s at tt Since the model, the flow and the model-moving fault were added: a clean-clone `.ci/run` at df7cf16 on the idle 8-core machine took 2130 s, over the 30-minute aim (2111 s at 227966e with another job running); the extracted wake bench (1015 s at tt, all five corners in parallel with the rest) is the longest path; the model bench takes 35-40 s a corner when run alone, the flow 90 s, the three faults of signoff/ledcds.toml 84 s. Not mended in this work: a shorter wake record, or fewer ngspice processes beside it, are the candidates |
+| R11 | CI time of faults and long benches | CI prints each bench's wall time at tt (scripts/walltime.tcl) and its own; faults aimed at `pd` and `seq_rtl` | extracted (commit f4b6d3c, `make check`, 8 cores): 30 min in all, of which `signoff run signoff/ledcds.toml` 29 min; one extracted wake run 683 s at tt (228 s on the schematic) and one iip3 run 229 s. The IIP3 mismatch row then moved to a two-level variant (`iip3_mm`, 122 s a run at tt); in a clean clone with an empty HOME (commit f7148c0) `.ci/run` took 1424 s in all, the extracted wake 723 s at tt Since the model, the flow and the model-moving fault were added: a clean-clone `.ci/run` at df7cf16 on the idle 8-core machine took 2130 s, over the 30-minute aim (2111 s at 227966e with another job running); the extracted wake bench (1015 s at tt, all five corners in parallel with the rest) is the longest path; the model bench takes 35-40 s a corner when run alone, the flow 90 s, the three faults of signoff/ledcds.toml 84 s. Not mended in this work: a shorter wake record, or fewer ngspice processes beside it, are the candidates Mended since (R27): the clean-clone `.ci/run` at e9607c2 took 648 s of wall time and 4233 s of CPU, the extracted wake 240 s a corner |
 
 Among the review's findings checked as sound, "CG and boost-pair noise cancels when gm2 Rs = N k"
 holds for the CG pair only: the noise bench shows the boost pair's noise adding, not cancelling
