@@ -26,7 +26,7 @@ own runs.
   the auxiliary common-source M2 senses the input voltage, and the mirror (1 : 3) adds the
   common-gate current to M2's at the output node s, where the common-gate pair's channel noise
   cancels (12.3, 7.9 and 4.2 dB at 3.1, 5 and 7 GHz, ss_hot, extracted, the noise bench's
-  `cg_cancel_*_db`, CI run at e9607c2). The auxiliary path carries 76-80 % of the current into s
+  `cg_cancel_*_db`, CI run at e9607c2). The auxiliary path carries 74-80 % of the current into s
   at every corner from 3.1 to 7 GHz ([runs/path_budget.md](../runs/path_budget.md), from the model
   bench's block fits of the same run).
 - Complementary derivative superposition: M1n at moderate inversion, M1p nearer weak inversion
