@@ -28,7 +28,7 @@ own runs.
   cancels (12.3, 7.9 and 4.2 dB at 3.1, 5 and 7 GHz, ss_hot, extracted, the noise bench's
   `cg_cancel_*_db`, CI run at e9607c2). The auxiliary path carries 74-80 % of the current into s
   at every corner from 3.1 to 7 GHz ([runs/path_budget.md](../runs/path_budget.md), from the model
-  bench's block fits of the same run).
+  bench's block fits of the clean-clone CI run at a3c01b0, the same design).
 - Complementary derivative superposition: M1n at moderate inversion, M1p nearer weak inversion
   (gm/Id 8.2 and 10.9, schematic, tt), each PMOS biased by a replica in lna_bias; the boost pair
   M3n/M3p sits near equal inversion (gm/Id 8.7 and 8.2), so it superposes little. The measured
