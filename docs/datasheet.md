@@ -182,12 +182,13 @@ run: [runs/path_budget.md](../runs/path_budget.md).
 
 ## Curves at typical
 
-S-parameters and Rollett stability, 0.1-20 GHz (`sp` bench, tt, extracted; `make plots`):
+S-parameters and Rollett stability, 0.1-20 GHz (`sp` bench, tt, extracted; `make plots` at commit
+e9607c2, the design of the CI run above):
 
 ![S-parameters](sp_tt.png)
 
-Noise figure, 3.1-7 GHz (`noise` bench, tt, extracted), and the output noise by device with the
-auxiliary path and without it (schematic): [noise_breakdown.md](noise_breakdown.md).
+Noise figure, 3.1-7 GHz (`noise` bench, tt, extracted, the same `make plots` run), and the output
+noise by device with the auxiliary path and without it (schematic, same run): [noise_breakdown.md](noise_breakdown.md).
 
 ![Noise figure](nf_tt.png)
 
@@ -251,7 +252,8 @@ stretch row stays missed.
 
 ## Enable, disable and wake-up
 
-Enable and disable with the sequencer in the loop (`wake` bench, tt, extracted; `make plots`):
+Enable and disable with the sequencer in the loop (`wake` bench, tt, extracted; `make plots` at
+commit e9607c2):
 en rises at 22 ns, bias_en follows within three clock periods, the clamp is released after the
 default hold of 8 periods, ready rises two periods (40 ns) after the clamp's release, once the
 output has settled, and en falling at 350 ns clamps the output and cuts the biases at once.
