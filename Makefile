@@ -1,14 +1,16 @@
 # ledcds: build, typical benches, CI.
 #   make          build the sequencer image, run every bench at the typical corner
 #   make check    CI: tcltest, the sequencer benches, the layouts, signoff run of each drawn
-#                 block's analog configuration, of the schematic configuration and of the whole
+#                 block's analog configuration and of the core's (ledcds_core: the five blocks as
+#                 one layout with its LEF), of the schematic configuration and of the whole
 #                 (ledcds), the pending list
 #   make plots    the datasheet's curves (docs/*.png) from typical runs; needs gnuplot
 #   make crossings  block benches, sp, noise and headroom at the range crossings (outside CI),
 #                 recorded in docs/crossings.md
 #   make cds-record  IIP3 with and without the CDS bias and the stage that limits it, at tt on the
 #                 extracted core, each case in a copy under $(CDS_WORK) (outside CI); docs/cds.md
-#   make layout   each drawn block, layout/<block>.tcl (Magic), into build/layout/<block>.gds
+#   make layout   each drawn block, layout/<block>.tcl (Magic), into build/layout/<block>.gds, then
+#                 the core (layout/ledcds_core.tcl) from them, with its LEF abstract
 #   make layout-png   docs/layout_<block>.png from each block's GDS (KLayout's module)
 #   make iip3-sweep  IIP3 of the Verilog-A model against frequency (3.1-7 GHz; tt, ss_hot,
 #                 ff_cold), recorded in runs/iip3_sweep.md and .csv (outside CI)
@@ -31,6 +33,8 @@ SHELL   := /bin/bash
 CONFIG  := signoff/ledcds.toml
 # the analog configurations of the drawn blocks (signoff/lna_<block>.toml)
 ANALOG  := $(wildcard signoff/lna_*.toml)
+# the core assembled from the drawn blocks (layout/ledcds_core.tcl): DRC, LVS, LEF and one row
+CORECONF := signoff/ledcds_core.toml
 BLOCKS  := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -63,6 +67,11 @@ test:
 # Magic's Tcl stops at start-up when HOME is unset: it then gets build/ as HOME.
 layout: $(BLOCKS:%=build/layout/%.gds)
 
+# The core (layout/ledcds_core.tcl) places the drawn leaf blocks from their GDS and writes its own
+# GDS and LEF abstract (build/layout/ledcds_core.lef): it is made after them.
+LEAVES := $(filter lna_%,$(BLOCKS))
+build/layout/ledcds_core.gds: $(LEAVES:%=build/layout/%.gds)
+
 build/layout/%.gds: layout/%.tcl scripts/layout_util.tcl scripts/gds_fixup.py
 	@mkdir -p build/layout
 	@rm -f $@
@@ -94,7 +103,7 @@ typical: build
 check: build test layout
 	sh tb/run.sh
 	signoff run $(SCHCONF) 2>&1 | tee build/signoff-sch-run.log; test $${PIPESTATUS[0]} -eq 0
-	@for c in $(ANALOG); do \
+	@for c in $(ANALOG) $(CORECONF); do \
 	  echo "signoff run $$c"; \
 	  signoff run $$c 2>&1 | tee build/signoff-run-$$(basename $$c .toml).log; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \

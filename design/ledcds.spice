@@ -18,21 +18,35 @@ Xbias iref en clamp vb1n vb1p vb3n vb3p vb2 vb2c vb6 q rfout vdd vss lna_bias
 XLa d6 s ledcds_ind ind={ledcds_la}
 * Lo: series peaking into the output capacitance
 XLo s om ledcds_ind ind={ledcds_lo}
-* Inter-block wiring, from the core floorplan of docs/floorplan.md (the drawn blocks' sizes and
-* port positions; upper-metal wires at 0.07-0.10 fF per um, the kit's Magic extraction values for
-* Metal4 1 um and TopMetal1 2-3 um wide over substrate), each with the run to the inductor's
-* terminal where the net has one. They stay in this netlist when the blocks are drawn, since each
-* block is extracted alone and its layout holds none of the wires between blocks.
-* x: boost, CG pair and aux ports and L1, ~36 um on core + ~20 um to L1
-Cwx x vss 6f
-* r: boost top to the CG pair's r, ~46 um of Metal4
-Cwr r vss 4f
-* q: CG pair to the mirror, ~5 um, and to lna_bias's Mp4 and Mq, ~20 um
-Cwq q vss 3f
-* s: aux's right edge to the mirror, ~100 um of 2.6 um TopMetal1 (10 mA), + ~20 um to Lo
-Cws s vss 14f
-* d6: aux's bottom edge to La, ~20 um of 5 um TopMetal1 (10 mA)
-Cwd6 d6 vss 4f
+* Inter-block wiring: the drawn core's own (layout/ledcds_core.tcl), each net's wiring capacitance
+* from its extraction less what the blocks' own extractions put on their ports (docs/floorplan.md:
+* signoff extract of signoff/ledcds_core.toml and of each block's configuration, then
+* tclsh scripts/core_wires.tcl). The blocks are extracted one by one for every row here, so the
+* wires between them stand as these capacitors (to vss; the coupling between two bias lines, all
+* DC, counted to ground). x, s and d6 add the run from the core's pin to the inductor's terminal
+* outside the core (~20 um: TopMetal1 2 um 0.09 fF/um, 4 um 0.10 fF/um, 7 um 0.15 fF/um).
+* x: lna_aux's top edge up the channel to the core's top edge, stubs to lna_boost and lna_cg_pair
+* (11.4 fF), + 1.8 fF to L1
+Cwx x vss 13.2f
+* r: lna_boost's top edge across to lna_cg_pair (Metal3, TopMetal1 at the end)
+Cwr r vss 5.2f
+* q: lna_cg_pair to the mirror (TopMetal1 stub, via stack), on to lna_bias (Metal4 0.5 um)
+Cwq q vss 7.9f
+* s: the core's bottom edge up past lna_aux's s port to the mirror, TopMetal1 4 and 3 um
+* (27.1 fF), + 2.0 fF to Lo and La
+Cws s vss 29.1f
+* d6: lna_aux's bottom edge to the core's, TopMetal1 7 um (3.3 fF), + 3.0 fF to La
+Cwd6 d6 vss 6.3f
+* bias lines and en: lna_bias's top edge along the channel between the rows to each block
+* (Metal3/Metal4 0.5 um), vb2 and vb2c straight across to lna_aux
+Cwvb1n vb1n vss 14.3f
+Cwvb1p vb1p vss 15.3f
+Cwvb3n vb3n vss 12.8f
+Cwvb3p vb3p vss 18.8f
+Cwvb2 vb2 vss 1.1f
+Cwvb2c vb2c vss 1.0f
+Cwvb6 vb6 vss 24.0f
+Cwen en vss 24.3f
 * C_OUT: output DC block
 XCout om rfout ledcds_cout
 .ends ledcds

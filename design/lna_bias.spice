@@ -18,31 +18,47 @@
 * enable inverter: enb is high in power-down; a second one drives vb3n
 XMie enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMip enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Cw_enb enb vss 5f
 XMvn3 vb3n en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMvp3 vb3n en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * reference input: the pin is the NMOS reference diode itself (no series switch, which would
 * starve the diode at ss -40 C); in power-down the shunt takes the whole reference current to
 * vss and holds the mirror gate line at 0 V, so no NMOS branch conducts and vdd supplies none of it
 XMsh iref enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-* NMOS reference diode and its mirror outputs: unit 4/1 um at 50 uA (long for low CLM error)
-XMr0 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1
-XMn1 pg iref vss vss sg13_lv_nmos w=4u l=1u ng=1
-XMn2 vb1p iref vss vss sg13_lv_nmos w=4u l=1u ng=1
-XMn3 vb3p iref vss vss sg13_lv_nmos w=4u l=1u ng=1
+* NMOS reference diode and its mirror outputs: unit 4/1 um at 50 uA (long for low CLM error).
+* Each 4/1 um unit is drawn as two 2/1 um halves, a separate instance each, so that the bank's
+* one row is a common centroid (layout/lna_bias.tcl): D Mn1 Mn2 Mr0 Mn3 Mn4 | Mn4 Mn3 Mr0 Mn2 Mn1 D,
+* with a shorted dummy D at each end. The first half keeps the unit's name (probes read XMn2, XMn3).
+XMr0 iref iref vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMr0b iref iref vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMn1 pg iref vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMn1b pg iref vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMn2 vb1p iref vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMn2b vb1p iref vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMn3 vb3p iref vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMn3b vb3p iref vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMDn1 vss vss vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMDn2 vss vss vss vss sg13_lv_nmos w=2u l=1u ng=1
 * PMOS diode and its mirror outputs: unit 64/1 um at 50 uA (weak inversion, Vdsat ~0.1 V: the vb1n
 * branch has 0.2 V of headroom at 1.14 V, -40 C)
 XMp0 pg pg vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 XMpup pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMp1 vb1n pg vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 XMp2 vb2 pg vdd vdd sg13_lv_pmos w=64u l=1u ng=16
+* the PMOS bank (Mp0, Mp1, Mp2, Mp6c: 56 fingers of 4/1 um) is drawn as two common-centroid rows
+* of two-finger units, each row holding half of every device symmetrically about its centre, with
+* a shorted dummy finger at each row end (layout/lna_bias.tcl)
+XMDp1 vdd vdd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMDp2 vdd vdd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMDp3 vdd vdd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMDp4 vdd vdd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 * extra current into q (0.45 mA): raises M4's current density, hence the mirror pole, and lowers
 * the mirror's gm/Id, hence its ratio spread: 0.3 mA gave a sigma/mean of 1.93 % over 120 seeds
 * (a 30-seed run read 1.96 % or 2.06 % as the draws fell), 0.45 mA 1.63 % and 5.8 GHz of pole at
 * tt, for 0.13 dB of NF and 0.7 mW (docs/failures.md 53). A 24/0.26 um device (drain ~18 fF at q,
 * gm well below gm4, so its noise stays small) mirrored 9:1 from its own 2.67/0.26 um diode, fed
 * by a 50 uA NMOS output
-XMn4 pq iref vss vss sg13_lv_nmos w=4u l=1u ng=1
+XMn4 pq iref vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMn4b pq iref vss vss sg13_lv_nmos w=2u l=1u ng=1
 XMp5 pq pq vdd vdd sg13_lv_pmos w=2.67u l=0.26u ng=1
 XMpuq pq en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * RC filter (10 kohm, 1 pF: 16 MHz) keeps the diode's and the NMOS source's noise off q
@@ -100,10 +116,5 @@ XMq q enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * output clamp: 40 um NMOS (~15 ohm on, ~25 fF off at rfout) shorts the output while the sequencer
 * holds clamp high
 XMcl rfout clamp vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-* wire-load estimates on the bias lines (each runs to its block)
-Cw_vb1n vb1n vss 10f
-Cw_vb1p vb1p vss 10f
-Cw_vb3p vb3p vss 10f
-Cw_vb2 vb2 vss 10f
-Cw_vb2c vb2c vss 10f
+* No wire-load capacitors (LVS refuses ideal elements): the bias lines' wiring is the core's extraction.
 .ends lna_bias

@@ -487,3 +487,20 @@ schematic and on the model fitted from each point's own block runs, in runs/desi
     each doubling of area halves the mismatch's variance but lowers the pole by about a third.
     At the crossings (docs/crossings.md, make crossings at e9607c2) NF is 5.02 dB at ss, bcs, 85 C,
     1.14 V (4.88 dB before): the 5.0 dB target is missed there by 0.02 dB, the 5.5 dB row met.
+
+54. **lna_bias drawn: three opens at its first LVS** (layout/lna_bias.tcl, `signoff extract
+    signoff/lna_bias.toml lna_bias`: 25 nets in the layout against 23). The PMOS bank's two pg
+    gate bars ended 0.38 um short of the Metal1 run that joins them beyond the rows' right end (the
+    run was written from the last strip less 1 um, the bars end on the last active gate's strip);
+    the NMOS bank's iref bar ended 0.7 um short of the run from Msh; the vb2c bus had no Via3 onto
+    its Metal4 riser. The kit's DRC saw none of it. Fix: each run starts on the bar it joins, the
+    via is drawn; LVS matches and `signoff run signoff/lna_bias.toml` ends SIGNOFF PASS.
+
+55. **The core: vdd shorted to r at the first LVS** (layout/ledcds_core.tcl, `signoff extract
+    signoff/ledcds_core.toml ledcds_core`). vdd's run from lna_boost's top edge crossed r's Metal3
+    riser on the same layer; LVS merged the two nets. Fix: vdd runs 3 um above r. A second slip,
+    found by the kit's DRC: the vb2 and vb2c wires across the channel to lna_bias kept lna_aux's
+    port height (0.5 um) into lna_bias's 0.4 um port, which left a 0.2 um notch against that
+    block's own riser (M3.b, 0.21 um); each wire now changes to the far port's height at
+    lna_bias's edge. DRC zero and LVS match on the whole core (`signoff run
+    signoff/ledcds_core.toml`, SIGNOFF PASS).

@@ -1,38 +1,88 @@
-# ledcds core floorplan (estimate for the wires between blocks)
+# ledcds core floorplan (drawn)
 
-The four gain stages are drawn and signed one by one (`signoff/lna_*.toml`); no top-level cell is
-drawn, and `lna_bias` and C_OUT stay schematic. The wires that join the blocks are therefore
-capacitors in `design/ledcds.spice`, sized here from the drawn blocks' outlines and port positions
-as `make layout` draws them (block sizes from `signoff run signoff/lna_<block>.toml`). This is an
-estimate of a placement, not a drawing: no layout of it exists and no extraction checked it.
+The core is one layout, `layout/ledcds_core.tcl`: the five drawn blocks read from their GDS and
+placed, the wires between them drawn by hand (straight runs, no router), the pins on the outline,
+the LEF abstract written by Magic (`build/layout/ledcds_core.lef`). Its schematic is
+`design/ledcds_core.spice` (the five blocks, no wire capacitors) and its configuration
+`signoff/ledcds_core.toml` (DRC, LVS of the whole core, the LEF, S21 at 5 GHz through
+`benches/core/s21.sp`). L1, La, Lo and C_OUT stay off the core. `design/ledcds.spice` stays on
+the five leaves, with its wire capacitors sized from the table below.
 
-Placement (um, the core's lower left at the aux block's lower left; blocks may be mirrored):
+Placement (um, the core's lower left at 0,0; the core is 225.2 x 197.0 um, 44,340 um2 as signoff measures it):
 
 ```
  y
- 163 +----------------------+---------------+
-     | lna_boost 75 x 46    | lna_cg_pair    |  [mirror 8 x 6]
-     |         r (top) -----+--> r (left)   |  q (right) -> mirror q
- 117 |         x (right) ---+--> x (left,   +--+ lna_bias (schematic,
-     +----------------------+  mirrored so   |   beside the mirror)
-  86 +----+--------------------x low) -------+
-     |    |  lna_aux 119 x 86 (right-aligned) |
-     |    |   x (top edge, ~22 um right of    |
-     |    |     the CG pair's x port)        s (right edge) -> up to the mirror's s
-     |    |   d6 (bottom edge) -> La          |
-   0 +----+-----------------------------------+
+ 197 +------------------------------x-+------------------+
+     |          r  vdd vb3p vss       |x|                |
+     |     +--------------------+  XC |x| lna_cg_pair    |  q -> [lna_mirror]
+     |     | lna_boost 75 x 46  |--x--|x|--  55 x 78     |       s from below
+     |     |                    |     |x|  (flipped: x   |       q (Metal4) down
+     |     +--------------------+     |x|   low, r high) |       to lna_bias
+ 119 |  LC           vb3n             |x|                |
+     |  H: bias lines (Metal3), vdd / vss buses (Metal5), s (TopMetal1) ---------+
+ 100 +----+---------------------------x---------+ C1 +---------------------------+
+     | en |  lna_aux 119.5 x 86.5               | s  |  lna_bias 80 x 84         |
+     | vb6|                                  s <+ vss|  (top: vb1n vb1p vb3n     |
+     | vdd|                          vb2, vb2c <+----+-> vb3p vb6 en q)          |
+  14 +----+-----d6--------------------vss-------+----+--iref clamp rfout vdd vss-+
+     |  BC: vdd bus, vss bus (Metal5)                                            |
+   0 +-----d6-------------------------------------s-----iref clamp rfout vdd vss-+
 ```
 
-| net | joins | route | length | per um | estimate |
-|---|---|---|---|---|---|
-| x | boost (right edge), CG pair (left edge, mirrored so x is low), aux (top edge), L1 | TopMetal1 2 um | ~36 um on core, ~20 um to L1 | 0.09 fF | 6 fF |
-| r | boost (top edge) to CG pair (left edge) | Metal4 1 um | ~46 um | 0.07 fF | 4 fF |
-| q | CG pair (right edge) to mirror q, and to lna_bias (Mp4, Mq) | Metal3/4 1 um | ~5 + ~20 um | 0.07 fF | 3 fF |
-| s | aux (right edge) to mirror s, and to Lo | TopMetal1 2.6 um (10 mA) | ~100 um, ~20 um to Lo | 0.10 fF | 14 fF |
-| d6 | aux (bottom edge) to La | TopMetal1 5 um (10 mA) | ~20 um | 0.15 fF | 4 fF |
+- lna_aux at the lower left, over the bottom channel BC (the two Metal5 supply buses) and right
+  of the left channel LC (en, vb6 and vdd to its left-edge ports; the en pin). Its d6 port faces
+  the bottom edge.
+- lna_bias right of lna_aux across the 10 um channel C1, placed so that its vb2 and vb2c ports
+  face lna_aux's (one straight Metal3 wire each); its iref, clamp, rfout, vdd and vss ports run
+  straight down to the bottom edge.
+- lna_boost and lna_cg_pair above lna_aux across the 19 um channel H (six bias tracks, the supply
+  buses, s), on either side of the 16 um channel XC that stands over lna_aux's x port: the x trunk
+  climbs XC and meets lna_boost's x (its right edge) and lna_cg_pair's x (its left edge) on its
+  way to the top edge. lna_cg_pair is flipped top to bottom (the floorplan estimate's "mirrored so
+  x is low"), so that its r port is level with a short run up from lna_boost's top edge.
+- lna_mirror right of lna_cg_pair at its q port: q is a 5 um TopMetal1 stub and one via stack
+  straight down onto the mirror's q bus.
+- Input at the top edge (x), outputs and supplies at the bottom edge (s, d6, rfout, iref, clamp,
+  vdd, vss), en on the left edge.
 
-Per-um figures: the kit's Magic extraction rules (`ihp-sg13g2-extract.tech`: Metal4 8.9 aF/um2 and
-29 aF/um of edge, TopMetal1 5.6 aF/um2 and 37 aF/um of edge, to substrate). The mirror sits by the
-CG pair's q port because q's capacitance sets the mirror pole; s, which already carries ~350 fF of
-the blocks, takes the long run. Before the layout, the estimates were 20, 10, 10, 15 and 10 fF
-from a 140 um core.
+Refinements against the estimate: the estimate put lna_aux under the upper row with nothing
+beside it; lna_bias (now placed by its contract at the right of lna_aux) moves q's far end, and
+the supply buses and the bias lines need the channels BC, LC and H, which the estimate did not
+count.
+
+## Wires between the blocks
+
+Wiring capacitance: the core's extracted capacitance on each net (every C element with a
+terminal on it) less what the blocks' own extractions put on their ports of that net, from
+
+```
+signoff extract signoff/ledcds_core.toml ledcds_core
+signoff extract signoff/lna_<block>.toml lna_<block>      (each drawn block)
+tclsh scripts/core_wires.tcl
+```
+
+Run on the drawn core (all five blocks drawn; `make layout`, then the commands above) on the
+layouts of the commit that carries this table, 2026-12-24: the figures that
+`design/ledcds.spice` carries as its wire capacitors (x, s and d6 there add ~20 um to the
+inductors' terminals outside the core).
+
+| net | route | metal, width | length (about) | wiring C (extraction) | floorplan estimate |
+|---|---|---|---|---|---|
+| x | lna_aux's top edge up XC to the top edge; stubs to lna_boost, lna_cg_pair | TopMetal1 2 um | 97 um trunk + 5 + 14 um | 11.4 fF | 6 fF (with ~20 um to L1) |
+| r | lna_boost's top edge up 22 um, across XC 39 um, into lna_cg_pair | Metal3 0.6 um, TopMetal1 at the end | 61 um | 5.2 fF | 4 fF |
+| q | lna_cg_pair to the mirror (stub and via stack), on to lna_bias's top edge | TopMetal1 2 um, then Metal4 0.5 um | 5 um + 45 + 64 um | 7.9 fF | 3 fF |
+| s | bottom edge up C1 past lna_aux's s port, along H, up to the mirror | TopMetal1 4 um, then 3 um | 117 + 40 + 42 um | 27.1 fF | 14 fF (with ~20 um to Lo) |
+| d6 | lna_aux's bottom edge down to the bottom edge | TopMetal1 7 um | 15 um | 3.3 fF | 4 fF |
+| vb1n | lna_bias's top, along H, up XC to lna_cg_pair | Metal4 / Metal3 0.5 um, Metal2 0.4 um in XC | ~115 um | 14.3 fF | - |
+| vb1p | as vb1n | Metal4 / Metal3 0.5 um | ~125 um | 15.3 fF | - |
+| vb3n | lna_bias's top, along H, up to lna_boost's bottom edge | Metal4 / Metal3 0.5 um | ~115 um | 12.8 fF | - |
+| vb3p | lna_bias's top, along H, up XC, over lna_boost to its top edge | Metal4 / Metal3 0.5 um, Metal2 at the port | ~180 um | 18.8 fF | - |
+| vb2 | straight across C1 | Metal3 0.5 um | 11 um | 1.1 fF | - |
+| vb2c | straight across C1 | Metal3 0.5 um | 11 um | 1.0 fF | - |
+| vb6 | lna_bias's top, along H, down LC into lna_aux's left edge | Metal4 / Metal3 0.5 um | ~215 um | 24.0 fF | - |
+| en | as vb6, and the en pin on the left edge | Metal4 / Metal3 0.5 um | ~255 um | 24.3 fF | - |
+
+The bias lines' capacitance is mostly to their neighbours in the same tracks (en to vb6 alone is
+11 fF, both DC). Supplies: vdd and vss on Metal5 buses 3 um wide in BC and 2.5 um in H, verticals
+2-3 um in LC, C1 and XC, with 2 um Metal1/Metal3 spurs at the block ports (lna_aux's M6 draws
+~10 mA from vdd; the kit's tech LEF allows 2 mA/um on Metal5).
