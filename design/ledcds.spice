@@ -33,10 +33,10 @@ Cwr r vss 5.2f
 * q: lna_cg_pair to the mirror (TopMetal1 stub, via stack), on to lna_bias (Metal4 0.5 um)
 Cwq q vss 7.9f
 * s: the core's bottom edge up past lna_aux's s port to the mirror, TopMetal1 4 and 3 um
-* (27.1 fF), + 2.0 fF to Lo and La
-Cws s vss 29.1f
-* d6: lna_aux's bottom edge to the core's, TopMetal1 7 um (3.3 fF), + 3.0 fF to La
-Cwd6 d6 vss 6.3f
+* (28.5 fF), + 2.0 fF to Lo and La
+Cws s vss 30.5f
+* d6: lna_aux's bottom edge to the core's, TopMetal1 7 um (3.9 fF), + 3.0 fF to La
+Cwd6 d6 vss 6.9f
 * bias lines and en: lna_bias's top edge along the channel between the rows to each block
 * (Metal3/Metal4 0.5 um), vb2 and vb2c straight across to lna_aux
 Cwvb1n vb1n vss 14.3f
@@ -45,8 +45,8 @@ Cwvb3n vb3n vss 12.8f
 Cwvb3p vb3p vss 18.8f
 Cwvb2 vb2 vss 1.1f
 Cwvb2c vb2c vss 1.0f
-Cwvb6 vb6 vss 24.0f
-Cwen en vss 24.3f
+Cwvb6 vb6 vss 23.9f
+Cwen en vss 25.0f
 * C_OUT: output DC block
 XCout om rfout ledcds_cout
 .ends ledcds

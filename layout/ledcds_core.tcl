@@ -17,8 +17,8 @@
 #       | vb6|                                s <+ vss|                             |
 #       | vdd|                      vb2, vb2c <--+----+-->                          |
 #    14 +----+----d6-------------------vss-------+-s--+-iref clamp rfout vdd vss----+
-#       |  BC: vdd bus (Metal5), vss bus (Metal5)                                    |
-#     0 +---d6-----------------------------------s----iref-clamp-rfout-vdd-vss------+
+#   vdd |  BC: vdd bus (Metal5, from the left)  vss bus (Metal5, to the right)       | vss
+#     0 +---d6-----------------------------------s----iref-clamp-rfout--------------+
 #
 # Placement and why:
 #   lna_aux    lower left, above the bottom channel BC (supplies) and right of the left channel
@@ -35,8 +35,9 @@
 #   lna_mirror at lna_cg_pair's q port, right of it: q is a 5 um TopMetal1 stub and one via
 #              stack down onto the mirror's q bus (q's capacitance sets the mirror pole); s
 #              reaches the mirror from below.
-# Input at the top edge (x), outputs and supplies at the bottom edge: the input and the output
-# pins lie at opposite sides of the core.
+# Input at the top edge (x), outputs and controls at the bottom edge: the input and the output
+# pins lie at opposite sides of the core. vdd on the left edge, vss on the right edge, each at the
+# end of its bus in BC.
 #
 # Nets, metal and width, and why:
 #   x     TopMetal1 2 um: the input node, on the metal farthest from the substrate; one vertical
@@ -52,8 +53,10 @@
 #   vb1n vb1p vb3n vb3p vb6 en  Metal3 0.5 um horizontal in H and LC, Metal4 0.5 um vertical
 #         (vb1n Metal2 in XC, where vb1p's Metal3 lies over it at lna_cg_pair's edge); DC.
 #   vb2 vb2c  Metal3 0.5 um straight across C1.
-#   vdd vss  Metal5 3 um buses in BC and H, 2-3 um verticals in LC, C1 and XC; Metal1/Metal3
-#         spurs 2 um at the block ports (lna_aux's M6 draws ~10 mA from vdd; Metal5 2 mA/um).
+#   vdd vss  by the tech LEF's 2 mA/um (Metal2-Metal5): the pins 11.5 um of Metal5 (~13.5 mA);
+#         the BC buses 5 and 5.5 um and the LC vertical 6 um, where lna_aux's ~10 mA runs, joined
+#         to its vdd port on Metal2 and Metal3; 2.5 um buses in H and 2-2.5 um verticals in C1 and
+#         XC for the other blocks' 0.3-3 mA; Metal1/Metal3 spurs 2 um at their ports.
 # Each wire's end points are read from the blocks' port labels: a moved port moves its wire.
 # Ports, in the schematic's order: x s d6 iref en clamp rfout vdd vss, each on the outline's
 # edge; the inner nets r q vb1n vb1p vb3n vb3p vb2 vb2c vb6 are labelled too.
@@ -241,11 +244,11 @@ set xvss0 [expr {$XB + 9.6}];  set xvss1 [expr {$XB + 11.6}]
 set xc(vb1p) [expr {$XB + 12.4}]
 set xc(vb1n) [expr {$XB + 13.4}]
 # LC lanes
-set lvdd0 2.0;  set lvdd1 5.0
-set lc(en) 8.0; set lc(vb6) 10.0
+set lvdd0 1.0;  set lvdd1 7.0       ;# vdd vertical: lna_aux's ~10 mA at 2 mA/um (Metal5) needs 5 um
+set lc(en) 8.5; set lc(vb6) 10.5
 # BC buses
-set bvdd0 2.0;  set bvdd1 5.0
-set bvss0 7.5;  set bvss1 10.5
+set bvdd0 1.0;  set bvdd1 6.0       ;# 5 um: the tech LEF's 2 mA/um on Metal5 for ~10 mA
+set bvss0 7.0;  set bvss1 12.5
 
 # ---- bias lines from lna_bias's top edge up to their tracks (Metal4), then along H (Metal3)
 set btop {}
@@ -315,9 +318,11 @@ vwire metal4 $px(q) [expr {$pt(q)-0.5}] [expr {$qvy+0.25}]
 # ---- s: bottom edge up C1 (4 um) past lna_aux's s port, along H, up to the mirror (3 um)
 set xs0 [expr {$Xa1 + 1.0}];  set xs1 [expr {$xs0 + 4.0}]
 rect metal6 $xs0 0 $xs1 $sH1
+# lna_aux's s port (La's ~10 mA into M2c) on Metal2 and Metal3 alike, as the block carries it
 set as [P lna_aux s]
+rect metal2 [lindex $as 1] [lindex $as 2] [expr {$xs1-0.3}] [lindex $as 4]
 rect metal3 [lindex $as 1] [lindex $as 2] [expr {$xs1-0.3}] [lindex $as 4]
-stack metal3 metal6 [expr {$xs0+0.3}] [lindex $as 2] [expr {$xs1-0.3}] [lindex $as 4]
+stack metal2 metal6 [expr {$xs0+0.3}] [lindex $as 2] [expr {$xs1-0.3}] [lindex $as 4]
 set ms [neck [P lna_mirror s] down 2.0]
 set msx [cx $ms]
 set msy [expr {[lindex $ms 2] - 0.6}]
@@ -345,17 +350,20 @@ rect metal6 [expr {$XG-2.85}] [lindex $g 2] [lindex $g 3] [lindex $g 4]
 # ---- vdd: BC bus, LC vertical, H bus (left part), XC vertical; lna_aux, lna_boost,
 # lna_cg_pair and lna_bias
 set bv [P lna_bias vdd]
-set bv [neck $bv down [lindex $bv 2]]      ;# to the bottom edge
 if {[lindex $bv 0] eq "metal5"} {error "lna_bias vdd on Metal5 crosses the vss bus"}
+set bv [neck $bv down [expr {[lindex $bv 2] - $bvdd0}]]      ;# down to the vdd bus
 set bvx1 [lindex $bv 3]
-rect metal5 $lvdd0 $bvdd0 $bvx1 $bvdd1
+rect metal5 0 $bvdd0 $bvx1 $bvdd1
 stack [lindex $bv 0] metal5 [expr {[lindex $bv 1]+0.1}] [expr {$bvdd0+0.2}] [expr {$bvx1-0.1}] [expr {$bvdd1-0.2}]
-rect [lindex $bv 0] [lindex $bv 1] 0 $bvx1 [lindex $bv 2]
+# the vdd pin's foot on the left edge (11.5 um of Metal5: the macro's ~13.5 mA at 1.2 mA/um)
+rect metal5 0 $bvdd0 $lvdd1 $bvss1
 rect metal5 $lvdd0 $bvdd0 $lvdd1 $busH1
 rect metal5 $lvdd0 $busH0 $xvdd1 $busH1
+# lna_aux's vdd port (M6's ~10 mA) on Metal2 and Metal3 alike, as the block carries it inside
 set a [P lna_aux vdd]
+rect metal2 $lvdd0 [lindex $a 2] [lindex $a 3] [lindex $a 4]
 rect metal3 $lvdd0 [lindex $a 2] [lindex $a 3] [lindex $a 4]
-stack metal3 metal5 [expr {$lvdd0+0.2}] [expr {[lindex $a 2]+0.2}] [expr {$lvdd1-0.2}] [expr {[lindex $a 4]-0.2}]
+stack metal2 metal5 [expr {$lvdd0+0.2}] [expr {[lindex $a 2]+0.2}] [expr {$lvdd1-0.2}] [expr {[lindex $a 4]-0.2}]
 set b [neck [P lna_boost vdd] up $neck]
 set yvb [expr {$yr + 3.0}]                       ;# above r, which it crosses
 rect metal5 $xvdd0 $busH0 $xvdd1 [expr {$yvb+0.6}]
@@ -370,14 +378,16 @@ stack metal3 metal5 [expr {$xvdd0+0.2}] [expr {[lindex $g 4]-1.8}] [expr {$xvdd1
 # ---- vss: BC bus from lna_aux's vss port to lna_bias's, C1 vertical, H bus (right part),
 # XC vertical to lna_boost and lna_cg_pair, the mirror's guard ring
 set bs [P lna_bias vss]
-set bs [neck $bs down [lindex $bs 2]]      ;# to the bottom edge
 if {[lindex $bs 0] eq "metal5"} {error "lna_bias vss on Metal5 crosses the vdd bus"}
+set bs [neck $bs down [expr {[lindex $bs 2] - $bvss0}]]      ;# down to the vss bus
 set av [P lna_aux vss]
 rect metal1 [lindex $av 1] $bvss0 [lindex $av 3] [lindex $av 4]
 stack metal1 metal5 [expr {[lindex $av 1]+0.3}] [expr {$bvss0+0.2}] [expr {[lindex $av 3]-0.3}] [expr {$bvss1-0.2}]
-rect metal5 [lindex $av 1] $bvss0 [lindex $bs 3] $bvss1
+rect metal5 [lindex $av 1] $bvss0 $Xright $bvss1
 stack [lindex $bs 0] metal5 [expr {[lindex $bs 1]+0.1}] [expr {$bvss0+0.2}] [expr {[lindex $bs 3]-0.1}] [expr {$bvss1-0.2}]
-rect [lindex $bs 0] [lindex $bs 1] 0 [lindex $bs 3] [lindex $bs 2]
+# the vss pin's foot on the right edge (11.5 um of Metal5), clear of the vdd bus's end
+if {$Xright - 8.0 < $bvx1 + 3.0} {error "the vss pin's foot meets the vdd bus"}
+rect metal5 [expr {$Xright-8.0}] $bvdd0 $Xright $bvss1
 set xv0 [expr {$xs1 + 2.0}];  set xv1 [expr {$xv0 + 2.5}]
 rect metal5 $xv0 $bvss0 $xv1 $busH1
 # the mirror's guard ring (its vss) from the right, Metal1 to Metal5
@@ -449,8 +459,8 @@ set c [P lna_bias clamp]
 pin clamp [lindex $c 0] 6 [lindex $c 1] 0 [lindex $c 3] 0.5
 set c [P lna_bias rfout]
 pin rfout [lindex $c 0] 7 [lindex $c 1] 0 [lindex $c 3] 0.5
-pin vdd   [lindex $bv 0] 8 [lindex $bv 1] 0 [lindex $bv 3] 0.5
-pin vss   [lindex $bs 0] 9 [lindex $bs 1] 0 [lindex $bs 3] 0.5
+pin vdd   metal5 8 0 $bvdd0 1.0 $bvss1
+pin vss   metal5 9 [expr {$Xright-1.0}] $bvdd0 $Xright $bvss1
 set b [P lna_boost r]
 tag r     metal3 [expr {[cx $b]-0.3}] [expr {$yr-0.3}] [expr {[cx $b]+0.3}] [expr {$yr+0.3}]
 tag q     metal4 [expr {$px(q)-0.25}] [expr {$qvy-0.25}] [expr {$px(q)+0.25}] [expr {$qvy+0.25}]
