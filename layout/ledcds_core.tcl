@@ -444,23 +444,27 @@ foreach n {iref clamp rfout} {
 }
 
 # ======== ports on the outline's edge, in the schematic's order, and the inner nets' names
-proc pin {name layer n x0 y0 x1 y1} {
+# Each pin's direction and use for the LEF abstract: the RF and bias nodes are analog (x the
+# input, s, d6 and rfout joined to the off-core passives), en and clamp CMOS inputs.
+proc pin {name layer n class use x0 y0 x1 y1} {
     tag $name $layer $x0 $y0 $x1 $y1
     port make $n
+    port class $class
+    port use $use
 }
-pin x     metal6 1 $xT0 [expr {$Ytop-1.0}] $xT1 $Ytop
-pin s     metal6 2 $xs0 0 $xs1 1.0
-pin d6    metal6 3 [lindex $ad 1] 0 [lindex $ad 3] 1.0
+pin x     metal6 1 input analog $xT0 [expr {$Ytop-1.0}] $xT1 $Ytop
+pin s     metal6 2 inout analog $xs0 0 $xs1 1.0
+pin d6    metal6 3 inout analog [lindex $ad 1] 0 [lindex $ad 3] 1.0
 set c [P lna_bias iref]
-pin iref  [lindex $c 0] 4 [lindex $c 1] 0 [lindex $c 3] 0.5
+pin iref  [lindex $c 0] 4 input analog [lindex $c 1] 0 [lindex $c 3] 0.5
 set a [P lna_aux en]
-pin en    metal3 5 0 [lindex $a 2] 1.0 [lindex $a 4]
+pin en    metal3 5 input signal 0 [lindex $a 2] 1.0 [lindex $a 4]
 set c [P lna_bias clamp]
-pin clamp [lindex $c 0] 6 [lindex $c 1] 0 [lindex $c 3] 0.5
+pin clamp [lindex $c 0] 6 input signal [lindex $c 1] 0 [lindex $c 3] 0.5
 set c [P lna_bias rfout]
-pin rfout [lindex $c 0] 7 [lindex $c 1] 0 [lindex $c 3] 0.5
-pin vdd   metal5 8 0 $bvdd0 1.0 $bvss1
-pin vss   metal5 9 [expr {$Xright-1.0}] $bvdd0 $Xright $bvss1
+pin rfout [lindex $c 0] 7 inout analog [lindex $c 1] 0 [lindex $c 3] 0.5
+pin vdd   metal5 8 inout power 0 $bvdd0 1.0 $bvss1
+pin vss   metal5 9 inout ground [expr {$Xright-1.0}] $bvdd0 $Xright $bvss1
 set b [P lna_boost r]
 tag r     metal3 [expr {[cx $b]-0.3}] [expr {$yr-0.3}] [expr {[cx $b]+0.3}] [expr {$yr+0.3}]
 tag q     metal4 [expr {$px(q)-0.25}] [expr {$qvy-0.25}] [expr {$px(q)+0.25}] [expr {$qvy+0.25}]
