@@ -136,23 +136,13 @@ proc res {kind w l x y args} {
     set h [expr {$l/2.0 + 0.24}]           ;# head centre, both kinds
     return [list [expr {$y - $h}] [expr {$y + $h}]]
 }
-# Taps: contact on the box, implant grown 0.07 um, Metal1 over.
-proc ntap {x0 y0 x1 y1} {
-    rect nsc $x0 $y0 $x1 $y1
-    rect nsd [expr {$x0-0.07}] [expr {$y0-0.07}] [expr {$x1+0.07}] [expr {$y1+0.07}]
-    rect metal1 [expr {$x0-0.07}] [expr {$y0-0.07}] [expr {$x1+0.07}] [expr {$y1+0.07}]
-}
-proc ptap {x0 y0 x1 y1} {
-    rect psc $x0 $y0 $x1 $y1
-    rect psd [expr {$x0-0.07}] [expr {$y0-0.07}] [expr {$x1+0.07}] [expr {$y1+0.07}]
-    rect metal1 [expr {$x0-0.07}] [expr {$y0-0.07}] [expr {$x1+0.07}] [expr {$y1+0.07}]
-}
+source scripts/layout_util.tcl   ;# tap_n, tap_p
 
 # ======== M6: PMOS bleed, one row of 100 fingers at (28, 10); even strips vdd, odd strips d6
 set m6 [mos pmos $m6_w $lmin $m6_nf 28.0 10.0 0 100]
 rect nwell 2.04 1.5 53.96 4.7
 rect metal1 2.0 2.0 54.0 4.6                  ;# vdd bus
-ntap 3.0 2.2 53.0 2.6                         ;# n-well tap under it
+tap_n 3.0 2.2 53.0 2.6                         ;# n-well tap under it
 # Metal2 and Metal3 over the bus and on to the vdd port: M6's 10 mA on 2.6 um of Metal1 and
 # 2 x 2.7 um of Metal2 and Metal3
 rect via1 2.2 3.0 53.8 4.4
@@ -176,7 +166,7 @@ stack 56.5 44.0 3 4
 # 1 mA/um: 55 % on M2 (vss strips down, d2 strips up), 40 % on M2c
 set m2 [mos nmos $m2_w $lmin $m2_nf $sx 7 +55 -55]     ;# even vss, odd d2
 rect metal1 [expr {$sx-8}] 0.6 [expr {$sx+8}] 2.6        ;# vss bus on a p+ tap
-ptap [expr {$sx-7.5}] 0.8 [expr {$sx+7.5}] 1.2
+tap_p [expr {$sx-7.5}] 0.8 [expr {$sx+7.5}] 1.2
 rect via1 [expr {$sx-7.8}] 1.4 [expr {$sx+7.8}] 2.4
 rect metal1 [expr {$sx-8}] -1.58 [expr {$sx+8}] 0.6      ;# down to the guard ring
 strips_down $m2 0 2.5
@@ -236,7 +226,7 @@ hwire metal2 $spy 75.4 [expr {$sb0+0.1}] 0.25            ;# s spur, Metal2 0.5 u
 # Mpus (vdd n-well): drain strip up to the spur, source down to the tap, gate en from below
 set mpus [mos pmos $mpus_w $lmin 1 80.5 [scy $mpus_w] 100 0]
 rect nwell 78.6 [expr {$ry-2.1}] 82.6 [expr {$ry+2.3}]
-ntap 79.3 [expr {$ry-1.3}] 81.2 [expr {$ry-0.9}]
+tap_n 79.3 [expr {$ry-1.3}] 81.2 [expr {$ry-0.9}]
 rect metal1 79.0 [expr {$ry-1.8}] 81.5 [expr {$ry-0.4}]
 strips_down $mpus 1 [expr {$ry-0.5}]
 strips_up $mpus 0 [expr {$spy+0.25}]
@@ -249,7 +239,7 @@ rect via1 79.1 [expr {$ry-1.3}] 79.5 [expr {$ry-0.9}]
 # M10 (own n-well on g6): gate s (bar up to the spur), source g6 down to its tap, drains vss
 set m10 [mos pmos $m10_w $lmin $m10_nf 74.0 [scy $m10_w] 100 0]
 rect nwell 71.6 [expr {$ry-2.1}] 76.4 [expr {$ry+5.1}]
-ntap 72.3 [expr {$ry-1.3}] 75.7 [expr {$ry-0.9}]
+tap_n 72.3 [expr {$ry-1.3}] 75.7 [expr {$ry-0.9}]
 rect metal1 72.2 [expr {$ry-1.8}] 75.8 [expr {$ry-0.4}]
 strips_down $m10 1 [expr {$ry-0.5}]
 foreach x [strips $m10 0] {rect metal2 [expr {$x-0.15}] [expr {$ry-4.4}] [expr {$x+0.15}] [expr {[dict get $m10 m2b]+0.1}]}
@@ -286,7 +276,7 @@ set m9a [mos pmos $m9_w $m9_l 1 15.0 [pcy $m9_w] 100 0]
 set m9b [mos pmos $m9_w $m9_l 1 20.0 [pcy $m9_w] 100 0]
 rect nwell 8.0 34.9 22.0 41.6
 rect metal1 8.3 35.2 21.5 36.6               ;# vdd bus
-ntap 8.8 35.7 19.0 36.1
+tap_n 8.8 35.7 19.0 36.1
 foreach d [list $mpu6 $m9a $m9b] {strips_down $d 1 36.5}
 stack 20.0 35.9 1 4
 vwire metal4 20.0 3.6 35.9
@@ -307,7 +297,7 @@ hwire metal3 $n9y 7.7 21.8
 set ncy [expr {47.0 + $m8_w/2.0 + 0.025}]
 set m8a [mos nmos $m8_w $m8_l $m8_nf 8.0 $ncy 100 0]
 set m8b [mos nmos $m8_w $m8_l $m8_nf 14.0 $ncy 100 0]
-ptap 6.9 45.0 15.8 45.3
+tap_p 6.9 45.0 15.8 45.3
 rect metal1 6.0 44.85 16.0 45.45
 stack 6.3 45.15 1 5                              ;# vss to Cb2c's bottom plate
 rect metal1 2.77 45.8 16.0 46.6                  ;# t8 bus

@@ -178,17 +178,7 @@ proc res {kind w l x y} {
     set h [expr {$l/2.0 + 0.24}]
     return [list [expr {$y - $h}] [expr {$y + $h}]]
 }
-# Taps: contact on the box, implant grown 0.07 um, Metal1 over.
-proc ntap {x0 y0 x1 y1} {
-    rect nsc $x0 $y0 $x1 $y1
-    rect nsd [expr {$x0-0.07}] [expr {$y0-0.07}] [expr {$x1+0.07}] [expr {$y1+0.07}]
-    rect metal1 [expr {$x0-0.07}] [expr {$y0-0.07}] [expr {$x1+0.07}] [expr {$y1+0.07}]
-}
-proc ptap {x0 y0 x1 y1} {
-    rect psc $x0 $y0 $x1 $y1
-    rect psd [expr {$x0-0.07}] [expr {$y0-0.07}] [expr {$x1+0.07}] [expr {$y1+0.07}]
-    rect metal1 [expr {$x0-0.07}] [expr {$y0-0.07}] [expr {$x1+0.07}] [expr {$y1+0.07}]
-}
+source scripts/layout_util.tcl   ;# tap_n, tap_p
 
 # ======== NMOS bank: one row of 2/1 um half units, common centroid about the Mn4 pair in the
 # middle; each half unit's drain faces a diffusion break or its twin, sources shared.
@@ -287,8 +277,8 @@ foreach r {1 2} {
     }
     set pbar($r) [gate_bar $d $s(1) [expr {$s([expr {2*$n+1}])}]]
     rect metal1 [expr {$s(0)-0.3}] $vb [expr {$s([expr {2*$n+2}])+0.3}] [expr {$vb+0.9}]
-    if {$r == 1} {ntap $s(0) [expr {$vb+0.09}] $s([expr {2*$n+2}]) [expr {$vb+0.34}]} \
-    else {ntap $s(0) [expr {$vb+0.56}] $s([expr {2*$n+2}]) [expr {$vb+0.81}]}
+    if {$r == 1} {tap_n $s(0) [expr {$vb+0.09}] $s([expr {2*$n+2}]) [expr {$vb+0.34}]} \
+    else {tap_n $s(0) [expr {$vb+0.56}] $s([expr {2*$n+2}]) [expr {$vb+0.81}]}
     set pvb($r) $vb
     set pend($r) $s([expr {2*$n+2}])
 }
@@ -419,7 +409,7 @@ set pqy [gate_bar $mp5d 46.8 [sx $mp5d 1]]
 set mpuq [mos pmos $mpu_w $lmin 1 50.5 $gq 0 100 0]
 set yvq [expr {$gq - $mp5_w/2.0 - 1.0}]                                 ;# vdd bus bottom
 rect metal1 [expr {$xvdd-1.0}] $yvq 52.0 [expr {$yvq+0.6}]
-ntap 46.5 [expr {$yvq+0.15}] 51.5 [expr {$yvq+0.45}]
+tap_n 46.5 [expr {$yvq+0.15}] 51.5 [expr {$yvq+0.45}]
 rect via1 [expr {$xvdd-0.9}] [expr {$yvq+0.1}] [expr {$xvdd+0.9}] [expr {$yvq+0.5}]
 m1strip $mp5d 1 [expr {$yvq+0.3}]
 m1strip $mpuq 1 [expr {$yvq+0.3}]
@@ -484,7 +474,7 @@ set mr1p  [prow $mr1p_w 28.0 0 100]           ;# source (right strip) rs1p on Me
 set mpe6  [prow $mpe6_w 32.0 100 0]
 foreach d [list $mpe2c $mip $mvp3 $mo1p $mo3p $mr3p $mpe6] {m1strip $d 1 [expr {$tvb+0.5}]}
 rect metal1 10.0 $tvb 53.5 [expr {$tvb+0.9}]
-ntap 10.5 [expr {$tvb+0.15}] 35.0 [expr {$tvb+0.4}]
+tap_n 10.5 [expr {$tvb+0.15}] 35.0 [expr {$tvb+0.4}]
 rect nwell 9.6 [expr {$tvb-0.5}] 36.0 [expr {$ypg+1.2}]
 # NMOS row: drains on the left strip; sources up to the vss bus
 set mie  [nrow $inv_n 15.0 v 100 0]
@@ -508,26 +498,19 @@ vwire metal2 [sx $mvn3 0] [dict get $mvp3 m2t] [dict get $mvn3 m2b] 0.1
 set x_vb3n [sx $mvn3 0]
 via $x_vb3n [expr {$yng + 0.6}] 2 4 0.15 0.2
 vwire metal4 $x_vb3n [expr {$yng + 0.6}] [expr {$H-0.3}]
-# vb1p: Mo1p drain; Mr1p (diode) from its gate bar; the NMOS bank's vb1p riser
-m2strip $mo1p 0 [expr {$tb(vb1p)+0.15}]
-via [sx $mo1p 0] $tb(vb1p) 2 3 0.1 0.15
-diode $mr1p 0 right
-set y [gate_bar $mr1p [sx $mr1p 0] [expr {[sx $mr1p 1]+0.4}]]
-set xx [expr {[sx $mr1p 1]+0.2}]
-via $xx $y 1 2 0.1 0.15
-vwire metal2 $xx $y [expr {$tb(vb1p)+0.15}] 0.1
-via $xx $tb(vb1p) 2 3 0.1 0.15
-set x_vb1p 20.5
-# vb3p: Mo3p drain; Mr3p (diode) from its gate bar; the NMOS bank's vb3p riser
-m2strip $mo3p 0 [expr {$tb(vb3p)+0.15}]
-via [sx $mo3p 0] $tb(vb3p) 2 3 0.1 0.15
-diode $mr3p 0 right
-set y [gate_bar $mr3p [sx $mr3p 0] [expr {[sx $mr3p 1]+0.4}]]
-set xx [expr {[sx $mr3p 1]+0.2}]
-via $xx $y 1 2 0.1 0.15
-vwire metal2 $xx $y [expr {$tb(vb3p)+0.15}] 0.1
-via $xx $tb(vb3p) 2 3 0.1 0.15
-set x_vb3p 23.0
+# vb1p and vb3p: each its off switch's drain (Mo1p, Mo3p), its replica diode (Mr1p, Mr3p) from
+# the gate bar, and the NMOS bank's riser; the port's x
+foreach {n mo mr xport} [list vb1p $mo1p $mr1p 20.5 vb3p $mo3p $mr3p 23.0] {
+    m2strip $mo 0 [expr {$tb($n)+0.15}]
+    via [sx $mo 0] $tb($n) 2 3 0.1 0.15
+    diode $mr 0 right
+    set y [gate_bar $mr [sx $mr 0] [expr {[sx $mr 1]+0.4}]]
+    set xx [expr {[sx $mr 1]+0.2}]
+    via $xx $y 1 2 0.1 0.15
+    vwire metal2 $xx $y [expr {$tb($n)+0.15}] 0.1
+    via $xx $tb($n) 2 3 0.1 0.15
+    set x_$n $xport
+}
 foreach n {vb1p vb3p} {
     set xx [set x_$n]
     vwire metal4 $xx $nb($n) [expr {$H-0.3}]
@@ -607,7 +590,7 @@ set mp4d [mos pmos $mp4_w $mp4_l $mp4_nf 72.5 78.6 0 0 100]
 set yv4 75.0
 foreach k {0 2 4 6} {m1strip $mp4d $k [expr {$yv4+0.5}]}
 rect metal1 [expr {[sx $mp4d 0]-0.3}] $yv4 [expr {[sx $mp4d 6]+0.3}] [expr {$yv4+0.9}]
-ntap [sx $mp4d 0] [expr {$yv4+0.15}] [sx $mp4d 6] [expr {$yv4+0.4}]
+tap_n [sx $mp4d 0] [expr {$yv4+0.15}] [sx $mp4d 6] [expr {$yv4+0.4}]
 rect nwell [expr {[sx $mp4d 0]-1.0}] [expr {$yv4-0.5}] [expr {[sx $mp4d 6]+0.8}] 81.6
 via 73.0 [expr {$yv4+0.45}] 1 5 0.4 0.2                   ;# vdd to Cfq's bottom plate
 set qy 81.7
