@@ -72,7 +72,7 @@ set lefout [file rootname $out].lef
 set WL 16.0     ;# LC: vdd (Metal5) and the en, vb6 verticals left of lna_aux; the en pin
 set HB 14.0     ;# BC: the vdd and vss buses under lna_aux and lna_bias
 set HH 19.0     ;# H: six bias tracks, the two Metal5 supply buses and s, between the rows
-set WC1 10.0    ;# C1: s and vss between lna_aux and lna_bias (the bias's contract)
+set WC1 10.0    ;# C1: s and vss between lna_aux and lna_bias, as the floorplan sets it
 set WXC 16.0    ;# XC: the x trunk and six verticals between lna_boost and lna_cg_pair
 set neck 0.6    ;# a port's metal runs out of its block at the port's own width this far
 

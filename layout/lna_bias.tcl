@@ -61,7 +61,7 @@ set rhigh_w 0.5                  ;# rhigh: XR6a l=9u, XR6b l=11u
 set r6a_l 9.0; set r6b_l 11.0
 set cfq_wl 25.8                  ;# XCfq cap_cmim w=l=25.8u
 # ---- drawing (um): outline, rows and tracks; no device size
-set W 79.5; set H 83.5           ;# outline (the floorplan's contract: 80 x 84 at most)
+set W 79.5; set H 83.5           ;# outline (the core's floorplan allots 80 x 84 at most)
 set ring [list 0.15 0.15 [expr {$W-0.15}] [expr {$H-0.15}]]   ;# guard ring's centre line
 set y_vb2 3.94;  set y_vb2c 20.05 ;# left-edge ports, level with lna_aux's vb2 and vb2c
 set y_en_lo 1.7                  ;# en's Metal3 line along the bottom (Mpuq)

@@ -8,10 +8,15 @@ are each an NMOS and a PMOS biased where their third-order terms oppose. The top
 *Linearity Enhanced Noise Cancelling Low Noise Amplifier for Ultra-Wideband Application* (Patel
 and Koringa), section 3. A SystemVerilog sequencer wakes the macro from power-down within 300 ns.
 
-The four gain stages (`lna_cg_pair`, `lna_boost`, `lna_aux`, `lna_mirror`) are drawn in Magic from
-the kit's device generators, each signed alone (DRC, LVS, extraction, its block bench) by its
-analog configuration, and every row of `signoff/ledcds.toml` simulates their extracted netlists
-with `lna_bias`, the inductors and C_OUT on their schematics. The sequencer runs in the
+All five blocks (`lna_cg_pair`, `lna_boost`, `lna_aux`, `lna_mirror`, `lna_bias`) are drawn in
+Magic from the kit's device generators, each signed alone (DRC, LVS, extraction, its block bench)
+by its analog configuration. The core (`layout/ledcds_core.tcl`) places the five blocks and draws
+the wires between them by hand, with its pins on the outline; it is signed as one layout (DRC, LVS
+of the whole core, its LEF abstract, S21 on its flat extraction) by `signoff/ledcds_core.toml`.
+Every row of `signoff/ledcds.toml` simulates the five blocks' extracted netlists, the kit's driver
+cells from their extracted layouts, the wires between the blocks as capacitors sized from the
+core's extraction, and the inductors and C_OUT on their schematics (the kit has no inductor
+model). The sequencer runs in the
 whole-circuit transient through d_cosim and goes through the stock OpenROAD flow (`flow/`). A
 Verilog-A model (`model/ledcds.va`, compiled by OpenVAF) is fitted at every corner from the
 block benches on the extracted blocks and compared with the transistors' S21 at 5 GHz in the
@@ -33,105 +38,127 @@ same run; the long records (IIP3 against frequency, a WLAN blocker) run on it. T
 ## Results
 
 Copied from the tables that `signoff run` wrote in `.ci/run` (`make check`) in a clean clone with
-an empty HOME at commit e9607c2 (2026-12-24, 8 cores, the machine otherwise idle). That run took
-**648 s of wall time and 4233 s of CPU** (user and system, every child process included, as
-`.ci/run` prints them; `/usr/bin/time` around it read 4173 s of user and 60 s of system time),
-against 1536 s and 10,656 s for the run at 983ce5c before the benches' changes (docs/review.md,
-R27): within the 10,000 s that a two-core machine can spend in CI's 120 minutes. Rows of
-`signoff/ledcds.toml` simulate the four drawn blocks from their extracted layouts, with lna_bias,
-the inductors and C_OUT on their schematics ("four blocks extracted"; signoff's own table calls
-such a run "schematic" while any listed cell has no layout); the model rows judge the Verilog-A
-model fitted at each corner from the extracted blocks; the sequencer rows its RTL and its routed
-layout; rows of `signoff/ledcds_sch.toml` judge operating points on the schematic. Five corners
-tt, ss_hot, ss_cold, ff_hot, ff_cold unless a row names fewer; mismatch rows are 30 fixed seeds at
-tt. The run ended SIGNOFF OPEN for `ledcds` and `ledcds_sch` (everything that failed is on
-`signoff/pending`, with its reason; `mirror_pole` and `input_sizing` are recorded as out of
-reach), SIGNOFF PASS for the four drawn blocks, and every planted fault was caught. The model's
-agreement at every corner, the CDS record, the wake-up against hold and the blocker are in
-`docs/datasheet.md`.
+an empty HOME at commit 9855275 (2026-12-24, 8 cores, the machine otherwise idle). That run took
+**1277 s of wall time and 8553 s of CPU** (user and system, every child process included, as
+`.ci/run` prints them), within the 10,000 s that a two-core machine can spend in CI's 120 minutes;
+its longest ngspice run was the wake bench at ss_hot, 521 s (the bench's own elapsed time, eight
+runs sharing the cores). Drawing lna_bias doubled the long transient runs against the run at
+e9607c2 (4233 s of CPU, 648 s wall, the longest run 240 s): the extracted lna_bias adds 116
+devices, one a finger, to the 241 of the four gain stages (docs/review.md, R30). Rows of
+`signoff/ledcds.toml` simulate all five blocks from their extracted layouts and the kit's driver
+cells from theirs, with the wires between blocks as capacitors from the core's extraction and the
+inductors and C_OUT on their schematics: signoff's table calls them extracted ("met" with no
+"on the schematic"). The model rows judge the Verilog-A model fitted at each corner from the
+extracted blocks; the sequencer rows its RTL and its routed layout; rows of
+`signoff/ledcds_sch.toml` judge operating points on the schematic. Five corners tt, ss_hot,
+ss_cold, ff_hot, ff_cold unless a row names fewer; mismatch rows are 30 fixed seeds at tt. The run
+ended SIGNOFF OPEN for `ledcds` and `ledcds_sch` (everything that failed is on `signoff/pending`,
+with its reason; `mirror_pole` and `input_sizing` are recorded as out of reach), SIGNOFF PASS for
+the five drawn blocks and for the core (`ledcds_core`: DRC zero, LVS match, its LEF, S21 at 5 GHz
+11.5 dB at ss_hot to 13.3 dB on its flat extraction), and all four planted faults were caught. The
+model's agreement at every corner, the CDS record, the wake-up against hold and the blocker are in
+`docs/datasheet.md`; those records were made before lna_bias and the core were drawn, on the
+design of e9607c2, as each says.
 
-Targets beyond the rows, on the same run (docs/review.md, R26): IIP3 at least -5 dBm met (-4.88
-dBm at ss_cold), NF at most 5.0 dB met at the corners (4.84 dB at ss_hot; 5.02 dB at one crossing, docs/crossings.md), power at most 16.5 mW at tt met
-(16.1 mW); S21 at least 11 dB missed at ss_hot (10.91 dB; 10.43 dB at a crossing) and S11 at most
--8.5 dB missed (-7.54 dB at ff_cold), each after three recorded attempts (docs/failures.md 50, 51).
+Targets beyond the rows, on the same run (docs/review.md, R26): IIP3 at least -5 dBm met (-4.73
+dBm at ss_cold), NF at most 5.0 dB met at the corners (4.89 dB at ss_hot), power at most 16.5 mW
+at tt met (16.1 mW); S21 at least 11 dB missed at ss_hot (10.62 dB, against 10.91 dB at
+e9607c2, before lna_bias and the core's wires were drawn; the wires between blocks went from 31 fF
+estimated on x, r, q, s and d6, and 10 fF on each of five bias lines, to 176 fF extracted on
+thirteen nets, s alone from 14 to 30.5 fF) and S11 at most -8.5 dB missed (-7.55 dB at ff_cold), each
+after three recorded attempts (docs/failures.md 50, 51). The crossings (docs/crossings.md) were
+last run at e9607c2.
 
 | row | limit | worst (corner) | range over the corners | status |
 |---|---|---|---|---|
-| S21, least from 3.1 to 7 GHz, extracted | at least 10 dB | 10.9 (ss_hot) | 10.9 to 12.7 | met, four blocks extracted |
-| noise figure (source at 290 K), greatest from 3.1 to 7 GHz, from .noise, extracted | at most 5.5 dB | 4.84 (ss_hot) | 3.46 to 4.84 | met, four blocks extracted |
-| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.28 (tt sample 6) | 4.09 to 4.28 | met, four blocks extracted |
-| S11, greatest from 3.1 to 7 GHz, extracted | at most -7 dB | -7.54 (ff_cold) | -7.73 to -7.54 | met, four blocks extracted |
-| IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -4.88 (ss_cold) | -4.88 to -4.01 | met, four blocks extracted |
-| supply power, enabled and settled, twice the 9 mW budget | at most 18 mW | 16.1 (tt) | 16.1 | met, four blocks extracted |
-| from the enable edge until the 5 GHz output is within 1 dB of its settled amplitude | at most 300 ns | 233 (ss_cold) | 219 to 233 | met, four blocks extracted |
-| supply current in power-down, bench reference off | at most 2 uA | 0.808 (ff_hot) | 0.808 | met, four blocks extracted |
-| Rollett K, least from 0.1 to 20 GHz | at least 1 | 3.03 (ss_cold) | 3.03 to 3.18 | met, four blocks extracted |
-| mu stability factor, least from 0.1 to 20 GHz | at least 1 | 1.04 (ss_hot) | 1.04 to 1.05 | met, four blocks extracted |
-| least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 52.1 (ff_cold) | 52.1 to 62.2 | met, four blocks extracted |
-| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 12.7 (tt) | 12.7 | met, four blocks extracted |
-| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.7 (ss_hot) | 11.7 to 13.5 | met, four blocks extracted |
-| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.411 (ss_hot) | 0.321 to 0.411 | met, model fitted from the extracted blocks |
+| S21, least from 3.1 to 7 GHz, extracted | at least 10 dB | 10.6 (ss_hot) | 10.6 to 12.4 | met, extracted |
+| noise figure (source at 290 K), greatest from 3.1 to 7 GHz, from .noise, extracted | at most 5.5 dB | 4.89 (ss_hot) | 3.49 to 4.89 | met, extracted |
+| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.26 (tt sample 26) | 4.13 to 4.26 | met, extracted |
+| S11, greatest from 3.1 to 7 GHz, extracted | at most -7 dB | -7.55 (ff_cold) | -7.73 to -7.55 | met, extracted |
+| IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -4.73 (ss_cold) | -4.73 to -3.81 | met, extracted |
+| supply power, enabled and settled, twice the 9 mW budget | at most 18 mW | 16.1 (tt) | 16.1 | met, extracted |
+| from the enable edge until the 5 GHz output is within 1 dB of its settled amplitude | at most 300 ns | 233 (ss_cold) | 219 to 233 | met, extracted |
+| supply current in power-down, bench reference off | at most 2 uA | 0.769 (ff_hot) | 0.769 | met, extracted |
+| Rollett K, least from 0.1 to 20 GHz | at least 1 | 3.16 (ss_cold) | 3.16 to 3.29 | met, extracted |
+| mu stability factor, least from 0.1 to 20 GHz | at least 1 | 1.04 (ss_hot) | 1.04 to 1.05 | met, extracted |
+| least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 52.1 (ff_cold) | 52.1 to 62.2 | met, extracted |
+| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 12.6 (tt) | 12.6 | met, extracted |
+| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.6 (ss_hot) | 11.6 to 13.4 | met, extracted |
+| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.554 (ss_hot) | 0.453 to 0.554 | met, model fitted from the extracted blocks |
 | self-checking sequencer bench: failed checks | at most 0 | 0 (tt) | 0 | met |
 | Icarus reset test: output bits unknown after reset | at most 0 | 0 (tt) | 0 | met |
 | worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | 1.03 (tt) | 1.03 | met |
 | worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.0737 (tt) | 0.0737 | met |
 | routing violations of the sequencer after the stock flow | at most 0 | 0 (tt) | 0 | met |
-| iip3_stretch | at least 0 dBm | -4.88 (ss_cold) | -4.88 to -4.01 | missed, four blocks extracted (stretch) |
-| s11_stretch | at most -10 dB | -7.54 (ff_cold) | -7.73 to -7.54 | missed, four blocks extracted (stretch) |
-| supply current in power-down, bench reference on | at most 2 uA | 0.866 (ff_hot) | 0.866 | met, four blocks extracted |
-| mirror pole with the CG pair at q: 13.8 GHz keeps the CG path within 1 dB at 7 GHz (design review R4) | at least 13.8 GHz | 4.99 (ss_hot) | 4.99 to 6.48 | missed, four blocks extracted |
-| en to bias_en, at most 3 periods of the 50 MHz clock | at most 60 ns | 59.3 (ss_hot) | 59.2 to 59.3 | met, four blocks extracted |
-| en falling to clamp high: asynchronous, no clock in the path | at most 5 ns | 0.237 (ss_hot) | 0.163 to 0.237 | met, four blocks extracted |
-| greatest bias_en during a 1.5-period en pulse, which must not wake the macro | at most 0.06 V | 4.53e-06 (ff_hot) | 1.44e-09 to 4.53e-06 | met, four blocks extracted |
-| S21 of the Verilog-A model at 5 GHz, fitted from the block runs of the corner | at least 10 dB | 12.1 (ss_hot) | 12.1 to 13.9 | met, model fitted from the extracted blocks |
-| IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -3.44 (ff_hot) | -3.44 to -2.31 | met, model fitted from the extracted blocks |
-| the 5 GHz output within 1 dB of its settled amplitude, less the time ready rises (both from the enable edge), at the default hold | at most 0 ns | -26.7 (ss_cold) | -39.8 to -26.7 | met, four blocks extracted |
-| S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.7 (ff_hot vdd=1.14) | 10.7 | met, four blocks extracted |
-| IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -4.88 (tt sample 15) | -4.88 to -4.06 | met, four blocks extracted |
-| S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.5 (tt sample 30) | 11.5 to 12.2 | met, four blocks extracted |
-| spread of the mirror's current ratio (sigma/mean) across the fixed-seed mismatch run, the plan's 2 % | at most 0.02 | 0.0172 (tt, sigma/mean of 30 samples) | 0.0172 | met, four blocks extracted |
-| M1n Vds - Vdsat (design review R1: the DC-separate CG pair keeps both devices saturated) | at least 0 mV | 14.3 (ss_hot) | 14.3 to 200 | met, schematic |
-| M1p Vds - Vdsat (design review R1) | at least 0 mV | 42.1 (ss_hot) | 42.1 to 254 | met, schematic |
+| iip3_stretch | at least 0 dBm | -4.73 (ss_cold) | -4.73 to -3.81 | missed, extracted (stretch) |
+| s11_stretch | at most -10 dB | -7.55 (ff_cold) | -7.73 to -7.55 | missed, extracted (stretch) |
+| supply current in power-down, bench reference on | at most 2 uA | 0.817 (ff_hot) | 0.817 | met, extracted |
+| mirror pole with the CG pair at q: 13.8 GHz keeps the CG path within 1 dB at 7 GHz (design review R4) | at least 13.8 GHz | 4.82 (ss_hot) | 4.82 to 6.25 | missed, extracted |
+| en to bias_en, at most 3 periods of the 50 MHz clock | at most 60 ns | 59.3 (ss_hot) | 59.2 to 59.3 | met, extracted |
+| en falling to clamp high: asynchronous, no clock in the path | at most 5 ns | 0.25 (ss_hot) | 0.144 to 0.25 | met, extracted |
+| greatest bias_en during a 1.5-period en pulse, which must not wake the macro | at most 0.06 V | 4.53e-06 (ff_hot) | 1.34e-09 to 4.53e-06 | met, extracted |
+| S21 of the Verilog-A model at 5 GHz, fitted from the block runs of the corner | at least 10 dB | 12.2 (ss_hot) | 12.2 to 13.9 | met, model fitted from the extracted blocks |
+| IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -3.44 (ff_hot) | -3.44 to -2.35 | met, model fitted from the extracted blocks |
+| the 5 GHz output within 1 dB of its settled amplitude, less the time ready rises (both from the enable edge), at the default hold | at most 0 ns | -25.9 (ss_cold) | -39.8 to -25.9 | met, extracted |
+| S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.4 (ff_hot vdd=1.14) | 10.4 | met, extracted |
+| IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -4.82 (tt sample 13) | -4.82 to -3.73 | met, extracted |
+| S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.3 (tt sample 4) | 11.3 to 11.9 | met, extracted |
+| spread of the mirror's current ratio (sigma/mean) across the fixed-seed mismatch run, the plan's 2 % | at most 0.02 | 0.0163 (tt, sigma/mean of 30 samples) | 0.0163 | met, extracted |
+| M1n Vds - Vdsat (design review R1: the DC-separate CG pair keeps both devices saturated) | at least 0 mV | 16.1 (ss_hot) | 16.1 to 203 | met, schematic |
+| M1p Vds - Vdsat (design review R1) | at least 0 mV | 43 (ss_hot) | 43 to 255 | met, schematic |
 | M3n Vds - Vdsat | at least 0 mV | 329 (ff_hot) | 329 to 510 | met, schematic |
-| M3p Vds - Vdsat | at least 0 mV | 249 (ss_hot) | 249 to 435 | met, schematic |
-| M2 Vds - Vdsat | at least 0 mV | 29.8 (ss_hot) | 29.8 to 98.6 | met, schematic |
-| M2c Vds - Vdsat | at least 0 mV | 92.6 (ff_hot) | 92.6 to 169 | met, schematic |
-| M6 Vsd - Vdsat (the stack M6, La, M2c, M2 at 1.14 V) | at least 0 mV | 43.6 (ff_hot) | 43.6 to 83.3 | met, schematic |
+| M3p Vds - Vdsat | at least 0 mV | 250 (ss_hot) | 250 to 435 | met, schematic |
+| M2 Vds - Vdsat | at least 0 mV | 29.9 (ss_hot) | 29.9 to 98.8 | met, schematic |
+| M2c Vds - Vdsat | at least 0 mV | 92.8 (ff_hot) | 92.8 to 170 | met, schematic |
+| M6 Vsd - Vdsat (the stack M6, La, M2c, M2 at 1.14 V) | at least 0 mV | 44.3 (ff_hot) | 44.3 to 84.4 | met, schematic |
 | M4 Vds - Vdsat | at least 0 mV | 379 (ff_hot) | 379 to 556 | met, schematic |
 | M8a Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 210 (ss_hot) | 210 to 331 | met, schematic |
-| M8b Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 14 (ss_hot) | 14 to 188 | met, schematic |
-| lna_bias Mp1 Vsd - Vdsat (vb1n output, design review R15) | at least 0 mV | 17.1 (ss_hot) | 17.1 to 257 | met, schematic |
-| lna_bias Mn2 Vds - Vdsat (vb1p output, design review R15) | at least 0 mV | 91.4 (ss_hot) | 91.4 to 386 | met, schematic |
-| lna_bias Mn3 Vds - Vdsat (vb3p output, design review R15) | at least 0 mV | 181 (ss_hot) | 181 to 468 | met, schematic |
-| lna_bias Mp2 Vsd - Vdsat (vb2 output, design review R15) | at least 0 mV | 264 (ss_hot) | 264 to 488 | met, schematic |
-| lna_bias Mp4 Vsd - Vdsat (the extra bias current into q, design review R15) | at least 0 mV | 51.8 (ss_hot) | 51.8 to 279 | met, schematic |
-| lna_bias Mp6c Vsd - Vdsat (the constant 25 uA of the cascode bias vb2c, design review R15) | at least 0 mV | 15.6 (ss_hot) | 15.6 to 159 | met, schematic |
+| M8b Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 14.4 (ss_hot) | 14.4 to 188 | met, schematic |
+| lna_bias Mp1 Vsd - Vdsat (vb1n output, design review R15) | at least 0 mV | 18.1 (ss_hot) | 18.1 to 257 | met, schematic |
+| lna_bias Mn2 Vds - Vdsat (vb1p output, design review R15) | at least 0 mV | 91.9 (ss_hot) | 91.9 to 386 | met, schematic |
+| lna_bias Mn3 Vds - Vdsat (vb3p output, design review R15) | at least 0 mV | 182 (ss_hot) | 182 to 467 | met, schematic |
+| lna_bias Mp2 Vsd - Vdsat (vb2 output, design review R15) | at least 0 mV | 265 (ss_hot) | 265 to 488 | met, schematic |
+| lna_bias Mp4 Vsd - Vdsat (the extra bias current into q, design review R15) | at least 0 mV | 52.5 (ss_hot) | 52.5 to 280 | met, schematic |
+| lna_bias Mp6c Vsd - Vdsat (the constant 25 uA of the cascode bias vb2c, design review R15) | at least 0 mV | 16.2 (ss_hot) | 16.2 to 160 | met, schematic |
 | 1/(gm1(1+A)): gm1 of M1n plus M1p from the operating point, A = \|v(r)/v(x)\| at 5 GHz as blk_cg_pair measures it | at least 45, at most 55 ohm | 103 (tt) | 103 | missed, schematic |
 
 ## Layout
 
 One Magic Tcl script a block in `layout/` (`make layout`, into `build/layout/`, never committed),
 each with its analog configuration `signoff/lna_<block>.toml` (tt, ss_hot, ff_cold from
-`signoff/corners.toml`). Areas from `signoff run signoff/lna_<block>.toml` in `make check` at
-commit f4b6d3c (DRC zero, LVS match, each block's row met at its three corners); the clean-clone
-run at e9607c2 gave the same areas and verdicts (no block was redrawn since):
+`signoff/corners.toml`), and one for the core, `layout/ledcds_core.tcl`, which places the five
+blocks from their GDS, draws the wires between them by hand and writes the LEF abstract; its
+configuration `signoff/ledcds_core.toml` judges DRC and LVS of the whole core, the LEF, and S21 at
+5 GHz of its flat extraction in the shared passives (`benches/core/s21.sp`). Areas and rows from
+the clean-clone CI run at 9855275 (DRC zero, LVS match, each row met at its three corners):
 
-| block | area | size | row of its analog configuration |
+| cell | area | size | row of its analog configuration (worst of tt, ss_hot, ff_cold) |
 |---|---|---|---|
-| `lna_cg_pair` | 4263 um2 | 55.0 x 77.5 um | gin_ms at least 10 mS (the input conductance with the boost at its gates) |
-| `lna_boost` | 3445 um2 | 75.1 x 45.9 um | a_boost_7g at least 1.0 (the boost gain at 7 GHz) |
-| `lna_aux` | 10287 um2 | 119.2 x 86.2 um | rs_ohm at least 60 ohm (the impedance at s at 5 GHz) |
-| `lna_mirror` | 48 um2 | 7.7 x 6.1 um | n_ratio at least 2.7; its planted layout fault (a B unit drawn as a dummy) is caught by LVS |
-| four blocks | 18043 um2 | | |
-| core, estimated | ~23000 um2 | ~140 x 165 um | placement of docs/floorplan.md with lna_bias beside the mirror |
+| `lna_cg_pair` | 4263 um2 | 55.0 x 77.5 um | gin_ms at least 10 mS (the input conductance with the boost at its gates): 10.30 mS (ss_hot) |
+| `lna_boost` | 3445 um2 | 75.1 x 45.9 um | a_boost_7g at least 1.0 (the boost gain at 7 GHz): 1.047 (ss_hot) |
+| `lna_aux` | 10287 um2 | 119.2 x 86.2 um | rs_ohm at least 60 ohm (the impedance at s at 5 GHz): 71.3 ohm (ff_cold) |
+| `lna_mirror` | 48 um2 | 7.7 x 6.1 um | n_ratio at least 2.7: 2.767 (ss_hot); its planted layout fault (a B unit drawn as a dummy) is caught by LVS |
+| `lna_bias` | 6648 um2 | 79.5 x 83.5 um | off_ibias_ua at most 1 uA (lna_bias's supply current in power-down, half the macro's 2 uA): 0.025 uA (ss_hot) |
+| the five blocks | 24691 um2 | | |
+| `ledcds_core` | 44359 um2 | 225.2 x 197.0 um | s21_5g_db at least 10 dB (the extracted core in the shared passives): 11.54 dB (ss_hot) |
+| macro without inductors, estimated | ~48000 um2 | | the core and C_OUT (5 pF of MIM, a 57.7 um square plate, ~60 x 60 um with its margin; C_OUT is not drawn) |
 
-Most of the area is MIM (C2 3 pF, Cb2c 4 pF, CL3 3 pF, Ca 1 pF, C_A and the input couplings 1 pF
-each); the plates' capacitance to the substrate, about 1 % of each capacitor, was what the
-drawn blocks cost in S11 and in the mirror pole (docs/failures.md 38-43). The wires between the
-blocks are capacitors in `design/ledcds.spice`, sized from the floorplan in `docs/floorplan.md`.
+lna_bias holds its NMOS mirror bank as one common-centroid row of 2/1 um half units with a dummy
+at each end, its PMOS bank (the reference diode Mp0 and the outputs Mp1, Mp2, Mp6c) as two
+common-centroid rows of two-finger units with dummies, the replicas of M2 and M2c at the edge that
+faces lna_aux and those of M1n, M1p and M3p towards the upper row, and the clamp by rfout. The
+core's floorplan, its wires and their extracted capacitance are in `docs/floorplan.md`; its pins
+and their positions, from the LEF, in `docs/datasheet.md`. Most of the area is MIM (C2 3 pF, Cb2c
+4 pF, CL3 3 pF, Ca 1 pF, C_A, Cfq and the input couplings 1 pF each); the plates' capacitance to
+the substrate, about 1 % of each capacitor, was what the drawn blocks cost in S11 and in the
+mirror pole (docs/failures.md 38-43). The five blocks cover 56 % of the core's area; the
+rest is the channels (supplies, bias lines, the x trunk, s) and the room their outlines leave.
+
+![ledcds_core](docs/layout_ledcds_core.png)
 
 ![lna_cg_pair](docs/layout_lna_cg_pair.png) ![lna_boost](docs/layout_lna_boost.png)
 ![lna_aux](docs/layout_lna_aux.png) ![lna_mirror](docs/layout_lna_mirror.png)
+![lna_bias](docs/layout_lna_bias.png)
 
 ## Use
 
@@ -150,8 +177,11 @@ Two commands, from the project's root:
 
 `make plots` redraws the datasheet's curves (needs gnuplot). `make layout` runs each
 `layout/<block>.tcl` in Magic into `build/layout/<block>.gds` and adds the resistor layers that
-Magic leaves out of IHP's GDS (`scripts/gds_fixup.py`); `make layout-png` draws
-`docs/layout_<block>.png` from it. `.ci/run` installs what it needs and calls `make check`.
+Magic leaves out of IHP's GDS (`scripts/gds_fixup.py`), then `layout/ledcds_core.tcl`, which reads
+the five blocks' GDS and writes the core's (`build/layout/ledcds_core.gds`) and its LEF abstract
+(`build/layout/ledcds_core.lef`); `make layout-png` draws `docs/layout_<cell>.png` from each.
+`tclsh scripts/core_wires.tcl`, after `signoff extract` of the core and of each block, prints the
+wiring capacitance of each net between the blocks (docs/floorplan.md). `.ci/run` installs what it needs and calls `make check`.
 
 The project needs the sign-off command **`signoff`** (installed on the machine, `signoff help`),
 with ngspice 45 (XSPICE d_cosim with Icarus), Icarus Verilog 13, OpenVAF, Magic 8.3, KLayout's
@@ -169,16 +199,16 @@ signoff/ledcds_sch.toml` judges the DC figures of the devices inside the blocks 
 
 | path | what |
 |---|---|
-| `design/` | the five blocks as hand-written SPICE subcircuits (`lna_cg_pair`, `lna_boost`, `lna_aux`, `lna_mirror`, `lna_bias`), the top `ledcds.spice`, and `ledcds_passives.spice`: L1, La, Lo (one inductor subcircuit with its Q = 10 loss) and C_OUT with their values, which the top and every bench share |
+| `design/` | the five blocks as hand-written SPICE subcircuits (`lna_cg_pair`, `lna_boost`, `lna_aux`, `lna_mirror`, `lna_bias`), the top `ledcds.spice` (the five leaves, the passives, the wires between blocks as capacitors from the core's extraction), `ledcds_core.spice` (the drawn core's schematic, for its own configuration only), and `ledcds_passives.spice`: L1, La, Lo (one inductor subcircuit with its Q = 10 loss) and C_OUT with their values, which the top and every bench share |
 | `model/` | `ledcds.va`: the Verilog-A model of the five blocks between x, s and d6 (input admittance, the CG path through the mirror pole, the aux path, the admittance at s, Taylor coefficients, the equivalent noise of the paper's eq. 13); `scripts/model.tcl` fits and runs it (the `model` bench) |
 | `flow/` | the sequencer's stock OpenROAD flow: `config.mk`, `constraint.sdc` and hooks (`scripts/seq_flow.tcl` runs it, the `seq_flow` bench) |
 | `records/` | configurations outside `signoff/` for the records that CI does not run (wake-up against hold, the CDS record), the CDS record's comparison patches (`records/cds/`), the design points' patches (`records/points/`) and the records of the attempts behind the two rows accepted as out of reach (`records/out_of_reach/`) |
 | `runs/` | recorded results of the long make targets, each with the command that made it (`scripts/record.tcl`) |
 | `rtl/`, `tb/` | the wake-up sequencer, its d_cosim wrapper, its self-checking and reset benches |
-| `benches/` | ngspice decks: `sp`, `noise`, `iip3` (and `iip3_mm`, its two-level variant for the mismatch row, both on `iip3_body.inc`), `wake` (and `wake_hold`, both on `wake_body.inc`), `pd`; `benches/model/` the decks that the model bench fills (the model's macro, and the transistors' S21 at 5 GHz); `benches/blocks/` the block benches (among them `core_im.sp`, the two-tone run for the model's Taylor coefficients) and `headroom.sp` (operating points, schematic); `seq_drive.inc` the sequencer with its kit-cell drivers |
-| `layout/` | one Magic Tcl script a drawn block (`lna_cg_pair.tcl`, `lna_boost.tcl`, `lna_aux.tcl`, `lna_mirror.tcl`): the kit's device generators, wired by hand |
-| `scripts/` | Tcl: the NF, IIP3, wake-up, noise-cancellation and phase-margin extractors, the loop-gain bench, the crossings runner, plots; Python on KLayout's module: the GDS fix-up and the layout pictures |
+| `benches/` | ngspice decks: `sp`, `noise`, `iip3` (and `iip3_mm`, its two-level variant for the mismatch row, both on `iip3_body.inc`), `wake` (and `wake_hold`, both on `wake_body.inc`), `pd`; `benches/model/` the decks that the model bench fills (the model's macro, and the transistors' S21 at 5 GHz); `benches/blocks/` the block benches (among them `core_im.sp`, the two-tone run for the model's Taylor coefficients) and `headroom.sp` (operating points, schematic); `seq_drive.inc` the sequencer with its kit-cell drivers; `benches/core/s21.sp` the core's own deck (the extracted core in the shared passives) |
+| `layout/` | one Magic Tcl script a drawn block (`lna_cg_pair.tcl`, `lna_boost.tcl`, `lna_aux.tcl`, `lna_mirror.tcl`, `lna_bias.tcl`): the kit's device generators, wired by hand; `ledcds_core.tcl`: the core, the five blocks placed from their GDS and the wires between them drawn by hand, with its LEF abstract |
+| `scripts/` | Tcl: the NF, IIP3, wake-up, noise-cancellation and phase-margin extractors, the loop-gain bench, the crossings runner, plots, the core's wiring capacitance by net (`core_wires.tcl`), the layout scripts' shared procedures (`layout_util.tcl`); Python on KLayout's module: the GDS fix-up and the layout pictures |
 | `tests/` | tcltest files; `tests/cases/` own inputs; `tests/faults/` planted-bug patches |
-| `signoff/` | `ledcds.toml` (benches, cells and their layouts, own rows, faults), the locked limits, `ledcds_sch.toml` (operating-point rows on the schematic), `lna_cg_pair.toml`, `lna_boost.toml`, `lna_aux.toml`, `lna_mirror.toml` (each drawn block alone: DRC, LVS, extraction, its row; the mirror's with a layout fault), `corners.toml` and `corners_more.toml`, `pending` |
+| `signoff/` | `ledcds.toml` (benches, cells and their layouts, own rows, faults), the locked limits, `ledcds_sch.toml` (operating-point rows on the schematic), `lna_cg_pair.toml`, `lna_boost.toml`, `lna_aux.toml`, `lna_mirror.toml`, `lna_bias.toml` (each drawn block alone: DRC, LVS, extraction, its row; the mirror's with a layout fault), `ledcds_core.toml` (the core as one layout: DRC, LVS, the LEF, S21 at 5 GHz through `benches/core/s21.sp`), `corners.toml` and `corners_more.toml`, `pending` |
 | `crossings/` | configurations with the range crossings' corners, outside `signoff/` so that CI does not run them (`make crossings`) |
-| `docs/` | datasheet, review table, design failures, crossings record, floorplan estimate, plots, layout pictures and the noise breakdown |
+| `docs/` | datasheet, review table, design failures, crossings record, the core's floorplan and wiring capacitance, plots, layout pictures and the noise breakdown |

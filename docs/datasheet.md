@@ -5,18 +5,26 @@ for an ultra-wideband ranging receiver, linearised by complementary derivative s
 (CDS), with a wake-up sequencer, a Verilog-A model and a drawn core. Every figure on this page
 names the run that made it and says where it comes from:
 
-- **extracted**: the whole macro with the four drawn gain stages (`lna_cg_pair`, `lna_boost`,
-  `lna_aux`, `lna_mirror`) as their extracted netlists (C only), `lna_bias`, the inductors,
-  C_OUT and the wires between blocks on their schematics ("four blocks extracted");
+- **extracted**: the whole macro with all five drawn blocks (`lna_cg_pair`, `lna_boost`,
+  `lna_aux`, `lna_mirror`, `lna_bias`) as their extracted netlists (C only) and the kit's driver
+  cells from their extracted layouts, the wires between blocks as capacitors sized from the drawn
+  core's extraction (docs/floorplan.md), the inductors and C_OUT on their schematics (the kit has
+  no inductor model); signoff's table calls such a run extracted. Records made before lna_bias
+  and the core were drawn say "four blocks extracted": the four gain stages extracted, lna_bias
+  and the wires between blocks on their schematic and estimates;
+- **core**: the drawn core `ledcds_core` as one flat extraction with its own wires, in the shared
+  passives (`signoff/ledcds_core.toml`);
 - **schematic**: every block on its hand-written schematic (`design/`);
 - **model**: the Verilog-A model `model/ledcds.va`, fitted at that corner from block runs on the
   extracted blocks.
 
-The performance tables come from one run of CI (`.ci/run`, i.e. `make check`) in a clean clone
-with an empty HOME at commit e9607c2 on 2026-12-24 (648 s of wall time, 4233 s of CPU on 8
-cores); the records outside CI (`make wake-hold`, `make iip3-sweep`, `make blocker`, `make
-cds-record`, `make crossings`, `make design-points`, `make path-budget`, `make flow`) name their
-own runs.
+The performance tables, the pins, the areas and the layout pictures come from one run of CI
+(`.ci/run`, i.e. `make check`) in a clean clone with an empty HOME at commit 9855275 on
+2026-12-24 (1277 s of wall time, 8553 s of CPU on 8 cores). The records outside CI (`make
+wake-hold`, `make iip3-sweep`, `make blocker`, `make cds-record`, `make crossings`, `make
+design-points`, `make path-budget`, `make flow`) name their own runs; all of them but the flow's
+were made on the design of e9607c2 (four blocks extracted) and were not re-run on the drawn
+lna_bias and the core's wires.
 
 ## Function
 
@@ -25,8 +33,9 @@ own runs.
   Application*, Patel and Koringa, section 3): the common-gate pair (M1n, M1p) matches the input,
   the auxiliary common-source M2 senses the input voltage, and the mirror (1 : 3) adds the
   common-gate current to M2's at the output node s, where the common-gate pair's channel noise
-  cancels (12.3, 7.9 and 4.2 dB at 3.1, 5 and 7 GHz, ss_hot, extracted, the noise bench's
-  `cg_cancel_*_db`, CI run at e9607c2). The auxiliary path carries 74-80 % of the current into s
+  cancels (10.9, 6.6 and 3.4 dB at 3.1, 5 and 7 GHz, ss_hot, extracted, the noise bench's
+  `cg_cancel_*_db`, CI run at 9855275; 12.3, 7.9 and 4.2 dB at e9607c2, before lna_bias and the
+  core's wires were drawn). The auxiliary path carries 74-80 % of the current into s
   at every corner from 3.1 to 7 GHz ([runs/path_budget.md](../runs/path_budget.md), from the model
   bench's block fits of the clean-clone CI run at a3c01b0, the same design).
 - Complementary derivative superposition: M1n at moderate inversion, M1p nearer weak inversion
@@ -72,6 +81,30 @@ own runs.
 L1 (1 nH), La (8 nH) and Lo (2 nH) are lumped inductors outside the core, each with series
 resistance for Q = 10 at 5 GHz (`design/ledcds_passives.spice`).
 
+### The core's pins
+
+The drawn core `ledcds_core` (225.22 x 196.96 um, origin at its lower-left corner) as its LEF
+abstract gives them (`build/layout/ledcds_core.lef`, written by Magic from
+`layout/ledcds_core.tcl` in `make layout`; checked against the layout by `signoff run
+signoff/ledcds_core.toml`). Between the core and the macro's pins lie L1 (rfin to x), La (d6 to
+s), Lo (s to C_OUT) and C_OUT (to rfout), outside the core.
+
+| pin | edge | layer | rectangle (um) | direction, use | joins |
+|---|---|---|---|---|---|
+| x | top | TopMetal1 | 101.23, 195.96 to 103.23, 196.96 | input, analog | L1, whose other end is rfin |
+| s | bottom | TopMetal1 | 136.46, 0 to 140.46, 1.00 | inout, analog | La and Lo (carries M6's ~10 mA) |
+| d6 | bottom | TopMetal1 | 27.78, 0 to 34.78, 1.00 | inout, analog | La (carries M6's ~10 mA) |
+| iref | bottom | Metal2 | 157.095, 0 to 157.595, 0.50 | input, analog | the 50 uA reference |
+| en | left | Metal3 | 0, 48.48 to 1.00, 49.08 | input, signal | the sequencer's bias_en |
+| clamp | bottom | Metal2 | 214.84, 0 to 215.34, 0.50 | input, signal | the sequencer's clamp |
+| rfout | bottom | Metal2 | 222.29, 0 to 222.89, 0.50 | inout, analog | C_OUT's far end: the macro's output |
+| vdd | left | Metal5 | 0, 1.00 to 1.00, 12.50 | inout, power | supply, ~13.5 mA |
+| vss | right | Metal5 | 224.22, 1.00 to 225.22, 12.50 | inout, ground | ground |
+
+The supply pins and buses are sized by the kit's DC current density (tech LEF: 2 mA/um on
+Metal2 to Metal5): 11.5 um of Metal5 at each supply pin, 5 to 6 um where lna_aux's ~10 mA runs
+(docs/floorplan.md). Everything else in the abstract is obstruction.
+
 ## Operating range
 
 Supply 1.14 to 1.26 V, temperature -40 to 85 C, no trim. Corners of the sign-off: tt (1.2 V,
@@ -81,98 +114,105 @@ Supply 1.14 to 1.26 V, temperature -40 to 85 C, no trim. Corners of the sign-off
 ## Performance
 
 Copied from the tables that `signoff run` wrote in `.ci/run` (`make check`) in a clean clone at
-commit e9607c2 (2026-12-24): rows of `signoff/ledcds.toml` with the four drawn blocks extracted
-(lna_bias, the inductors and C_OUT on their schematics), the model rows on the Verilog-A model
-fitted at each corner from the extracted blocks, the sequencer rows on its RTL and its routed
-layout; rows of `signoff/ledcds_sch.toml` (operating points) on the schematic; five corners unless
-a row names fewer, mismatch rows at tt with 30 fixed seeds. Everything that failed is on
-`signoff/pending`; `mirror_pole` and `input_sizing` are recorded there as out of reach.
+commit 9855275 (2026-12-24): rows of `signoff/ledcds.toml` with all five drawn blocks extracted
+(the wires between blocks from the core's extraction, the inductors and C_OUT on their
+schematics), the model rows on the Verilog-A model fitted at each corner from the extracted
+blocks, the sequencer rows on its RTL and its routed layout; rows of `signoff/ledcds_sch.toml`
+(operating points) on the schematic; five corners unless a row names fewer, mismatch rows at tt
+with 30 fixed seeds. Everything that failed is on `signoff/pending`; `mirror_pole` and
+`input_sizing` are recorded there as out of reach. The core's own row (S21 at 5 GHz of its flat
+extraction, at least 10 dB) reads 11.54 dB at ss_hot, 13.32 dB at its best corner.
 
 Beyond the rows, the margin targets of the drawn core on the same run: IIP3 at least -5 dBm at
-every corner (met: -4.88 dBm at ss_cold), NF at most 5.0 dB (met at the corners: 4.84 dB at
-ss_hot; 5.02 dB at the crossing of ss devices, bcs passives, 85 C, 1.14 V), power at
-most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.91 dB at ss_hot), S11 at most
--8.5 dB (missed: -7.54 dB at ff_cold); the S21 and S11 targets stay missed after three recorded
-attempts each (docs/failures.md 50, 51; runs/design_points.md).
+every corner (met: -4.73 dBm at ss_cold), NF at most 5.0 dB (met at the corners: 4.89 dB at
+ss_hot; 5.02 dB at the crossing of ss devices, bcs passives, 85 C, 1.14 V at e9607c2, not re-run),
+power at most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.62 dB at ss_hot, against
+10.91 dB at e9607c2 before lna_bias and the core's wires were drawn), S11 at most -8.5 dB (missed:
+-7.55 dB at ff_cold); the S21 and S11 targets stay missed after three recorded attempts each
+(docs/failures.md 50, 51; runs/design_points.md).
 
 | row | limit | worst (corner) | range over the corners | status |
 |---|---|---|---|---|
-| S21, least from 3.1 to 7 GHz, extracted | at least 10 dB | 10.9 (ss_hot) | 10.9 to 12.7 | met, four blocks extracted |
-| noise figure (source at 290 K), greatest from 3.1 to 7 GHz, from .noise, extracted | at most 5.5 dB | 4.84 (ss_hot) | 3.46 to 4.84 | met, four blocks extracted |
-| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.28 (tt sample 6) | 4.09 to 4.28 | met, four blocks extracted |
-| S11, greatest from 3.1 to 7 GHz, extracted | at most -7 dB | -7.54 (ff_cold) | -7.73 to -7.54 | met, four blocks extracted |
-| IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -4.88 (ss_cold) | -4.88 to -4.01 | met, four blocks extracted |
-| supply power, enabled and settled, twice the 9 mW budget | at most 18 mW | 16.1 (tt) | 16.1 | met, four blocks extracted |
-| from the enable edge until the 5 GHz output is within 1 dB of its settled amplitude | at most 300 ns | 233 (ss_cold) | 219 to 233 | met, four blocks extracted |
-| supply current in power-down, bench reference off | at most 2 uA | 0.808 (ff_hot) | 0.808 | met, four blocks extracted |
-| Rollett K, least from 0.1 to 20 GHz | at least 1 | 3.03 (ss_cold) | 3.03 to 3.18 | met, four blocks extracted |
-| mu stability factor, least from 0.1 to 20 GHz | at least 1 | 1.04 (ss_hot) | 1.04 to 1.05 | met, four blocks extracted |
-| least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 52.1 (ff_cold) | 52.1 to 62.2 | met, four blocks extracted |
-| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 12.7 (tt) | 12.7 | met, four blocks extracted |
-| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.7 (ss_hot) | 11.7 to 13.5 | met, four blocks extracted |
-| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.411 (ss_hot) | 0.321 to 0.411 | met, model fitted from the extracted blocks |
+| S21, least from 3.1 to 7 GHz, extracted | at least 10 dB | 10.6 (ss_hot) | 10.6 to 12.4 | met, extracted |
+| noise figure (source at 290 K), greatest from 3.1 to 7 GHz, from .noise, extracted | at most 5.5 dB | 4.89 (ss_hot) | 3.49 to 4.89 | met, extracted |
+| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.26 (tt sample 26) | 4.13 to 4.26 | met, extracted |
+| S11, greatest from 3.1 to 7 GHz, extracted | at most -7 dB | -7.55 (ff_cold) | -7.73 to -7.55 | met, extracted |
+| IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -4.73 (ss_cold) | -4.73 to -3.81 | met, extracted |
+| supply power, enabled and settled, twice the 9 mW budget | at most 18 mW | 16.1 (tt) | 16.1 | met, extracted |
+| from the enable edge until the 5 GHz output is within 1 dB of its settled amplitude | at most 300 ns | 233 (ss_cold) | 219 to 233 | met, extracted |
+| supply current in power-down, bench reference off | at most 2 uA | 0.769 (ff_hot) | 0.769 | met, extracted |
+| Rollett K, least from 0.1 to 20 GHz | at least 1 | 3.16 (ss_cold) | 3.16 to 3.29 | met, extracted |
+| mu stability factor, least from 0.1 to 20 GHz | at least 1 | 1.04 (ss_hot) | 1.04 to 1.05 | met, extracted |
+| least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 52.1 (ff_cold) | 52.1 to 62.2 | met, extracted |
+| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 12.6 (tt) | 12.6 | met, extracted |
+| whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.6 (ss_hot) | 11.6 to 13.4 | met, extracted |
+| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.554 (ss_hot) | 0.453 to 0.554 | met, model fitted from the extracted blocks |
 | self-checking sequencer bench: failed checks | at most 0 | 0 (tt) | 0 | met |
 | Icarus reset test: output bits unknown after reset | at most 0 | 0 (tt) | 0 | met |
 | worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | 1.03 (tt) | 1.03 | met |
 | worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.0737 (tt) | 0.0737 | met |
 | routing violations of the sequencer after the stock flow | at most 0 | 0 (tt) | 0 | met |
-| iip3_stretch | at least 0 dBm | -4.88 (ss_cold) | -4.88 to -4.01 | missed, four blocks extracted (stretch) |
-| s11_stretch | at most -10 dB | -7.54 (ff_cold) | -7.73 to -7.54 | missed, four blocks extracted (stretch) |
-| supply current in power-down, bench reference on | at most 2 uA | 0.866 (ff_hot) | 0.866 | met, four blocks extracted |
-| mirror pole with the CG pair at q: 13.8 GHz keeps the CG path within 1 dB at 7 GHz (design review R4) | at least 13.8 GHz | 4.99 (ss_hot) | 4.99 to 6.48 | missed, four blocks extracted |
-| en to bias_en, at most 3 periods of the 50 MHz clock | at most 60 ns | 59.3 (ss_hot) | 59.2 to 59.3 | met, four blocks extracted |
-| en falling to clamp high: asynchronous, no clock in the path | at most 5 ns | 0.237 (ss_hot) | 0.163 to 0.237 | met, four blocks extracted |
-| greatest bias_en during a 1.5-period en pulse, which must not wake the macro | at most 0.06 V | 4.53e-06 (ff_hot) | 1.44e-09 to 4.53e-06 | met, four blocks extracted |
-| S21 of the Verilog-A model at 5 GHz, fitted from the block runs of the corner | at least 10 dB | 12.1 (ss_hot) | 12.1 to 13.9 | met, model fitted from the extracted blocks |
-| IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -3.44 (ff_hot) | -3.44 to -2.31 | met, model fitted from the extracted blocks |
-| the 5 GHz output within 1 dB of its settled amplitude, less the time ready rises (both from the enable edge), at the default hold | at most 0 ns | -26.7 (ss_cold) | -39.8 to -26.7 | met, four blocks extracted |
-| S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.7 (ff_hot vdd=1.14) | 10.7 | met, four blocks extracted |
-| IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -4.88 (tt sample 15) | -4.88 to -4.06 | met, four blocks extracted |
-| S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.5 (tt sample 30) | 11.5 to 12.2 | met, four blocks extracted |
-| spread of the mirror's current ratio (sigma/mean) across the fixed-seed mismatch run, the plan's 2 % | at most 0.02 | 0.0172 (tt, sigma/mean of 30 samples) | 0.0172 | met, four blocks extracted |
-| M1n Vds - Vdsat (design review R1: the DC-separate CG pair keeps both devices saturated) | at least 0 mV | 14.3 (ss_hot) | 14.3 to 200 | met, schematic |
-| M1p Vds - Vdsat (design review R1) | at least 0 mV | 42.1 (ss_hot) | 42.1 to 254 | met, schematic |
+| iip3_stretch | at least 0 dBm | -4.73 (ss_cold) | -4.73 to -3.81 | missed, extracted (stretch) |
+| s11_stretch | at most -10 dB | -7.55 (ff_cold) | -7.73 to -7.55 | missed, extracted (stretch) |
+| supply current in power-down, bench reference on | at most 2 uA | 0.817 (ff_hot) | 0.817 | met, extracted |
+| mirror pole with the CG pair at q: 13.8 GHz keeps the CG path within 1 dB at 7 GHz (design review R4) | at least 13.8 GHz | 4.82 (ss_hot) | 4.82 to 6.25 | missed, extracted |
+| en to bias_en, at most 3 periods of the 50 MHz clock | at most 60 ns | 59.3 (ss_hot) | 59.2 to 59.3 | met, extracted |
+| en falling to clamp high: asynchronous, no clock in the path | at most 5 ns | 0.25 (ss_hot) | 0.144 to 0.25 | met, extracted |
+| greatest bias_en during a 1.5-period en pulse, which must not wake the macro | at most 0.06 V | 4.53e-06 (ff_hot) | 1.34e-09 to 4.53e-06 | met, extracted |
+| S21 of the Verilog-A model at 5 GHz, fitted from the block runs of the corner | at least 10 dB | 12.2 (ss_hot) | 12.2 to 13.9 | met, model fitted from the extracted blocks |
+| IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -3.44 (ff_hot) | -3.44 to -2.35 | met, model fitted from the extracted blocks |
+| the 5 GHz output within 1 dB of its settled amplitude, less the time ready rises (both from the enable edge), at the default hold | at most 0 ns | -25.9 (ss_cold) | -39.8 to -25.9 | met, extracted |
+| S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.4 (ff_hot vdd=1.14) | 10.4 | met, extracted |
+| IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -4.82 (tt sample 13) | -4.82 to -3.73 | met, extracted |
+| S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.3 (tt sample 4) | 11.3 to 11.9 | met, extracted |
+| spread of the mirror's current ratio (sigma/mean) across the fixed-seed mismatch run, the plan's 2 % | at most 0.02 | 0.0163 (tt, sigma/mean of 30 samples) | 0.0163 | met, extracted |
+| M1n Vds - Vdsat (design review R1: the DC-separate CG pair keeps both devices saturated) | at least 0 mV | 16.1 (ss_hot) | 16.1 to 203 | met, schematic |
+| M1p Vds - Vdsat (design review R1) | at least 0 mV | 43 (ss_hot) | 43 to 255 | met, schematic |
 | M3n Vds - Vdsat | at least 0 mV | 329 (ff_hot) | 329 to 510 | met, schematic |
-| M3p Vds - Vdsat | at least 0 mV | 249 (ss_hot) | 249 to 435 | met, schematic |
-| M2 Vds - Vdsat | at least 0 mV | 29.8 (ss_hot) | 29.8 to 98.6 | met, schematic |
-| M2c Vds - Vdsat | at least 0 mV | 92.6 (ff_hot) | 92.6 to 169 | met, schematic |
-| M6 Vsd - Vdsat (the stack M6, La, M2c, M2 at 1.14 V) | at least 0 mV | 43.6 (ff_hot) | 43.6 to 83.3 | met, schematic |
+| M3p Vds - Vdsat | at least 0 mV | 250 (ss_hot) | 250 to 435 | met, schematic |
+| M2 Vds - Vdsat | at least 0 mV | 29.9 (ss_hot) | 29.9 to 98.8 | met, schematic |
+| M2c Vds - Vdsat | at least 0 mV | 92.8 (ff_hot) | 92.8 to 170 | met, schematic |
+| M6 Vsd - Vdsat (the stack M6, La, M2c, M2 at 1.14 V) | at least 0 mV | 44.3 (ff_hot) | 44.3 to 84.4 | met, schematic |
 | M4 Vds - Vdsat | at least 0 mV | 379 (ff_hot) | 379 to 556 | met, schematic |
 | M8a Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 210 (ss_hot) | 210 to 331 | met, schematic |
-| M8b Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 14 (ss_hot) | 14 to 188 | met, schematic |
-| lna_bias Mp1 Vsd - Vdsat (vb1n output, design review R15) | at least 0 mV | 17.1 (ss_hot) | 17.1 to 257 | met, schematic |
-| lna_bias Mn2 Vds - Vdsat (vb1p output, design review R15) | at least 0 mV | 91.4 (ss_hot) | 91.4 to 386 | met, schematic |
-| lna_bias Mn3 Vds - Vdsat (vb3p output, design review R15) | at least 0 mV | 181 (ss_hot) | 181 to 468 | met, schematic |
-| lna_bias Mp2 Vsd - Vdsat (vb2 output, design review R15) | at least 0 mV | 264 (ss_hot) | 264 to 488 | met, schematic |
-| lna_bias Mp4 Vsd - Vdsat (the extra bias current into q, design review R15) | at least 0 mV | 51.8 (ss_hot) | 51.8 to 279 | met, schematic |
-| lna_bias Mp6c Vsd - Vdsat (the constant 25 uA of the cascode bias vb2c, design review R15) | at least 0 mV | 15.6 (ss_hot) | 15.6 to 159 | met, schematic |
+| M8b Vds - Vdsat (M6 gate loop pair, design review R15) | at least 0 mV | 14.4 (ss_hot) | 14.4 to 188 | met, schematic |
+| lna_bias Mp1 Vsd - Vdsat (vb1n output, design review R15) | at least 0 mV | 18.1 (ss_hot) | 18.1 to 257 | met, schematic |
+| lna_bias Mn2 Vds - Vdsat (vb1p output, design review R15) | at least 0 mV | 91.9 (ss_hot) | 91.9 to 386 | met, schematic |
+| lna_bias Mn3 Vds - Vdsat (vb3p output, design review R15) | at least 0 mV | 182 (ss_hot) | 182 to 467 | met, schematic |
+| lna_bias Mp2 Vsd - Vdsat (vb2 output, design review R15) | at least 0 mV | 265 (ss_hot) | 265 to 488 | met, schematic |
+| lna_bias Mp4 Vsd - Vdsat (the extra bias current into q, design review R15) | at least 0 mV | 52.5 (ss_hot) | 52.5 to 280 | met, schematic |
+| lna_bias Mp6c Vsd - Vdsat (the constant 25 uA of the cascode bias vb2c, design review R15) | at least 0 mV | 16.2 (ss_hot) | 16.2 to 160 | met, schematic |
 | 1/(gm1(1+A)): gm1 of M1n plus M1p from the operating point, A = \|v(r)/v(x)\| at 5 GHz as blk_cg_pair measures it | at least 45, at most 55 ohm | 103 (tt) | 103 | missed, schematic |
 
 ## The model against the transistors
 
-The `model` bench at each corner (CI run at commit e9607c2): the model is fitted from the block
+The `model` bench at each corner (CI run at commit 9855275): the model is fitted from the block
 benches run on the extracted blocks of that corner (scripts/model.tcl; parameters printed as
 `p_*` in each run's command.log), and the transistors' S21 at 5 GHz is simulated in the same run.
 The transistors' IIP3 and NF are the `iip3` and `noise` benches of the same CI run.
 
 | corner | S21 at 5 GHz, transistors (extracted) | S21 at 5 GHz, model | error | IIP3, transistors (extracted) | IIP3, model | NF at 5 GHz, transistors (extracted) | NF at 5 GHz, model | S11 at 5 GHz, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12.77 dB | 13.12 dB | 0.35 dB | -4.51 dBm | -3.00 dBm | 3.69 dB | 3.70 dB | -11.44 dB |
-| ss_hot | 11.74 dB | 12.15 dB | 0.41 dB | -4.16 dBm | -3.04 dBm | 4.31 dB | 4.33 dB | -10.19 dB |
-| ss_cold | 13.12 dB | 13.51 dB | 0.39 dB | -4.88 dBm | -2.31 dBm | 3.03 dB | 3.05 dB | -11.36 dB |
-| ff_hot | 12.26 dB | 12.59 dB | 0.33 dB | -4.01 dBm | -3.44 dBm | 4.30 dB | 4.27 dB | -11.36 dB |
-| ff_cold | 13.53 dB | 13.85 dB | 0.32 dB | -4.72 dBm | -2.91 dBm | 3.07 dB | 3.03 dB | -12.26 dB |
+| tt | 12.64 dB | 13.13 dB | 0.49 dB | -4.36 dBm | -3.03 dBm | 3.71 dB | 3.71 dB | -11.26 dB |
+| ss_hot | 11.61 dB | 12.17 dB | 0.55 dB | -4.02 dBm | -3.04 dBm | 4.34 dB | 4.34 dB | -10.06 dB |
+| ss_cold | 12.99 dB | 13.53 dB | 0.53 dB | -4.73 dBm | -2.35 dBm | 3.05 dB | 3.06 dB | -11.19 dB |
+| ff_hot | 12.13 dB | 12.60 dB | 0.47 dB | -3.81 dBm | -3.44 dBm | 4.32 dB | 4.28 dB | -11.18 dB |
+| ff_cold | 13.41 dB | 13.86 dB | 0.45 dB | -4.56 dBm | -2.88 dBm | 3.09 dB | 3.04 dB | -12.05 dB |
 
-The agreement row (`model_s21`, at most 1 dB) holds by 0.32 to 0.41 dB. The model's IIP3 lies
-+0.6 to +2.6 dB above the transistors' (the model is the more optimistic; it leaves out the cross
-terms of v(x) and v(s), through which the bias of s and of the cascode now wins the transistors
-more than the model sees). Its NF at 5 GHz, from the paper's eq. 13 with gamma = 1 and the drawn
-values of Rsn, Rsp and Rb (neither read from a run), lies within 0.04 dB of the transistors'
-.noise figure; with gamma and the resistors assumed, that closeness is not evidence that each
-term is right. Its parameters at tt, for a user: gin=0.01254 cx=5.201e-13 n0=2.804 fq=1.454e+10
-gq0=0.007559 f1=1.195e+10 g20=0.0631 f2=2.405e+10 gs=0.002518 cs=3.399e-13 gd6=0.03501
-cd6=1.757e-12 a2x=-0.0005819 a3x=-0.1659 a2s=0.1197 a3s=-0.5365 b2s=-0.004344 b3s=0.006979
-gamma=1 gm2n=0.06216 gm4=0.003958 kshare=0.734 rsn=700 rsp=700 rb=2200.
+The agreement row (`model_s21`, at most 1 dB) holds by 0.45 to 0.55 dB (0.32 to 0.41 dB at
+e9607c2). The block benches that the model is fitted from wire the blocks as the top does but
+without the top's wire capacitors, which the core's extraction raised to 176 fF on thirteen nets
+(from 31 fF estimated on five): the transistors' S21 sees them, the fit does not. The
+model's IIP3 lies +0.4 to +2.4 dB above the transistors' (the model is the more optimistic; it
+leaves out the cross terms of v(x) and v(s), through which the bias of s and of the cascode wins
+the transistors more than the model sees). Its NF at 5 GHz, from the paper's eq. 13 with
+gamma = 1 and the drawn values of Rsn, Rsp and Rb (neither read from a run), lies within 0.05 dB
+of the transistors' .noise figure; with gamma and the resistors assumed, that closeness is not
+evidence that each term is right. Its parameters at tt, for a user: gin=0.01254 cx=5.205e-13
+n0=2.804 fq=1.453e+10 gq0=0.007522 f1=1.220e+10 g20=0.06301 f2=2.401e+10 gs=0.002520
+cs=3.391e-13 gd6=0.03489 cd6=1.757e-12 a2x=-0.0008034 a3x=-0.1647 a2s=0.1187 a3s=-0.5276
+b2s=-0.004325 b3s=0.006942 gamma=1 gm2n=0.06203 gm4=0.003952 kshare=0.734 rsn=700 rsp=700
+rb=2200.
 
 Design points tried on the model before any block was resized (docs/failures.md 49-53): each
 patch of `records/points/` fitted from its own block runs at ss_hot and ff_hot, beside the
@@ -258,7 +298,8 @@ en rises at 22 ns, bias_en follows within three clock periods, the clamp is rele
 default hold of 8 periods, ready rises two periods (40 ns) after the clamp's release, once the
 output has settled, and en falling at 350 ns clamps the output and cuts the biases at once.
 The row `wake_ready_settled` holds the output's settling to ready at every corner: the output is
-within 1 dB 39.8 ns before ready at tt and 26.7 ns before it at ss_cold (CI run at e9607c2).
+within 1 dB 39.8 ns before ready at tt and 25.9 ns before it at ss_cold (CI run at 9855275;
+26.7 ns at e9607c2).
 
 ![Enable and disable](wake_tt.png)
 
@@ -294,7 +335,7 @@ clock edge (`make wake-hold`, record [runs/wake_hold.md](../runs/wake_hold.md), 
   follows 40 ns later. At ss_cold the M6 gate loop is still slewing after the release at hold 7;
   the output settles 6.7 ns before ready there, the thinnest margin of the record.
 - The row `wake_ready_settled` judges the default hold at the five corners in CI: -39.8 to
-  -26.7 ns (CI run at e9607c2). At every hold the sequencer accepts, ready and the output both
+  -25.9 ns (CI run at 9855275, all five blocks extracted). At every hold the sequencer accepts, ready and the output both
   come within the 300 ns wake-up at every corner of this record.
 - The supply power in this record at ff, wcs, -40 C, 1.26 V: 18.4 mW (the power row, 18
   mW, is judged at tt: 16.1 mW).
@@ -303,9 +344,10 @@ clock edge (`make wake-hold`, record [runs/wake_hold.md](../runs/wake_hold.md), 
 
 | figure | value | where from |
 |---|---|---|
-| supply power, enabled and settled (330-350 ns of the wake run) | 16.1 mW at tt (limit 18 mW, target 16.5 mW) | wake bench, tt, extracted, CI run at e9607c2 |
-| supply current in power-down, bench reference off | 0.81 uA at ff_hot, 1.26 V, 85 C (limit 2 uA) | pd bench, extracted, same run |
-| supply current in power-down, bench reference on | 0.87 uA at ff_hot (own row, limit 2 uA) | pd bench, extracted, same run |
+| supply power, enabled and settled (330-350 ns of the wake run) | 16.1 mW at tt (limit 18 mW, target 16.5 mW) | wake bench, tt, extracted, CI run at 9855275 |
+| supply current in power-down, bench reference off | 0.77 uA at ff_hot, 1.26 V, 85 C (limit 2 uA) | pd bench, extracted, same run |
+| supply current in power-down, bench reference on | 0.82 uA at ff_hot (own row, limit 2 uA) | pd bench, extracted, same run |
+| lna_bias alone in power-down, bench reference on | 0.025 uA at ss_hot, 0.0024 to 0.025 uA at tt, ss_hot, ff_cold (own row of signoff/lna_bias.toml, limit 1 uA) | blk_bias bench on the extracted lna_bias, same run |
 
 Power and power-down currents are transient averages (never .op). The sequencer's own supply is
 not included (it is fed apart in the benches). What margin cost in power (docs/failures.md 49-53):
@@ -315,14 +357,15 @@ mirror's matching; M2 at 8.4 mA would have given 0.05 dB of S21 at ss_hot for 0.
 
 ## Mismatch
 
-Fixed seeds, 30 samples at tt, four blocks extracted (CI run at e9607c2):
+Fixed seeds, 30 samples at tt, all five blocks extracted (CI run at 9855275; lna_bias's mirror
+banks and replicas now take their mismatch finger by finger from its layout):
 
 | figure | limit | worst of 30 samples | range |
 |---|---|---|---|
-| NF, greatest 3.1-7 GHz | at most 5.5 dB | 4.28 dB | 4.09 to 4.28 dB |
-| IIP3 (two-level variant, -25 and -20 dBm) | at least -8 dBm | -4.88 dBm | -4.88 to -4.06 dBm |
-| S21, least 3.1-7 GHz | at least 10 dB | 11.5 dB | 11.5 to 12.2 dB |
-| mirror current ratio, sigma/mean | at most 2 % | 1.72 % | (one figure) |
+| NF, greatest 3.1-7 GHz | at most 5.5 dB | 4.26 dB | 4.13 to 4.26 dB |
+| IIP3 (two-level variant, -25 and -20 dBm) | at least -8 dBm | -4.82 dBm | -4.82 to -3.73 dBm |
+| S21, least 3.1-7 GHz | at least 10 dB | 11.3 dB | 11.3 to 11.9 dB |
+| mirror current ratio, sigma/mean | at most 2 % | 1.63 % | (one figure) |
 
 The mirror-ratio spread over 120 seeds is 1.63 % (`signoff sim signoff/ledcds.toml blk_mirror
 --corner tt --samples 120`, docs/failures.md 53); a 30-seed figure scatters by about a tenth of
@@ -333,7 +376,8 @@ itself as the draws fall.
 Each block bench, `sp`, `noise` and the operating points ran once at the crossings of the
 ranges (slow and cold; fast and hot at low supply; passives against transistors at both
 temperature ends; sf and fs), outside CI: [crossings.md](crossings.md) (`make crossings`, four
-blocks extracted, at commit e9607c2). Every row held there but the two open at the CI corners too
+blocks extracted, at commit e9607c2, before lna_bias and the core's wires were drawn; not re-run
+since). Every row held there but the two open at the CI corners too
 (the mirror pole and the sizing rule, both recorded as out of reach); the fast, hot, low-supply
 case is kept as the row `s21_lowv_hot`. The least S21 there is 10.43 dB (ss devices, bcs
 passives, 85 C, 1.14 V), the greatest NF 5.02 dB at the same crossing, the least headroom 12 mV
@@ -351,37 +395,54 @@ docs/flow.md (commit a45798a, the sequencer with its release phase): worst setup
 
 ## Layout and area
 
-The four gain stages are drawn (`layout/*.tcl`, Magic with the kit's generators) and each is signed
-alone by `signoff run signoff/lna_<block>.toml` at tt, ss_hot and ff_cold (zero DRC errors, LVS
-match, its row met; CI run at e9607c2, the same areas as when drawn):
+All five blocks are drawn (`layout/lna_*.tcl`, Magic with the kit's generators), each signed alone
+by `signoff run signoff/lna_<block>.toml` at tt, ss_hot and ff_cold, and the core that joins them
+(`layout/ledcds_core.tcl`) by `signoff run signoff/ledcds_core.toml` at the same corners: zero DRC
+errors, LVS match, the LEF abstract checked, each row met (CI run at 9855275).
 
-| block | area | size |
+| cell | area | size |
 |---|---|---|
 | lna_cg_pair | 4263 um2 | 55.0 x 77.5 um |
 | lna_boost | 3445 um2 | 75.1 x 45.9 um |
 | lna_aux | 10287 um2 | 119.2 x 86.2 um |
 | lna_mirror | 48 um2 | 7.7 x 6.1 um |
-| the four blocks | 18043 um2 | |
-| core, estimated (docs/floorplan.md, with lna_bias) | ~23000 um2 | ~140 x 165 um |
-| macro without inductors, estimated (core and C_OUT, 5 pF of MIM, ~60 x 60 um) | ~26600 um2 | |
+| lna_bias | 6648 um2 | 79.5 x 83.5 um |
+| the five blocks | 24691 um2 | |
+| core `ledcds_core` (drawn) | 44359 um2 | 225.2 x 197.0 um |
+| macro without inductors, estimated (the core and C_OUT, 5 pF of MIM, ~60 x 60 um, not drawn) | ~48000 um2 | |
 | sequencer, routed (docs/flow.md) | 1145 um2 of cells | 140 x 140 um die |
 
-The wires between blocks are estimated from that floorplan (docs/floorplan.md); no top cell is
-drawn.
+The core: lna_aux at the lower left, lna_bias to its right, lna_boost and lna_cg_pair (flipped, x
+low) above, the mirror at the CG pair's q; the wires between them drawn by hand, straight runs on
+the metals that current and capacitance ask for (docs/floorplan.md, with each net's wiring
+capacitance from the extraction: 176 fF on thirteen nets, s 28.5 fF, x 11.4 fF, q 7.9 fF). The
+input pin x is on the top edge, s, d6, rfout, iref and clamp on the bottom edge, en and vdd on the
+left, vss on the right ("The core's pins" above).
+
+![ledcds_core](layout_ledcds_core.png)
 
 ![lna_cg_pair](layout_lna_cg_pair.png) ![lna_boost](layout_lna_boost.png)
-![lna_aux](layout_lna_aux.png) ![lna_mirror](layout_lna_mirror.png)
+![lna_aux](layout_lna_aux.png) ![lna_mirror](layout_lna_mirror.png) ![lna_bias](layout_lna_bias.png)
 
 ## What is not covered
 
-- No top cell is drawn: the core's floorplan and the wires between blocks are estimates
-  (docs/floorplan.md); lna_bias, C_OUT and the inductors are schematic only. Extraction is C
-  only (no resistance, no inductance of the wiring).
+- The core is drawn, the macro's top is not: C_OUT and the inductors L1, La and Lo are
+  schematic only (lumped, Q = 10 at 5 GHz), and so are the runs from the core's pins to them
+  (~20 um each, counted as capacitance in design/ledcds.spice). The rows of
+  `signoff/ledcds.toml` simulate the five blocks extracted one by one, with the wires between them
+  as grounded capacitors from the core's extraction (their coupling to each other, all between
+  DC bias lines, is counted to ground); only the core's own row (S21 at 5 GHz) runs on the flat
+  extraction with the wires in place. Extraction is C only (no resistance, no inductance of the
+  wiring); no electromigration check runs (the supplies are sized by the tech LEF's DC current
+  density by hand, docs/floorplan.md), nor an antenna check.
+- The records outside CI (crossings, CDS record, design points, wake-up against hold, IIP3
+  against frequency, blocker, path budget) were made on the design of e9607c2, before lna_bias
+  and the core's wires were drawn, and were not re-run on them.
 - Two own rows stay unmet and are recorded as out of reach, each with three attempts
-  (`records/out_of_reach/`): the mirror pole (5.0-6.5 GHz against 13.8 GHz) and the sizing rule
+  (`records/out_of_reach/`): the mirror pole (4.8-6.3 GHz against 13.8 GHz) and the sizing rule
   1/(gm1(1+A)) = 50 ohm (103 ohm) (`signoff/pending`); the stretch rows (IIP3 0 dBm, S11 -10 dB),
-  which gate nothing, are missed. Of the margin targets, S21 11 dB (10.91 dB at ss_hot) and S11
-  -8.5 dB (-7.54 dB) are missed after three recorded attempts each (docs/failures.md 50, 51).
+  which gate nothing, are missed. Of the margin targets, S21 11 dB (10.62 dB at ss_hot) and S11
+  -8.5 dB (-7.55 dB) are missed after three recorded attempts each (docs/failures.md 50, 51).
 - The boost pair's noise adds at the output rather than cancelling (3-7 % of the output noise at
   tt; `signoff/pending`).
 - The model: its distortion is a cubic polynomial of the weak-distortion range with no cross

@@ -8,7 +8,7 @@ the LEF abstract written by Magic (`build/layout/ledcds_core.lef`). Its schemati
 `benches/core/s21.sp`). L1, La, Lo and C_OUT stay off the core. `design/ledcds.spice` stays on
 the five leaves, with its wire capacitors sized from the table below.
 
-Placement (um, the core's lower left at 0,0; the core is 225.2 x 197.0 um, 44,340 um2 as signoff measures it):
+Placement (um, the core's lower left at 0,0; the core is 225.2 x 197.0 um, 44,359 um2 as signoff measures it (clean-clone CI at 9855275)):
 
 ```
  y
@@ -47,7 +47,7 @@ Placement (um, the core's lower left at 0,0; the core is 225.2 x 197.0 um, 44,34
   its BC bus (11.5 um of Metal5).
 
 Refinements against the estimate: the estimate put lna_aux under the upper row with nothing
-beside it; lna_bias (now placed by its contract at the right of lna_aux) moves q's far end, and
+beside it; lna_bias (now placed at the right of lna_aux, in the room the floorplan allots it) moves q's far end, and
 the supply buses and the bias lines need the channels BC, LC and H, which the estimate did not
 count.
 
