@@ -44,7 +44,11 @@ an empty HOME at commit 9855275 (2026-12-24, 8 cores, the machine otherwise idle
 its longest ngspice run was the wake bench at ss_hot, 521 s (the bench's own elapsed time, eight
 runs sharing the cores). Drawing lna_bias doubled the long transient runs against the run at
 e9607c2 (4233 s of CPU, 648 s wall, the longest run 240 s): the extracted lna_bias adds 116
-devices, one a finger, to the 241 of the four gain stages (docs/review.md, R30). Rows of
+devices, one a finger, to the 241 of the four gain stages (docs/review.md, R30). A second
+clean-clone run at dfd9ebe, which changed only docs, comments and pending reasons after 9855275,
+gave the same tables and verdicts in 1343 s of wall time and 9239 s of CPU (the longest run again
+the wake bench, 526 s): the CPU figure moves by about 8 % between runs on this machine, so the
+margin to the 10,000 s is about 8 to 15 %. Rows of
 `signoff/ledcds.toml` simulate all five blocks from their extracted layouts and the kit's driver
 cells from theirs, with the wires between blocks as capacitors from the core's extraction and the
 inductors and C_OUT on their schematics: signoff's table calls them extracted ("met" with no
