@@ -23,14 +23,11 @@ namespace eval ::cw {
     variable nets {x r q s d6 vb1n vb1p vb3n vb3p vb2 vb2c vb6 en}
 }
 
+source [file join [file dirname [info script]] datafile.tcl]
+
+# The text of a file that must exist (::datafile::lines fails on a missing one).
 proc ::cw::slurp {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    return $text
+    return [join [::datafile::lines $path] \n]
 }
 
 # The lines of a SPICE text with `+` continuations joined, comments dropped, each as
