@@ -44,11 +44,15 @@ an empty HOME at commit 9855275 (2026-12-24, 8 cores, the machine otherwise idle
 its longest ngspice run was the wake bench at ss_hot, 521 s (the bench's own elapsed time, eight
 runs sharing the cores). Drawing lna_bias doubled the long transient runs against the run at
 e9607c2 (4233 s of CPU, 648 s wall, the longest run 240 s): the extracted lna_bias adds 116
-devices, one a finger, to the 241 of the four gain stages (docs/review.md, R30). A second
-clean-clone run at dfd9ebe, which changed only docs, comments and pending reasons after 9855275,
-gave the same tables and verdicts in 1343 s of wall time and 9239 s of CPU (the longest run again
-the wake bench, 526 s): the CPU figure moves by about 8 % between runs on this machine, so the
-margin to the 10,000 s is about 8 to 15 %. Rows of
+devices, one a finger, to the 241 of the four gain stages (docs/review.md, R30). Two more
+clean-clone runs, at dfd9ebe (docs, comments and pending reasons changed after 9855275) and at
+90a9111 (the wiring script's file reader shared), gave the same tables and verdicts in 1343 s and
+1472 s of wall time, 9239 s and 9896 s of CPU, the longest run the wake bench at 526 s and 587 s:
+every bench ran 10-15 % slower from run to run on this machine, and the margin to the 10,000 s
+and to 10 minutes a run is down to 1-2 %. Side by side on the same machine and day, the wake
+bench at tt took 447 s with lna_bias drawn against 364 s with it on its schematic (two runs at
+once), and 294 s alone in the configuration of e9607c2, whose CI had run it in 240 s: the
+machine's speed moves these figures as much as the design does. Rows of
 `signoff/ledcds.toml` simulate all five blocks from their extracted layouts and the kit's driver
 cells from theirs, with the wires between blocks as capacitors from the core's extraction and the
 inductors and C_OUT on their schematics: signoff's table calls them extracted ("met" with no
