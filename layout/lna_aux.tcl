@@ -52,10 +52,8 @@ units microns
 snap internal
 load $cell
 
-proc rect {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-}
+source scripts/layout_util.tcl   ;# paint_rect, tap_n, tap_p, layer_bbox
+interp alias {} rect {} paint_rect
 # A via stack from metal LO to metal HI on a square of half-width HW at (x, y).
 proc stack {x y lo hi {hw 0.3}} {
     box values [expr {$x-$hw}] [expr {$y-$hw}] [expr {$x+$hw}] [expr {$y+$hw}]
@@ -136,7 +134,6 @@ proc res {kind w l x y args} {
     set h [expr {$l/2.0 + 0.24}]           ;# head centre, both kinds
     return [list [expr {$y - $h}] [expr {$y + $h}]]
 }
-source scripts/layout_util.tcl   ;# tap_n, tap_p
 
 # ======== M6: PMOS bleed, one row of 100 fingers at (28, 10); even strips vdd, odd strips d6
 set m6 [mos pmos $m6_w $lmin $m6_nf 28.0 10.0 0 100]

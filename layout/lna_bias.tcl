@@ -72,10 +72,8 @@ units microns
 snap internal
 load $cell
 
-proc rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]
-    paint $layer
-}
+source scripts/layout_util.tcl   ;# paint_rect, tap_n, tap_p, layer_bbox
+interp alias {} rect {} paint_rect
 proc hwire {layer y x0 x1 {hw 0.2}} { rect $layer $x0 [expr {$y-$hw}] $x1 [expr {$y+$hw}] }
 proc vwire {layer x y0 y1 {hw 0.2}} { rect $layer [expr {$x-$hw}] $y0 [expr {$x+$hw}] $y1 }
 # Vias from metal LO to metal HI on a box of half-size hx, hy at (x, y); every metal of the
@@ -178,7 +176,6 @@ proc res {kind w l x y} {
     set h [expr {$l/2.0 + 0.24}]
     return [list [expr {$y - $h}] [expr {$y + $h}]]
 }
-source scripts/layout_util.tcl   ;# tap_n, tap_p
 
 # ======== NMOS bank: one row of 2/1 um half units, common centroid about the Mn4 pair in the
 # middle; each half unit's drain faces a diffusion break or its twin, sources shared.

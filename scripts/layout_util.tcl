@@ -22,3 +22,9 @@ proc tap_paint {cont implant x0 y0 x1 y1} {
     paint $implant
     paint metal1
 }
+
+# Paint LAYER over the rectangle with corners (x0, y0) and (x1, y1), um, in either order.
+proc paint_rect {layer x0 y0 x1 y1} {
+    box values [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]
+    paint $layer
+}
