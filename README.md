@@ -65,8 +65,8 @@ with its reason; `mirror_pole` and `input_sizing` are recorded as out of reach),
 the five drawn blocks and for the core (`ledcds_core`: DRC zero, LVS match, its LEF, S21 at 5 GHz
 11.5 dB at ss_hot to 13.3 dB on its flat extraction), and all four planted faults were caught. The
 model's agreement at every corner, the CDS record, the wake-up against hold and the blocker are in
-`docs/datasheet.md`; those records were made before lna_bias and the core were drawn, on the
-design of e9607c2, as each says.
+`docs/datasheet.md`; those records but the blocker's (re-made at e2077fc) were made before lna_bias
+and the core were drawn, on the design of e9607c2, as each says.
 
 Targets beyond the rows, on the same run (docs/review.md, R26): IIP3 at least -5 dBm met (-4.73
 dBm at ss_cold), NF at most 5.0 dB met at the corners (4.89 dB at ss_hot), power at most 16.5 mW

@@ -23,8 +23,8 @@ The performance tables, the pins, the areas and the layout pictures come from on
 2026-12-24 (1277 s of wall time, 8553 s of CPU on 8 cores). The records outside CI (`make
 wake-hold`, `make iip3-sweep`, `make blocker`, `make cds-record`, `make crossings`, `make
 design-points`, `make path-budget`, `make flow`) name their own runs; all of them but the flow's
-were made on the design of e9607c2 (four blocks extracted) and were not re-run on the drawn
-lna_bias and the core's wires.
+and the blocker's (re-made at e2077fc, all five blocks extracted) were made on the design of
+e9607c2 (four blocks extracted) and were not re-run on the drawn lna_bias and the core's wires.
 
 ## Function
 
@@ -248,18 +248,19 @@ model fitted at tt (`make blocker`, record [runs/blocker.md](../runs/blocker.md)
 
 | blocker at 5.5 GHz (dBm, available) | 4 GHz wanted: gain change | 4 GHz wanted: NF, estimate | 6.5 GHz wanted: gain change | 6.5 GHz wanted: NF, estimate |
 |---|---|---|---|---|
-| none | 0 (12.50 dB gain) | 3.51 dB | 0 (13.09 dB gain) | 4.13 dB |
-| -40 | 0.00 dB | 3.52 dB | 0.00 dB | 4.13 dB |
-| -30 | -0.03 dB | 3.53 dB | -0.05 dB | 4.16 dB |
-| -25 | -0.09 dB | 3.56 dB | -0.15 dB | 4.22 dB |
-| -20 | -0.27 dB | 3.67 dB | -0.44 dB | 4.41 dB |
-| -15 | -0.78 dB | 3.97 dB | -1.25 dB | 4.94 dB |
-| -10 | -1.98 dB | 4.72 dB | beyond the model's range | |
+| none | 0 (12.53 dB gain) | 3.52 dB | 0 (12.91 dB gain) | 4.15 dB |
+| -40 | 0.00 dB | 3.52 dB | 0.00 dB | 4.15 dB |
+| -30 | -0.03 dB | 3.54 dB | -0.05 dB | 4.17 dB |
+| -25 | -0.09 dB | 3.57 dB | -0.14 dB | 4.23 dB |
+| -20 | -0.27 dB | 3.68 dB | -0.43 dB | 4.42 dB |
+| -15 | -0.78 dB | 3.97 dB | -1.22 dB | 4.93 dB |
+| -10 | -1.98 dB | 4.73 dB | beyond the model's range | |
 | -5 | beyond the model's range | | beyond the model's range | |
 
-Record at commit e9607c2. About 1 dB of desensitisation at a -14 dBm blocker for the 4 GHz tone,
-at about -16 dBm for the 6.5 GHz tone (model, tt). The unblocked NF here is the model's (eq. 13); at 5 GHz the model's NF
-lies within 0.04 dB of the transistors' over the corners (table above).
+Record at commit e2077fc (a clean tree; the model fitted at tt from the block runs on all five
+drawn blocks extracted). About 1 dB of desensitisation at a -14 dBm blocker for the 4 GHz tone, at
+about -16 dBm for the 6.5 GHz tone (model, tt). The unblocked NF here is the model's (eq. 13); at
+5 GHz the model's NF lies within 0.05 dB of the transistors' over the corners (table above).
 
 The NF column is an estimate: ngspice has no periodic noise analysis, so the noise of the
 model's own sources is taken as unchanged by the blocker while the wanted tone's gain falls,
@@ -436,8 +437,9 @@ left, vss on the right ("The core's pins" above).
   wiring); no electromigration check runs (the supplies are sized by the tech LEF's DC current
   density by hand, docs/floorplan.md), nor an antenna check.
 - The records outside CI (crossings, CDS record, design points, wake-up against hold, IIP3
-  against frequency, blocker, path budget) were made on the design of e9607c2, before lna_bias
-  and the core's wires were drawn, and were not re-run on them.
+  against frequency, path budget) were made on the design of e9607c2, before lna_bias and the
+  core's wires were drawn, and were not re-run on them; the blocker record was re-made at
+  e2077fc.
 - Two own rows stay unmet and are recorded as out of reach, each with three attempts
   (`records/out_of_reach/`): the mirror pole (4.8-6.3 GHz against 13.8 GHz) and the sizing rule
   1/(gm1(1+A)) = 50 ohm (103 ohm) (`signoff/pending`); the stretch rows (IIP3 0 dBm, S11 -10 dB),
