@@ -44,15 +44,18 @@ an empty HOME at commit 9855275 (2026-12-24, 8 cores, the machine otherwise idle
 its longest ngspice run was the wake bench at ss_hot, 521 s (the bench's own elapsed time, eight
 runs sharing the cores). Drawing lna_bias doubled the long transient runs against the run at
 e9607c2 (4233 s of CPU, 648 s wall, the longest run 240 s): the extracted lna_bias adds 116
-devices, one a finger, to the 241 of the four gain stages (docs/review.md, R30). Two more
-clean-clone runs, at dfd9ebe (docs, comments and pending reasons changed after 9855275) and at
-90a9111 (the wiring script's file reader shared), gave the same tables and verdicts in 1343 s and
-1472 s of wall time, 9239 s and 9896 s of CPU, the longest run the wake bench at 526 s and 587 s:
-every bench ran 10-15 % slower from run to run on this machine, and the margin to the 10,000 s
-and to 10 minutes a run is down to 1-2 %. Side by side on the same machine and day, the wake
-bench at tt took 447 s with lna_bias drawn against 364 s with it on its schematic (two runs at
-once), and 294 s alone in the configuration of e9607c2, whose CI had run it in 240 s: the
-machine's speed moves these figures as much as the design does. Rows of
+devices, one a finger, to the 241 of the four gain stages (docs/review.md, R30). Three more
+clean-clone runs gave the same tables and verdicts: at dfd9ebe (docs, comments and pending reasons
+changed after 9855275) 1343 s of wall time and 9239 s of CPU, at 90a9111 (the wiring script's
+file reader shared) 1472 s and 9896 s, and at 159cbc0 (the two circuit faults on lna_bias's layout
+script only, the blocker record re-made) **1627 s and 11,211 s, over the 10,000 s and the 25
+minutes**, with the wake bench's longest run at 714 s, over 10 minutes (587 s, 526 s and 521 s in
+the earlier runs). Every bench ran 10-25 % slower from run to run on this machine through the day,
+and the design's cost leaves no margin for that: the CI budget is not met robustly. Side by side on
+the same machine and day, the wake bench at tt took 447 s with lna_bias drawn against 364 s with
+it on its schematic (two runs at once), and 294 s alone in the configuration of e9607c2, whose CI
+had run it in 240 s. The largest lever seen is the per-finger extraction (lna_aux alone simulates
+as 192 devices, lna_bias as 116). Rows of
 `signoff/ledcds.toml` simulate all five blocks from their extracted layouts and the kit's driver
 cells from theirs, with the wires between blocks as capacitors from the core's extraction and the
 inductors and C_OUT on their schematics: signoff's table calls them extracted ("met" with no
