@@ -10,7 +10,9 @@
 #   make cds-record  IIP3 with and without the CDS bias and the stage that limits it, at tt on the
 #                 extracted core, each case in a copy under $(CDS_WORK) (outside CI); docs/cds.md
 #   make layout   each drawn block, layout/<block>.tcl (Magic), into build/layout/<block>.gds, then
-#                 the core (layout/ledcds_core.tcl) from them, with its LEF abstract
+#                 the core (layout/ledcds_core.tcl) from them, with its LEF abstract; each block's
+#                 extraction with its fingers joined (build/merged/<block>.spice), which the whole
+#                 circuit's configuration simulates
 #   make layout-png   docs/layout_<block>.png from each block's GDS (KLayout's module)
 #   make iip3-sweep  IIP3 of the Verilog-A model against frequency (3.1-7 GHz; tt, ss_hot,
 #                 ff_cold), recorded in runs/iip3_sweep.md and .csv (outside CI)
@@ -36,6 +38,8 @@ ANALOG  := $(wildcard signoff/lna_*.toml)
 # the core assembled from the drawn blocks (layout/ledcds_core.tcl): DRC, LVS, LEF and one row
 CORECONF := signoff/ledcds_core.toml
 BLOCKS  := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+# the drawn leaf blocks (the core, ledcds_core, is made from them)
+LEAVES  := $(filter lna_%,$(BLOCKS))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 SCHCONF := signoff/ledcds_sch.toml
@@ -65,11 +69,10 @@ test:
 # Each drawn block: Magic runs its script in batch (no stale GDS survives a failed run), then
 # the resistor layers that Magic leaves out of IHP's GDS are added (scripts/gds_fixup.py).
 # Magic's Tcl stops at start-up when HOME is unset: it then gets build/ as HOME.
-layout: $(BLOCKS:%=build/layout/%.gds)
+layout: $(BLOCKS:%=build/layout/%.gds) $(LEAVES:%=build/merged/%.spice)
 
 # The core (layout/ledcds_core.tcl) places the drawn leaf blocks from their GDS and writes its own
 # GDS and LEF abstract (build/layout/ledcds_core.lef): it is made after them.
-LEAVES := $(filter lna_%,$(BLOCKS))
 build/layout/ledcds_core.gds: $(LEAVES:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl scripts/layout_util.tcl scripts/gds_fixup.py
@@ -80,6 +83,17 @@ build/layout/%.gds: layout/%.tcl scripts/layout_util.tcl scripts/gds_fixup.py
 	@test -s $@ || { grep -i -B2 -A5 error build/layout/$*.log; echo "no $@ written"; exit 1; }
 	@grep '^$*:' build/layout/$*.log || true
 	$(PYTHON_EXE) scripts/gds_fixup.py $@
+
+# Each leaf's netlist for the whole circuit's simulations (signoff/ledcds.toml, extracted = ...):
+# Magic's extraction as signoff makes it (`signoff extract` with the block's own configuration,
+# into build/extracted/), its parallel fingers joined into m-fold instances by
+# scripts/merge_fingers.tcl (lna_aux's 183 transistor instances as 11): the same circuit, and the
+# same mismatch distribution, at a fifth of the CPU time (docs/review.md, R30).
+build/merged/%.spice: build/layout/%.gds signoff/%.toml scripts/merge_fingers.tcl scripts/spicefile.tcl
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $* > build/merged/$*.extract.log 2>&1 \
+	  || { tail -n 20 build/merged/$*.extract.log; exit 1; }
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 layout-png: $(BLOCKS:%=docs/layout_%.png)
 

@@ -24,41 +24,11 @@ namespace eval ::cw {
 }
 
 source [file join [file dirname [info script]] datafile.tcl]
+source [file join [file dirname [info script]] spicefile.tcl]
 
 # The text of a file that must exist (::datafile::lines fails on a missing one).
 proc ::cw::slurp {path} {
     return [join [::datafile::lines $path] \n]
-}
-
-# The lines of a SPICE text with `+` continuations joined, comments dropped, each as
-# {line-number text}.
-proc ::cw::lines {text} {
-    set out {}
-    set n 0
-    foreach l [split $text \n] {
-        incr n
-        set l [string trim $l]
-        if {$l eq "" || [string index $l 0] eq "*"} {
-            continue
-        }
-        if {[string index $l 0] eq "+" && [llength $out]} {
-            lset out end 1 "[lindex $out end 1] [string range $l 1 end]"
-            continue
-        }
-        lappend out [list $n $l]
-    }
-    return $out
-}
-
-# A SPICE value (1.2e-15, 1.2f, 3p, 2meg) in its base unit; an error if it does not read.
-proc ::cw::value {s} {
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[afpnumkgt])?$} \
-            $s -> num suf]} {
-        error "not a value: $s"
-    }
-    set mult [dict create "" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 \
-        g 1e9 t 1e12]
-    return [expr {$num * [dict get $mult [string tolower $suf]]}]
 }
 
 # The subcircuit CELL of a netlist text: {ports body-lines}; an error if it is not there.
@@ -66,7 +36,7 @@ proc ::cw::subckt {text cell path} {
     set in 0
     set ports {}
     set body {}
-    foreach nl [lines $text] {
+    foreach nl [::spicefile::lines $text] {
         lassign $nl n l
         set w [split [regsub -all {\s+} $l " "] " "]
         set kw [string tolower [lindex $w 0]]
@@ -99,7 +69,7 @@ proc ::cw::caps {body path} {
         if {[llength $w] < 4} {
             error "$path:$n: garbled C line: $l"
         }
-        if {[catch {value [lindex $w 3]} c]} {
+        if {[catch {::spicefile::value [lindex $w 3]} c]} {
             error "$path:$n: garbled C line: $l"
         }
         lappend out [list [lindex $w 1] [lindex $w 2] $c]

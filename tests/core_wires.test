@@ -29,7 +29,7 @@ test core-wires-two-ports-one-net {a block element between two ports on the same
 
 test core-wires-procs {the value reader takes SPICE suffixes} -body {
     source [file join $::scripts core_wires.tcl]
-    lmap v {2.5e-15 10f 3p 0.5F 2meg 1e3} {format %.4g [::cw::value $v]}
+    lmap v {2.5e-15 10f 3p 0.5F 2meg 1e3} {format %.4g [::spicefile::value $v]}
 } -result {2.5e-15 1e-14 3e-12 5e-16 2e+06 1000}
 
 test core-wires-missing-core {a missing core netlist fails} -body {

@@ -1,0 +1,2 @@
+* no subcircuit at all
+X1 d g s b sg13_lv_nmos w=2u l=0.13u

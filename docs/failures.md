@@ -504,3 +504,20 @@ schematic and on the model fitted from each point's own block runs, in runs/desi
     block's own riser (M3.b, 0.21 um); each wire now changes to the far port's height at
     lna_bias's edge. DRC zero and LVS match on the whole core (`signoff run
     signoff/ledcds_core.toml`, SIGNOFF PASS).
+
+56. **CI over its budget once the whole macro was drawn** (the clean-clone run at 159cbc0: 11,211 s
+    of CPU and 1627 s wall on 8 cores against 10,000 s and 25 minutes, the wake bench's longest
+    run 714 s against 10 minutes). Cause: Magic's extraction gives one transistor instance a
+    finger (lna_aux's M6 alone is 100 instances of 10 um, lna_bias 108 instances), so every row
+    of `signoff/ledcds.toml` evaluated 324 transistor instances in the five blocks. Fix: each leaf's extraction with its parallel fingers joined into one m-fold instance
+    (`scripts/merge_fingers.tcl`, `make layout` into build/merged/, given to signoff as the cells'
+    `extracted` netlists, which it matches against the schematics): 56 instances. Every
+    capacitor of Magic's is kept; the kit's model multiplies by m and draws an m-fold device's
+    mismatch with sigma over sqrt(m), so only the mismatch run's draws change, not their
+    distribution. One iip3_mm run at tt (two levels) took 92.7 s of CPU with Magic's netlists and
+    19.3 s with the joined ones; without mismatch both gave IIP3 -4.35979 dBm (the same five
+    digits). A second slip, met on the way: the two circuit faults that patched lna_bias's layout
+    only gave a layout that no longer matches its schematic, and `signoff extract` writes no
+    netlist for such a layout, so the faulty copy could not be built; each fault now makes its
+    slip in the schematic and the layout alike (LVS matches, as with a slip carried through both
+    views) and is caught by its row as before.
