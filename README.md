@@ -38,24 +38,21 @@ same run; the long records (IIP3 against frequency, a WLAN blocker) run on it. T
 ## Results
 
 Copied from the tables that `signoff run` wrote in `.ci/run` (`make check`) in a clean clone with
-an empty HOME at commit 9855275 (2026-12-24, 8 cores, the machine otherwise idle). That run took
-**1277 s of wall time and 8553 s of CPU** (user and system, every child process included, as
-`.ci/run` prints them), within the 10,000 s that a two-core machine can spend in CI's 120 minutes;
-its longest ngspice run was the wake bench at ss_hot, 521 s (the bench's own elapsed time, eight
-runs sharing the cores). Drawing lna_bias doubled the long transient runs against the run at
-e9607c2 (4233 s of CPU, 648 s wall, the longest run 240 s): the extracted lna_bias adds 116
-devices, one a finger, to the 241 of the four gain stages (docs/review.md, R30). Three more
-clean-clone runs gave the same tables and verdicts: at dfd9ebe (docs, comments and pending reasons
-changed after 9855275) 1343 s of wall time and 9239 s of CPU, at 90a9111 (the wiring script's
-file reader shared) 1472 s and 9896 s, and at 159cbc0 (the two circuit faults on lna_bias's layout
-script only, the blocker record re-made) **1627 s and 11,211 s, over the 10,000 s and the 25
-minutes**, with the wake bench's longest run at 714 s, over 10 minutes (587 s, 526 s and 521 s in
-the earlier runs). Every bench ran 10-25 % slower from run to run on this machine through the day,
-and the design's cost leaves no margin for that: the CI budget is not met robustly. Side by side on
-the same machine and day, the wake bench at tt took 447 s with lna_bias drawn against 364 s with
-it on its schematic (two runs at once), and 294 s alone in the configuration of e9607c2, whose CI
-had run it in 240 s. The largest lever seen is the per-finger extraction (lna_aux alone simulates
-as 192 devices, lna_bias as 116). Rows of
+an empty HOME at commit af2e687 (2026-12-24, 8 cores, the machine otherwise idle). That run took
+**500 s of wall time and 2509 s of CPU** (user and system, every child process included, as
+`.ci/run` prints them), within the 10,000 s that a two-core machine can spend in CI's 120 minutes
+and the 25 minutes on 8 cores; its longest ngspice run was the wake bench at ff_cold, 137 s (the
+bench's own elapsed time; the five wake runs 668 s in all, the 30 iip3_mm runs 865 s, the five
+iip3 runs 298 s). Each drawn block is simulated from its extraction with the parallel fingers
+joined into one m-fold instance (`scripts/merge_fingers.tcl`, `make layout`, given to signoff as
+the cells' `extracted` netlists, which signoff matches against the schematics): the five blocks
+hold 56 transistor instances where Magic's netlists hold 324, one a finger. The kit's model
+multiplies an instance by m and divides its mismatch sigma by sqrt(m), so the circuit and the
+mismatch's distribution are those of the fingers; only the mismatch run's draws differ (the four
+mismatch rows below moved within their spread: NF 4.26 to 4.39 dB, IIP3 -4.82 to -4.88 dBm, S21
+11.3 to 11.0 dB, the ratio spread 1.63 to 1.71 %), and every other row gave the same figures as
+the run at 9855275 on Magic's netlists (1277 s wall, 8553 s of CPU; 1627 s and 11,211 s at
+159cbc0, over the budget: docs/failures.md 56). Rows of
 `signoff/ledcds.toml` simulate all five blocks from their extracted layouts and the kit's driver
 cells from theirs, with the wires between blocks as capacitors from the core's extraction and the
 inductors and C_OUT on their schematics: signoff's table calls them extracted ("met" with no
@@ -84,7 +81,7 @@ last run at e9607c2.
 |---|---|---|---|---|
 | S21, least from 3.1 to 7 GHz, extracted | at least 10 dB | 10.6 (ss_hot) | 10.6 to 12.4 | met, extracted |
 | noise figure (source at 290 K), greatest from 3.1 to 7 GHz, from .noise, extracted | at most 5.5 dB | 4.89 (ss_hot) | 3.49 to 4.89 | met, extracted |
-| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.26 (tt sample 26) | 4.13 to 4.26 | met, extracted |
+| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.39 (tt sample 16) | 4.13 to 4.39 | met, extracted |
 | S11, greatest from 3.1 to 7 GHz, extracted | at most -7 dB | -7.55 (ff_cold) | -7.73 to -7.55 | met, extracted |
 | IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -4.73 (ss_cold) | -4.73 to -3.81 | met, extracted |
 | supply power, enabled and settled, twice the 9 mW budget | at most 18 mW | 16.1 (tt) | 16.1 | met, extracted |
@@ -112,9 +109,9 @@ last run at e9607c2.
 | IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -3.44 (ff_hot) | -3.44 to -2.35 | met, model fitted from the extracted blocks |
 | the 5 GHz output within 1 dB of its settled amplitude, less the time ready rises (both from the enable edge), at the default hold | at most 0 ns | -25.9 (ss_cold) | -39.8 to -25.9 | met, extracted |
 | S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.4 (ff_hot vdd=1.14) | 10.4 | met, extracted |
-| IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -4.82 (tt sample 13) | -4.82 to -3.73 | met, extracted |
-| S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.3 (tt sample 4) | 11.3 to 11.9 | met, extracted |
-| spread of the mirror's current ratio (sigma/mean) across the fixed-seed mismatch run, the plan's 2 % | at most 0.02 | 0.0163 (tt, sigma/mean of 30 samples) | 0.0163 | met, extracted |
+| IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -4.88 (tt sample 23) | -4.88 to -3.83 | met, extracted |
+| S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11 (tt sample 16) | 11 to 12 | met, extracted |
+| spread of the mirror's current ratio (sigma/mean) across the fixed-seed mismatch run, the plan's 2 % | at most 0.02 | 0.0171 (tt, sigma/mean of 30 samples) | 0.0171 | met, extracted |
 | M1n Vds - Vdsat (design review R1: the DC-separate CG pair keeps both devices saturated) | at least 0 mV | 16.1 (ss_hot) | 16.1 to 203 | met, schematic |
 | M1p Vds - Vdsat (design review R1) | at least 0 mV | 43 (ss_hot) | 43 to 255 | met, schematic |
 | M3n Vds - Vdsat | at least 0 mV | 329 (ff_hot) | 329 to 510 | met, schematic |
@@ -141,7 +138,8 @@ each with its analog configuration `signoff/lna_<block>.toml` (tt, ss_hot, ff_co
 blocks from their GDS, draws the wires between them by hand and writes the LEF abstract; its
 configuration `signoff/ledcds_core.toml` judges DRC and LVS of the whole core, the LEF, and S21 at
 5 GHz of its flat extraction in the shared passives (`benches/core/s21.sp`). Areas and rows from
-the clean-clone CI run at 9855275 (DRC zero, LVS match, each row met at its three corners):
+the clean-clone CI run at af2e687 (DRC zero, LVS match, each row met at its three corners; the
+same figures as at 9855275):
 
 | cell | area | size | row of its analog configuration (worst of tt, ss_hot, ff_cold) |
 |---|---|---|---|
@@ -190,7 +188,9 @@ Two commands, from the project's root:
 `layout/<block>.tcl` in Magic into `build/layout/<block>.gds` and adds the resistor layers that
 Magic leaves out of IHP's GDS (`scripts/gds_fixup.py`), then `layout/ledcds_core.tcl`, which reads
 the five blocks' GDS and writes the core's (`build/layout/ledcds_core.gds`) and its LEF abstract
-(`build/layout/ledcds_core.lef`); `make layout-png` draws `docs/layout_<cell>.png` from each.
+(`build/layout/ledcds_core.lef`), and each block's extraction (`signoff extract` with its own
+configuration) with its parallel fingers joined by `scripts/merge_fingers.tcl` into
+`build/merged/<block>.spice`, the netlists that `signoff/ledcds.toml` simulates; `make layout-png` draws `docs/layout_<cell>.png` from each.
 `tclsh scripts/core_wires.tcl`, after `signoff extract` of the core and of each block, prints the
 wiring capacitance of each net between the blocks (docs/floorplan.md). `.ci/run` installs what it needs and calls `make check`.
 
