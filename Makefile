@@ -129,7 +129,7 @@ check: build test layout
 
 # The range crossings (design review R10): every block bench, sp and noise, and the headroom deck,
 # at the corners of crossings/corners.toml and at ss_cold; the table goes to docs/crossings.md.
-crossings: build
+crossings: build layout
 	tclsh scripts/crossings.tcl docs/crossings.md \
 	  crossings/ledcds.toml:blk_cg_pair,blk_boost,blk_aux,blk_mirror,blk_bias,sp,noise \
 	  crossings/ledcds_sch.toml:headroom
@@ -156,7 +156,7 @@ path-budget:
 	tclsh scripts/record.tcl runs/path_budget.md "The CG path and the aux path into s, and the capacitance at x, from the model bench's block fits" \
 	  tclsh scripts/path_budget.tcl build/signoff/ledcds
 
-plots: build
+plots: build layout
 	tclsh scripts/plots.tcl
 
 clean:
