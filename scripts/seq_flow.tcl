@@ -3,15 +3,27 @@
 #
 #   tclsh scripts/seq_flow.tcl          run the flow into build/flow/, then read its reports
 #   tclsh scripts/seq_flow.tcl -work DIR    the same into DIR (emptied first)
-#   tclsh scripts/seq_flow.tcl -corners RPT -route-log LOG -drc RPT
-#                                       read the given reports only (no flow run)
+#   tclsh scripts/seq_flow.tcl -corners RPT -route-log LOG -drc RPT [-netlist FILE [-sdf FILE]]
+#                                       read the given reports only (no flow run); with -netlist,
+#                                       the gate-level bench on FILE too (with the SDF's delays
+#                                       if given); without -netlist that bench is not run and its
+#                                       figures are not printed
 #
 # Prints, once every figure has been read:
 #   setup_slack_ns = worst setup slack of the routed design over the slow and fast corners
 #   hold_slack_ns = worst hold slack over the same corners
 #   route_violations = the detailed router's violation count after its last iteration
-# and notes (wall time of the flow). Exits 1 with a message on stderr, and no figure, when the
-# flow fails, a report is missing, or a section that a figure needs is missing or unreadable.
+# then, after a flow run (or with -netlist), the figures of the gate-level bench on the routed
+# netlist (scripts/seq_gate.tcl -work: tb/ledcds_seq_gate_tb.sv with the kit's cell models and
+# the slow corner's delays of the routed design), each with the prefix gate_:
+#   gate_wakes, gate_releases, gate_readies, gate_checks, gate_clamp_clears   the bench's counts
+#   gate_clear_clamp_ns = worst delay from en falling to clamp high (the path through the flops'
+#       clear, which the flow's static timing does not time); not printed without delays
+#   gate_clear_off_ns = worst delay from en falling to the last output at OFF; the same
+#   gate_failures = the bench's failures
+# and notes (wall time of the flow, the gate-level bench's delays and run time). Exits 1 with a
+# message on stderr, and no figure, when the flow fails, a report is missing, a section that a
+# figure needs is missing or unreadable, or the gate-level bench cannot run or be read.
 #
 # Reports read (under build/flow/, WORK_HOME of the flow; $FLOW_HOME is only read):
 #   reports/ihp-sg13g2/ledcds_seq/base/6_finish_corners.rpt  final timing at each corner, written
@@ -21,6 +33,8 @@
 #       its last iteration, before "Complete detail routing."
 #   reports/ihp-sg13g2/ledcds_seq/base/5_route_drc.rpt  the router's DRC report: one
 #       "violation type:" entry per violation, empty when there is none; its count must equal N
+#   results/ihp-sg13g2/ledcds_seq/base/6_final.v  the routed netlist, with 6_final.odb, .sdc and
+#       .spef for its delays (read by scripts/seq_gate.tcl, whose files go to gate/ there)
 
 # The corners of flow/config.mk (CORNERS).
 set corners {slow fast}
@@ -132,6 +146,42 @@ proc routeViolations {logPath drcPath} {
     return $count
 }
 
+# The gate-level bench, scripts/seq_gate.tcl with GATEARGS, in a child tclsh (its messages go to
+# stderr as they come). Returns a dict: figs (name -> value, in its order), notes (each
+# "note: gate: ..."). TIMED: its delay figures must be there (a flow run's netlist, always with
+# the routed design's delays).
+proc gateBench {gateArgs timed} {
+    set script [file join $::root scripts seq_gate.tcl]
+    if {[catch {exec -ignorestderr [info nameofexecutable] $script {*}$gateArgs < /dev/null \
+            2>@stderr} out]} {
+        fail "the gate-level bench (scripts/seq_gate.tcl [join $gateArgs]) failed: $out"
+    }
+    set figs [dict create]
+    set notes {}
+    foreach line [split $out \n] {
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^([a-z_]+) = (\S+)$} $line -> name value] && [isNumber $value]} {
+            dict set figs $name $value
+        } elseif {[regexp {^note: (.*)$} $line -> text] && [string first = $text] < 0} {
+            lappend notes "note: gate: $text"
+        } else {
+            fail "scripts/seq_gate.tcl printed an unreadable line: $line"
+        }
+    }
+    set need failures
+    if {$timed} {
+        lappend need clear_clamp_ns clear_off_ns
+    }
+    foreach name $need {
+        if {![dict exists $figs $name]} {
+            fail "scripts/seq_gate.tcl printed no $name"
+        }
+    }
+    return [dict create figs $figs notes $notes]
+}
+
 # Run the flow into WORK (emptied first, so no result of an earlier run is read). Returns the
 # wall time in seconds.
 proc runFlow {root work} {
@@ -176,8 +226,9 @@ if {[llength $argv] % 2} {
 }
 set opts [dict create]
 foreach {k v} $argv {
-    if {$k ni {-work -corners -route-log -drc}} {
-        fail "unknown option $k (\[-work DIR\] or -corners RPT -route-log LOG -drc RPT)"
+    if {$k ni {-work -corners -route-log -drc -netlist -sdf}} {
+        fail "unknown option $k (\[-work DIR\] or -corners RPT -route-log LOG -drc RPT\
+            \[-netlist FILE \[-sdf FILE\]\])"
     }
     dict set opts $k $v
 }
@@ -192,6 +243,7 @@ if {[dict size $opts] == 0 || [dict keys $opts] eq "-work"} {
     set corRpt [file join $rpt 6_finish_corners.rpt]
     set routeLog [file join $logs 5_2_route.log]
     set drcRpt [file join $rpt 5_route_drc.rpt]
+    set gateArgs [list -work $work]
 } else {
     set wall {}
     foreach k {-corners -route-log -drc} {
@@ -202,6 +254,16 @@ if {[dict size $opts] == 0 || [dict keys $opts] eq "-work"} {
     if {[dict exists $opts -work]} {
         fail "-work runs the flow; -corners, -route-log and -drc read reports without it"
     }
+    if {[dict exists $opts -sdf] && ![dict exists $opts -netlist]} {
+        fail "-sdf gives the delays of a -netlist; no -netlist given"
+    }
+    set gateArgs {}
+    if {[dict exists $opts -netlist]} {
+        set gateArgs [list [dict get $opts -netlist]]
+        if {[dict exists $opts -sdf]} {
+            lappend gateArgs -sdf [dict get $opts -sdf]
+        }
+    }
     set corRpt [dict get $opts -corners]
     set routeLog [dict get $opts -route-log]
     set drcRpt [dict get $opts -drc]
@@ -211,6 +273,10 @@ if {[dict size $opts] == 0 || [dict keys $opts] eq "-work"} {
 set setup [worstSlack $corRpt max]
 set hold [worstSlack $corRpt min]
 set viol [routeViolations $routeLog $drcRpt]
+set gate {}
+if {[llength $gateArgs]} {
+    set gate [gateBench $gateArgs [expr {$wall ne ""}]]
+}
 if {$wall ne ""} {
     puts [format "note: flow wall time %.0f s with %d threads (flow.log in the work folder)" \
         $wall $numCores]
@@ -218,3 +284,11 @@ if {$wall ne ""} {
 puts "setup_slack_ns = $setup"
 puts "hold_slack_ns = $hold"
 puts "route_violations = $viol"
+if {[llength $gate]} {
+    foreach n [dict get $gate notes] {
+        puts $n
+    }
+    dict for {name value} [dict get $gate figs] {
+        puts "gate_$name = $value"
+    }
+}

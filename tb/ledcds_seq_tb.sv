@@ -160,37 +160,20 @@ module ledcds_seq_tb;
     end
 
   // ---------------------------------------------------------------- stimulus
-  task automatic wait_ready(int max_clocks);
-    for (int i = 0; i < max_clocks && ready !== 1'b1; i++) @(posedge clk);
-  endtask
+  // what the shared stimulus waits for: ready high, the clamp open, bias_en high
+  function automatic bit ready_up();
+    return ready === 1'b1;
+  endfunction
 
-  // Wait for the clock edge at which the clamp opens; returns 0.1 ns after it.
-  task automatic wait_open(int max_clocks);
-    for (int i = 0; i < max_clocks; i++) begin
-      @(posedge clk);
-      #0.1;
-      if (clamp === 1'b0) break;
-    end
-  endtask
+  function automatic bit clamp_open();
+    return clamp === 1'b0;
+  endfunction
 
-  // en low for width periods, starting phase periods after a clock edge.
-  task automatic en_low(real phase, real width);
-    @(posedge clk);
-    #(phase * T) en = 1'b0;
-    #(width * T) en = 1'b1;
-  endtask
+  function automatic bit bias_up();
+    return bias_en === 1'b1;
+  endfunction
 
-  // en low for width periods, starting phase periods from now.
-  task automatic en_low_now(real phase, real width);
-    #(phase * T) en = 1'b0;
-    #(width * T) en = 1'b1;
-  endtask
-
-  task automatic rst_low(real phase, real width);
-    @(posedge clk);
-    #(phase * T) rst_n = 1'b0;
-    #(width * T) rst_n = 1'b1;
-  endtask
+  `include "ledcds_seq_stimulus.svh"
 
   // An illegal code put into the state register between clock edges, with the checker held: the
   // outputs must not move before the next edge, and at that edge the state must be OFF and the
@@ -221,10 +204,6 @@ module ledcds_seq_tb;
     wait_ready(30);
   endtask
 
-  localparam int NH = 7, NW = 4, NP = 5;
-  logic [3:0] holds[NH] = '{4'd0, 4'd1, 4'd6, 4'd7, 4'd8, 4'd9, 4'd15};
-  real widths[NW] = '{0.3, 1.0, 2.0, 3.0};
-  real phases[NP] = '{0.05, 0.3, 0.5, 0.75, 0.95};
   logic [2:0] illegal[4] = '{3'b011, 3'b101, 3'b110, 3'b111};
 
   initial begin
@@ -240,53 +219,7 @@ module ledcds_seq_tb;
     armed = 1'b1;
     repeat (2) @(posedge clk);
 
-    foreach (holds[h]) begin
-      // hold changes only while en is low
-      @(posedge clk);
-      #(0.4 * T) en = 1'b0;
-      hold = holds[h];
-      repeat (3) @(posedge clk);
-      // wake, and stay in ON for 40 periods (a wrap of the counter would show here)
-      #(0.2 * T) en = 1'b1;
-      wait_ready(30);
-      repeat (40) @(posedge clk);
-
-      foreach (widths[w])
-        foreach (phases[p]) begin
-          // in ON
-          en_low(phases[p], widths[w]);
-          wait_ready(30);
-          repeat (2) @(posedge clk);
-          // during the synchroniser: en rises, and falls again after the first edge
-          en_low(phases[p], widths[w]);
-          en_low(phases[p], widths[w]);
-          wait_ready(30);
-          // in SETTLE: in its fourth period, or its last one for short holds
-          en_low(phases[p], widths[w]);
-          for (int i = 0; i < 10 && bias_en !== 1'b1; i++) @(posedge clk);
-          repeat ((hold_eff(hold) > 3) ? 3 : hold_eff(hold) - 1) @(posedge clk);
-          en_low_now(phases[p], widths[w]);
-          wait_ready(30);
-          repeat (2) @(posedge clk);
-          // in the release, its first period
-          en_low(phases[p], widths[w]);
-          wait_open(30);
-          en_low_now(phases[p], widths[w]);
-          wait_ready(30);
-          // in the release, its second period
-          en_low(phases[p], widths[w]);
-          wait_open(30);
-          @(posedge clk);
-          en_low_now(phases[p], widths[w]);
-          wait_ready(30);
-          repeat (2) @(posedge clk);
-        end
-
-      // rst_n low for 0.3 periods in ON: OFF at once, then a new wake
-      rst_low(0.5, 0.3);
-      wait_ready(30);
-      repeat (2) @(posedge clk);
-    end
+    wake_sweep();
 
     // Each illegal code in SETTLE (its third period), in the release and in ON.
     // en is low for one period between cases, its edges 0.3 periods after a clock edge.

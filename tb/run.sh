@@ -9,7 +9,7 @@ mkdir -p "$out"
 status=0
 
 run() {  # run NAME FIGURE: compile tb/NAME.sv with the RTL, simulate, print its figure lines
-    iverilog -g2012 -Wall -s "$1" -o "$out/$1.vvp" rtl/ledcds_seq.sv "tb/$1.sv"
+    iverilog -g2012 -Wall -I tb -s "$1" -o "$out/$1.vvp" rtl/ledcds_seq.sv "tb/$1.sv"
     if ! vvp -n "$out/$1.vvp" > "$out/$1.log" 2>&1; then
         echo "error: simulation of $1 failed; see $out/$1.log" >&2
         status=1

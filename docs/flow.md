@@ -66,6 +66,30 @@ loaded together. The CI run's `seq_flow` figures are in the README and the datas
 The routed layout from the same run (`make flow`'s picture of `6_final.gds`): the power ring on
 TopMetal1/TopMetal2 around the 100 µm core, the cells in the lower middle.
 
+## Gate-level simulation of the routed netlist
+
+`scripts/seq_flow.tcl` runs, after the flow, `scripts/seq_gate.tcl -work build/flow`: OpenROAD
+writes the routed design's delays at the slow corner (1.08 V, 125 C; `6_final.odb`, its SDC and
+extracted SPEF) with the flops' clear arcs enabled (`sta_preset_clear_arcs_enabled 1`, without
+which the clear-to-output delay is written as zero), the script rewrites them into the SDF that
+Icarus reads (interconnect delays, conditional entries and timing checks dropped, the max of each
+triple kept; it notes the largest wire delay dropped, 0.016 ns), and Icarus runs
+`tb/ledcds_seq_gate_tb.sv` on `6_final.v` with the kit's cell models (`-gspecify`). The bench drives
+the RTL bench's stimulus (`tb/ledcds_seq_stimulus.svh`: hold 0, 1, 6, 7, 8, 9, 15; en dropped for
+0.3, 1, 2 and 3 periods at five phases in ON, in the synchroniser, in SETTLE and in both periods
+of the release; rst_n in ON) and checks through the ports only against its own timeline, each
+output allowed 5 ns after a clock edge or a clear to reach it (the routed netlist has no state
+register to force, so the RTL bench's illegal-state cases are not run here). Figures from
+`signoff sim signoff/ledcds.toml seq_flow` (this tree, 2026-12-24): 0 failures in 45,675 checks
+(1134 wakes, 994 releases, 714 readies); en falling to clamp high at most 0.880 ns over 986
+clears with the clamp open (row `seq_gate_clear`, at most 5 ns), to the last output at OFF 1.310 ns
+(bias_en falls at 0.82 ns, clamp rises at 0.88 ns, ready falls at 1.31 ns: the outputs reach OFF
+within 0.5 ns of each other, not in one instant as at zero delay). OpenSTA's own en-to-clamp time
+with the clear arcs enabled, 0.930 ns with the 5 % derate, agrees. The same netlist without
+delays also gives 0 failures. The bench's own cases (`tests/seq_gate.test`): a hand-written
+sequencer of kit cells passes; a missing synchroniser flop, an inverted clamp, a clamp flop that is
+not cleared and a clear of 5.9 ns each fail it.
+
 ## Not checked
 
 - signoff's own timing, layout and level checks of a digital block: `signoff/ledcds.toml` is of
@@ -73,14 +97,14 @@ TopMetal1/TopMetal2 around the 100 µm core, the cells in the lower middle.
   together in one OpenROAD run with its own extraction rules, where signoff would time one corner at a
   time with its own extraction; port budgets are against the ideal clock, not the tree's mean
   arrival.
-- The path from `en` through the flops' clear to `clamp`: OpenSTA does not time through
-  preset and clear arcs by default (`sta::preset_clr_arcs_enabled` reads 0 here), so the flow
-  bounds only `en` to the clear pins. The timeline bench `blk_seq` (rows `seq_bias_en_time`,
-  `seq_pd_clamp_time`) simulates the RTL in Icarus with kit standard cells on its pins, not this
-  routed netlist.
+- The path from `en` through the flops' clear to `clamp` is not timed by the flow: OpenSTA does
+  not time through preset and clear arcs by default. It is timed by the gate-level bench instead
+  (below).
 - DRC of the GDS: not in the bench. ORFS's `make drc` (the platform's sg13g2_minimal KLayout deck)
   run once on the same build gave 15 errors, all global density and fill-coverage rules (Activ,
   GatPoly, Metal1–Metal5, TopMetal1–2) of a 140 µm die without metal fill; no width, spacing or
   enclosure error. Density is the concern of the chip that holds the macro.
-- LVS (the flow's `make lvs` fails as installed), a gate-level simulation of `6_final.v`, and the
+- LVS (the flow's `make lvs` fails as installed), setup and hold checks in the gate-level run
+  (Icarus has no timing checks; the flow's static timing covers them), the fast corner's delays and
+  the wire delays in it, and the
   sequencer's place in the LNA's floorplan (its pins are where the flow's pin placer put them).
