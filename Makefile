@@ -169,7 +169,7 @@ WAKE_CMD = for r in "tt 0,7,8,9,15" "ss_cold 7,9" "ss_bcs_cold 7" "ff_wcs_cold 7
 	  set -- $$r; signoff sim records/wake_hold.toml wake_hold --corner $$1 --at seq_hold=$$2 -j 4 --out build/wake_hold/$$1 || echo "signoff sim failed at $$1"; done; \
 	  for f in build/wake_hold/*/spec/wake_hold/*/post.log; do echo "$$f:"; cat "$$f"; done
 wake-hold: build layout
-	tclsh scripts/record.tcl runs/wake_hold.md "Wake-up against the sequencer's hold, whole circuit, four blocks extracted" \
+	tclsh scripts/record.tcl runs/wake_hold.md "Wake-up against the sequencer's hold, whole circuit, the five blocks extracted" \
 	  sh -c '$(WAKE_CMD)'
 
 # Long records on the Verilog-A model (outside CI), each fitted first by the model bench.

@@ -481,7 +481,7 @@ the swing at s off M2c's and M5's drains: the difference is what the swing at s 
         }
     }
     lappend L "The Verilog-A model (model/ledcds.va) fitted in each case from the block runs of that\
-bias (the \`model\` bench of signoff/ledcds.toml, four blocks extracted): its IIP3 comes from\
+bias (the \`model\` bench of signoff/ledcds.toml, the five blocks extracted): its IIP3 comes from\
 the Taylor coefficients of the blocks' currents against v(x) and against v(s) (the paper's\
 section 3-4, eq. 14-21, with the swing at s added), beside the transistors' IIP3 of the iip3\
 row's bench above." ""

@@ -5,7 +5,7 @@
 #   tclsh scripts/model_runs.tcl blocker [-corner tt] [-csv runs/blocker.csv]
 #
 # Each corner's model is fitted first, by the sign-off configuration's own model bench
-# (`signoff sim signoff/ledcds.toml model --corner C`, the four drawn blocks extracted, into
+# (`signoff sim signoff/ledcds.toml model --corner C`, the five drawn blocks extracted, into
 # build/model_runs/C), which leaves the card, the model's macro and the kit header in its run
 # folder; the runs below use them (three ngspice processes at once, one thread each).
 #
