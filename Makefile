@@ -18,6 +18,8 @@
 #                 ff_cold), recorded in runs/iip3_sweep.md and .csv (outside CI)
 #   make blocker  the model's gain and NF estimate for 4 and 6.5 GHz tones beside a 5.5 GHz
 #                 blocker (tt), recorded in runs/blocker.md and .csv (outside CI)
+#   make blocker-tr  the same blocker on the transistors at tt, 4 GHz wanted tone, blockers of
+#                 -20, -15, -10 and -5 dBm, recorded in runs/blocker_tr.md (outside CI)
 #   make plots-model  docs/iip3_sweep.png and docs/blocker.png from the records in runs/
 #   make wake-hold  wake-up against the sequencer's hold on the whole circuit, the four blocks
 #                 extracted: tt at hold 0, 7, 8, 9, 15, ss_cold at 7 and 9, the cold crossings
@@ -47,7 +49,7 @@ BENCHES := sp noise iip3 wake pd loops model seq_rtl blk_cg_pair blk_boost blk_a
 SCHBENCHES := headroom
 export TMPDIR := /tmp
 
-.PHONY: all build test typical check plots layout layout-png crossings flow wake-hold iip3-sweep blocker plots-model cds-record design-points path-budget clean
+.PHONY: all build test typical check plots layout layout-png crossings flow wake-hold iip3-sweep blocker blocker-tr plots-model cds-record design-points path-budget clean
 
 all: build layout typical
 
@@ -180,6 +182,12 @@ iip3-sweep: build layout
 blocker: build layout
 	tclsh scripts/record.tcl runs/blocker.md "A 5.5 GHz WLAN blocker against 4 and 6.5 GHz wanted tones, Verilog-A model, tt" \
 	  tclsh scripts/model_runs.tcl blocker -corner tt -csv runs/blocker.csv
+
+# The same blocker on the transistors (the five blocks extracted), at tt: the 4 GHz wanted tone
+# with no blocker (p_b = -200 dBm) and beside blockers of -20, -15, -10 and -5 dBm.
+blocker-tr: build layout
+	tclsh scripts/record.tcl runs/blocker_tr.md "A 5.5 GHz WLAN blocker against a 4 GHz wanted tone, transistors (the five blocks extracted), tt" \
+	  signoff sim records/blocker_tr.toml blocker_tr --corner tt --at p_b=-200,-20,-15,-10,-5 -j 5 --out build/blocker_tr
 
 plots-model:
 	tclsh scripts/plots_model.tcl

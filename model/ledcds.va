@@ -23,9 +23,29 @@
 //                a2x, a3x, a2s, a3s: Taylor coefficients of the port currents against v(x)
 //                (eq. 14), read with x driven by a pure two-tone and s at AC ground; the source
 //                resistance then makes v(x) itself distort (eq. 17-20) in the macro.
+//                Past the weak-distortion range a cubic turns over (its current falls again
+//                beyond v^2 = a1 / (3 |a3|)), which no transistor does. Each compressive cubic
+//                (a3 < 0) is written bounded instead, with the same a1 and a3:
+//                      a3 v^3  ->  a3 3 vh^2 (v - vh tanh(v / vh)),   vh^2 = a1 / (3 |a3|)
+//                so that a1 v plus it is a1 vh tanh(v / vh): the port current saturates at
+//                a1 vh, and its Taylor terms to the third stay a1 and a3 (a1 = gin at x,
+//                n0 gq0 + g20 at s, the paths' currents below their poles). An expansive
+//                a3 (> 0) stays a plain cubic.
 //                b2s, b3s: those of the current at s against v(s) (x at AC ground): the swing
 //                at s, which the paper's analysis leaves out, bends M2c's and M5's currents.
 //                Cross terms (v(x) v(s)) are not modelled.
+// Output swing:  once s swings down past the output devices' margin ms (M2c and M5 leave
+//                saturation), their current I0 + i_sig falls as a MOSFET's does in triode:
+//                      i_s  -= (I0 + i_sig) lost(v_s)
+//                      lost  = min(1, (u / vov)^2),  u = vk ln(1 + exp((-ms - v_s) / vk))
+//                u is how far s has swung past the margin (smoothed over vk), vov the devices'
+//                effective saturation voltage; lost = 1 would be s at the devices' sources. I0 is
+//                their DC current at s, i_sig the signal current of the two paths above. Fitted
+//                from a block run that drives s to ground (x at AC ground); where the fit finds a
+//                soft knee (vk of 0.1-0.2 V), the term already reaches the swings of the IIP3
+//                run's top levels, as the transistors' currents do, and leaves a small
+//                conductance at s's DC level (0.15 mS at tt, against gs of 2.5 mS). It limits the
+//                wanted tone's gain beside a large blocker.
 // Bleed (d6):    i_d6 = v_d6 (gd6 + j w C_d6)      M6's drain and its gate loop
 // Noise:         at x, the source resistors Rsn and Rsp: 4kT (1/Rsn + 1/Rsp) (not cancelled:
 //                at x they are indistinguishable from the signal source);
@@ -70,6 +90,11 @@ module ledcds_core(x, s, d6);
     // Taylor coefficients of the blocks' current at s against v(s) (the swing at s)
     parameter real b2s  = 0.0;                      // A/V^2
     parameter real b3s  = 0.0;                      // A/V^3
+    // the output devices leaving saturation (i0s = 0: no bend)
+    parameter real i0s  = 0.0     from [0:inf);     // I0, the output devices' DC current at s, A
+    parameter real ms   = 0.4     from [0:inf);     // margin of s below its DC level, V
+    parameter real vks  = 0.1     from (0:inf);     // smoothing of the margin's knee, V
+    parameter real vovs = 0.25    from (0:inf);     // effective saturation voltage, V
     // noise (eq. 13)
     parameter real gamma = 1.0   from (0:inf);      // channel-noise factor
     parameter real gm2n = 62e-3   from [0:inf);     // the aux device's gm, S
@@ -79,14 +104,28 @@ module ledcds_core(x, s, d6);
     parameter real rsp  = 700     from (0:inf);     // ohm
     parameter real rb   = 2200    from (0:inf);     // ohm
 
-    real v, kt4;
+    real v, kt4, isig, arg, u, lost;
+
+    // a3 v^3, bounded where a3 < 0: a3 3 vh^2 (v - vh tanh(v / vh)), vh^2 = a1 / (3 |a3|)
+    analog function real cubic;
+        input x, a1, a3;
+        real x, a1, a3, vh;
+        begin
+            if (a3 < 0 && a1 > 0) begin
+                vh = sqrt(a1 / (3 * (-a3)));
+                cubic = a3 * 3 * vh * vh * (x - vh * tanh(x / vh));
+            end else begin
+                cubic = a3 * x * x * x;
+            end
+        end
+    endfunction
 
     analog begin
         v = V(x);
         kt4 = 4 * `P_K * $temperature;
 
         // input admittance and its distortion
-        I(x) <+ gin * v + ddt(cx * v) + a2x * v * v + a3x * v * v * v;
+        I(x) <+ gin * v + ddt(cx * v) + a2x * v * v + cubic(v, gin, a3x);
 
         // the three poles: V(p) (1 + j f/fp) = V(source)
         I(p1) <+ V(p1) - v;
@@ -98,7 +137,12 @@ module ledcds_core(x, s, d6);
 
         // output current drawn from s: mirrored CG path plus aux path, their distortion, and
         // the blocks' own admittance at s
-        I(s) <+ n0 * gq0 * V(p2) + g20 * V(p3) + a2s * v * v + a3s * v * v * v;
+        isig = n0 * gq0 * V(p2) + g20 * V(p3) + a2s * v * v + cubic(v, n0 * gq0 + g20, a3s);
+        // the output devices in triode once s swings past their margin
+        arg = (-ms - V(s)) / vks;
+        u = vks * ((arg > 40) ? arg : ln(1 + exp(arg)));
+        lost = min(1.0, (u / vovs) * (u / vovs));
+        I(s) <+ isig - (i0s + isig) * lost;
         I(s) <+ gs * V(s) + ddt(cs * V(s)) + b2s * V(s) * V(s) + b3s * V(s) * V(s) * V(s);
 
         // the bleed device's drain

@@ -25,6 +25,9 @@
 #       a2x, a3x, a2s, a3s   the Taylor coefficients of the input current and of the current at s
 #                    against v(x) (core_im.dat of benches/blocks/core_im.sp, ::model_fit::taylor)
 #       b2s, b3s     those of the current at s against v(s) (its core_im_s.dat)
+#       i0s, ms, vks, vovs   the output devices leaving saturation as s swings down: the DC
+#                    current at s and the bend of the current at s against v(s) when s is driven
+#                    by a 1 GHz tone to ground (its core_im_clip.dat, ::model_fit::bend)
 #       noise        gm2n = blk_aux gm2_ms, gm4 = blk_mirror gpin_ms, kshare = blk_cg_pair
 #                    k_share; Rsn, Rsp, Rb the drawn values of design/lna_cg_pair.spice (700,
 #                    700, 2200 ohm; not read from a run); gamma = 1 (the channel-noise factor,
@@ -237,9 +240,12 @@ proc ::model::main {} {
     finish $jim
     set tay [::model_fit::taylor [file join $dir core_im.dat] 4.8e9 5.2e9 2.5e-9]
     set tays [::model_fit::taylor [file join $dir core_im_s.dat] 4.8e9 5.2e9 2.5e-9]
-    foreach n [concat [dict get $tay notes] [dict get $tays notes]] {
+    set bnd [::model_fit::bend [file join $dir core_im_clip.dat] 4e-9]
+    foreach n [concat [dict get $tay notes] [dict get $tays notes] [dict get $bnd notes]] {
         lappend notes "core_im: $n"
     }
+    lappend notes [format "core_im: output swing term fitted within %.3f mA rms" \
+        [expr {1e3 * [dict get $bnd rms]}]]
 
     # 3. the fit
     set p [dict create]
@@ -291,6 +297,9 @@ proc ::model::main {} {
     }
     dict set p b2s [dict get $tays is a2]
     dict set p b3s [dict get $tays is a3]
+    foreach k {i0s ms vks vovs} {
+        dict set p $k [dict get $bnd $k]
+    }
     dict set p gamma 1.0
     dict set p gm2n [expr {1e-3 * [dict get $aux gm2_ms]}]
     dict set p gm4 [expr {1e-3 * [dict get $mir gpin_ms]}]

@@ -22,6 +22,18 @@
 #       the tones' phases (I(2F1-F2) / (V(F1)^2 V(F2)*) A, I(F1+F2) / (V(F1) V(F2)) A^2 ...),
 #       so that a memoryless a3 v^3 gives back a3 with its sign. The two IM3 bins' signs must
 #       agree, else a note. Returns a dict: amp, and for each current column a dict a1 a2 a3.
+#   ::model_fit::bend RECORD WINDOW
+#       the output swing term of model/ledcds.va from a record (columns time, v(s), i_s) of s
+#       driven by one slow tone down to ground, x at AC ground: I0 = i_s at the record's first
+#       sample (the operating point), x = v(s) - v(s)(0), y = i_s - I0. Over the last WINDOW
+#       seconds, the weak terms y = g x + b2 x^2 + b3 x^3 + c dx/dt are fitted where |x| < 0.15 V
+#       (least squares) and taken off; what is left where s swings down (x < 0) is fitted, in
+#       bins of 5 mV weighted by their samples, by
+#           r(x) = -I0 min(1, (u / vov)^2),   u = vk ln(1 + exp((-ms - x) / vk))
+#       on a grid of ms (0 V to s's DC level, 5 mV) and vk (10 to 200 mV, 5 mV), vov by least squares for
+#       each over the bins below saturation (u < vov). Returns a dict: i0s, ms, vks, vovs, rms (A), notes (a best point on the grid's
+#       edge). A record that does not swing 0.3 V below its DC level, a non-positive I0, or a
+#       residual that does not fall below the margin (no bend) fails.
 
 source [file join [file dirname [info script]] datafile.tcl]
 
@@ -137,4 +149,167 @@ proc ::model_fit::taylor {path f1 f2 window} {
     }
     dict set out notes $notes
     return $out
+}
+
+# Solves the linear system A x = b (A a list of rows) by Gaussian elimination with pivoting.
+proc ::model_fit::solve {a b} {
+    set n [llength $b]
+    for {set i 0} {$i < $n} {incr i} {
+        lset a $i [concat [lindex $a $i] [lindex $b $i]]
+    }
+    for {set c 0} {$c < $n} {incr c} {
+        set p $c
+        for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
+            if {abs([lindex $a $r $c]) > abs([lindex $a $p $c])} {
+                set p $r
+            }
+        }
+        if {abs([lindex $a $p $c]) < 1e-300} {
+            error "singular system"
+        }
+        set tmp [lindex $a $c]
+        lset a $c [lindex $a $p]
+        lset a $p $tmp
+        for {set r 0} {$r < $n} {incr r} {
+            if {$r == $c} continue
+            set f [expr {[lindex $a $r $c] / [lindex $a $c $c]}]
+            set row {}
+            foreach x [lindex $a $r] y [lindex $a $c] {
+                lappend row [expr {$x - $f * $y}]
+            }
+            lset a $r $row
+        }
+    }
+    set x {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend x [expr {[lindex $a $i $n] / [lindex $a $i $i]}]
+    }
+    return $x
+}
+
+proc ::model_fit::bend {path window} {
+    set rec [::datafile::read $path]
+    set names [dict get $rec names]
+    if {[llength $names] != 3} {
+        error "$path: needs the columns time, v(s) and i_s; has: $names"
+    }
+    set t [::datafile::column $rec [lindex $names 0]]
+    set v [::datafile::column $rec [lindex $names 1]]
+    set i [::datafile::column $rec [lindex $names 2]]
+    set n [llength $t]
+    set i0 [lindex $i 0]
+    set v0 [lindex $v 0]
+    if {!($i0 > 0)} {
+        error "$path: the DC current at s is [format %.4g $i0] A (first sample), not positive"
+    }
+    set t0 [expr {[lindex $t end] - $window}]
+    if {$t0 < [lindex $t 0]} {
+        error "$path: the record is shorter than the window ([format %.3g $window] s)"
+    }
+    # samples of the window: x, y, dx/dt (central differences)
+    set xs {}; set ys {}; set ds {}
+    for {set k 1} {$k < $n - 1} {incr k} {
+        if {[lindex $t $k] < $t0} continue
+        set dt [expr {[lindex $t [expr {$k + 1}]] - [lindex $t [expr {$k - 1}]]}]
+        if {!($dt > 0)} {
+            error "$path: time does not rise at sample $k"
+        }
+        lappend xs [expr {[lindex $v $k] - $v0}]
+        lappend ys [expr {[lindex $i $k] - $i0}]
+        lappend ds [expr {([lindex $v [expr {$k + 1}]] - [lindex $v [expr {$k - 1}]]) / $dt}]
+    }
+    set xmin [tcl::mathfunc::min {*}$xs]
+    if {$xmin > -0.3} {
+        error "$path: s swings only [format %.3f $xmin] V below its DC level (at least 0.3 V\
+               needed to see the output devices leave saturation)"
+    }
+    # the weak terms, where |x| < 0.15 V: normal equations of y = g x + b2 x^2 + b3 x^3 + c dx/dt
+    set ata [lrepeat 4 [lrepeat 4 0.0]]
+    set aty [lrepeat 4 0.0]
+    set m 0
+    foreach x $xs y $ys d $ds {
+        if {abs($x) >= 0.15} continue
+        incr m
+        set row [list $x [expr {$x * $x}] [expr {$x * $x * $x}] [expr {$d * 1e-12}]]
+        for {set a 0} {$a < 4} {incr a} {
+            lset aty $a [expr {[lindex $aty $a] + [lindex $row $a] * $y}]
+            for {set b 0} {$b < 4} {incr b} {
+                lset ata $a $b [expr {[lindex $ata $a $b] + [lindex $row $a] * [lindex $row $b]}]
+            }
+        }
+    }
+    if {$m < 20} {
+        error "$path: $m samples within 0.15 V of the DC level, too few for the weak terms"
+    }
+    lassign [solve $ata $aty] g b2 b3 c
+    # what is left where s swings down, in 5 mV bins: {x, r, count}
+    set bins [dict create]
+    foreach x $xs y $ys d $ds {
+        if {$x >= 0} continue
+        set r [expr {$y - ($g * $x + $b2 * $x * $x + $b3 * $x * $x * $x + $c * $d * 1e-12)}]
+        set k [expr {int(floor($x / 0.005))}]
+        if {[dict exists $bins $k]} {
+            lassign [dict get $bins $k] sx sr cn
+            dict set bins $k [list [expr {$sx + $x}] [expr {$sr + $r}] [expr {$cn + 1}]]
+        } else {
+            dict set bins $k [list $x $r 1]
+        }
+    }
+    set bx {}; set br {}; set bw {}
+    dict for {k b} $bins {
+        lassign $b sx sr cn
+        lappend bx [expr {$sx / $cn}]
+        lappend br [expr {$sr / $cn}]
+        lappend bw $cn
+    }
+    set best {}
+    # the margin lies between s's DC level and ground
+    set imax [expr {int(floor($v0 / 0.005))}]
+    for {set im 0} {$im <= $imax} {incr im} {
+        set ms [expr {0.005 * $im}]
+        for {set ik 2} {$ik <= 40} {incr ik} {
+            set vk [expr {0.005 * $ik}]
+            set us {}
+            foreach x $bx {
+                set arg [expr {(-$ms - $x) / $vk}]
+                lappend us [expr {$vk * ($arg > 40 ? $arg : log(1 + exp($arg)))}]
+            }
+            # vov by least squares over the bins below saturation (u < vov), from all of them
+            # first; a few rounds settle which bins those are
+            set vov Inf
+            for {set round 0} {$round < 6} {incr round} {
+                set sru 0.0; set suu 0.0
+                foreach u $us r $br w $bw {
+                    if {$u >= $vov} continue
+                    set u2 [expr {$u * $u}]
+                    set sru [expr {$sru + $w * $r * $u2}]
+                    set suu [expr {$suu + $w * $u2 * $u2}]
+                }
+                if {!($suu > 0) || !($sru < 0)} break
+                set vov [expr {sqrt($i0 * $suu / -$sru)}]
+            }
+            if {$vov == Inf} continue
+            set e 0.0; set sw 0
+            foreach r $br w $bw u $us {
+                set f [expr {-$i0 * min(1.0, ($u / $vov) ** 2)}]
+                set e [expr {$e + $w * ($r - $f) ** 2}]
+                incr sw $w
+            }
+            if {$best eq "" || $e < [lindex $best 0]} {
+                set best [list $e $ms $vk $vov [expr {sqrt($e / $sw)}] $im $ik]
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "$path: the current at s does not fall where s swings down (no bend to fit)"
+    }
+    lassign $best e ms vk vov rms im ik
+    set notes {}
+    if {$im == 0 || $im == $imax} {
+        lappend notes "the margin ms = [format %.3f $ms] V lies on the fit's grid edge"
+    }
+    if {$ik == 2 || $ik == 40} {
+        lappend notes "the knee vk = [format %.3f $vk] V lies on the fit's grid edge"
+    }
+    return [dict create i0s $i0 ms $ms vks $vk vovs $vov rms $rms notes $notes]
 }

@@ -19,11 +19,11 @@
 #   fall implies, an estimate: ngspice has no periodic noise analysis, so the noise of the
 #   model's own sources (at x and at s) is taken as unchanged by the blocker while the signal's
 #   gain falls, F_b - 1 = (F - 1) G0 / G_b, with F from the model's .noise at the wanted
-#   frequency (scripts/nf.tcl -f0). A gain that rises, or falls by more than 3 dB, is marked
-#   beyond the model's range: the model's distortion is a cubic polynomial of the
-#   weak-distortion range (model/ledcds.va), which a blocker near compression drives past its
-#   validity. Prints a table and writes the CSV (corner, f_w_ghz, p_b_dbm, gain_db, dgain_db,
-#   nf_db, in_range).
+#   frequency (scripts/nf.tcl -f0). A gain that rises by more than 0.1 dB is marked beyond the
+#   model's range: its large-signal terms (the bounded cubics and the output swing term of
+#   model/ledcds.va) only compress, so a rise means a run that the model does not describe.
+#   benches/blocker_tr.sp is the same run on the transistors (make blocker-tr). Prints a table
+#   and writes the CSV (corner, f_w_ghz, p_b_dbm, gain_db, dgain_db, nf_db, in_range).
 # Exits non-zero when a fit, a run or an extraction fails; the make targets record the output,
 # failures too (scripts/record.tcl).
 
@@ -186,9 +186,8 @@ proc ::mruns::blocker {corner csv} {
             }
             set dg [expr {$g - $g0}]
             set nf [expr {10 * log10(1 + (pow(10, $nf0 / 10.0) - 1) * pow(10, -$dg / 10.0))}]
-            # a gain that rises, or falls by more than 3 dB, lies beyond what a cubic polynomial
-            # of the weak-distortion range describes
-            set range [expr {$dg > 0.5 || $dg < -3 ? "beyond the model's range" : ""}]
+            # the model's large-signal terms only compress: a gain that rises is beyond its range
+            set range [expr {$dg > 0.1 ? "beyond the model's range" : ""}]
             lappend rows [list $corner [expr {$fw / 1e9}] $pb [format %.2f $g] [format %.2f $dg] [format %.2f $nf] $range]
         }
     }

@@ -151,4 +151,67 @@ test taylor-9 {a window longer than the record fails} -body {
     ::model_fit::taylor $path $::f1 $::f2 5e-9
 } -returnCodes error -match glob -result {*does not lie inside the record*}
 
+# A record of s driven by one 1 GHz tone of AMP from its DC level V0 = 0.6 V, with I0 = 10 mA
+# drawn at the operating point: i_s = I0 + g x + c dx/dt - I0 min(1, (u / vov)^2), u = vk
+# ln(1 + exp((-ms - x) / vk)), x = v(s) - V0, sampled every 2 ps for 5 ns (the first sample at
+# the operating point). SIGN -1 turns the bend into a rise.
+proc bendRecord {name amp ms vk vov {sign 1}} {
+    set i0 10e-3
+    set t {}; set vs {}; set is {}
+    for {set k 0} {$k <= 2500} {incr k} {
+        set tt [expr {2e-12 * $k}]
+        set w [expr {2 * acos(-1) * 1e9}]
+        set x [expr {$amp * sin($w * $tt)}]
+        set dx [expr {$amp * $w * cos($w * $tt)}]
+        set arg [expr {(-$ms - $x) / $vk}]
+        set u [expr {$vk * ($arg > 40 ? $arg : log(1 + exp($arg)))}]
+        set bendI [expr {$sign * $i0 * min(1.0, ($u / $vov) ** 2)}]
+        if {$k == 0} {
+            set bendI 0.0
+            set dx 0.0
+        }
+        lappend t $tt
+        lappend vs [expr {0.6 + $x}]
+        lappend is [expr {$i0 + 2e-3 * $x + 3e-13 * $dx - $bendI}]
+    }
+    return [record [file join $::tmp $name] {time v(s) is} [list $t $vs $is]]
+}
+
+test bend-1 {a known margin, knee and saturation voltage are found again} -body {
+    set b [::model_fit::bend [bendRecord bend1.dat 0.7 0.3 0.05 0.3] 4e-9]
+    list [isNear [dict get $b i0s] 10e-3 1e-9] [expr {abs([dict get $b ms] - 0.3) <= 0.011}] \
+        [expr {abs([dict get $b vks] - 0.05) <= 0.011}] [isNear [dict get $b vovs] 0.3 0.02] \
+        [expr {[dict get $b rms] < 1e-4}] [dict get $b notes]
+} -result {1 1 1 1 1 {}}
+
+test bend-2 {twice the saturation voltage and another margin are told apart} -body {
+    set b [::model_fit::bend [bendRecord bend2.dat 0.7 0.2 0.05 0.6] 4e-9]
+    list [isNear [dict get $b vovs] 0.6 0.02] [isNear [dict get $b vovs] 0.3 0.1] \
+        [expr {abs([dict get $b ms] - 0.2) <= 0.011}]
+} -result {1 0 1}
+
+test bend-3 {a current that rises where s swings down has no bend to fit} -body {
+    ::model_fit::bend [bendRecord bend3.dat 0.7 0.3 0.05 0.3 -1] 4e-9
+} -returnCodes error -match glob -result {*does not fall*}
+
+test bend-4 {a swing that stays inside the margins fails} -body {
+    ::model_fit::bend [bendRecord bend4.dat 0.2 0.3 0.05 0.3] 4e-9
+} -returnCodes error -match glob -result {*swings only*}
+
+test bend-5 {a record with a fourth column fails} -body {
+    set path [record [file join $::tmp four.dat] {time v(s) is v(d6)} \
+        [list {0 1e-9 2e-9} {0 1 0} {0 1 0} {0 1 0}]]
+    ::model_fit::bend $path 1e-9
+} -returnCodes error -match glob -result {*needs the columns*}
+
+test bend-6 {a missing record fails} -body {
+    ::model_fit::bend [file join $::tmp none.dat] 4e-9
+} -returnCodes error -match glob -result {*no such file*}
+
+test bend-7 {no current at the operating point fails} -body {
+    set path [record [file join $::tmp zero.dat] {time v(s) is} \
+        [list {0 1e-9 2e-9 3e-9 4e-9 5e-9} {0.6 0 0.6 1.2 0.6 0} {0 0 0 0 0 0}]]
+    ::model_fit::bend $path 4e-9
+} -returnCodes error -match glob -result {*not positive*}
+
 finish

@@ -15,6 +15,12 @@ ledcds block bench: the five blocks' Taylor coefficients at x and s from a two-t
 * bins and a2 from the sum bin, referred to the tones' phases:
 *     a3 = (4/3) |P(2f1 - f2)| / amp^3,   a2 = |P(f1 + f2)| / amp^2   (with their signs)
 * Steps of 2 ps: with 1 ps the run stopped on 'timestep too small' at ~1.95 ns (tt).
+* Third run (core_im_clip.dat: time, v(s), i_s): x at AC ground, s driven by one 1 GHz tone of
+* 0.7 V, from its DC level down to ground and as far above it, where M2c and M5 leave saturation:
+* the output swing term of the model (::model_fit::bend). At 1 GHz the blocks' charge at s (C_S)
+* draws a fifth of what it draws at 5 GHz, and the bend reads as a function of v(s) alone (at
+* 5 GHz the current falls on the way down and recovers on the way up along different paths);
+* 5 ns, the fit over the last 4.
 * Every figure comes from ports through 0 V ammeters, so the bench runs unchanged on the
 * extracted blocks.
 .include design/ledcds.spice
@@ -26,7 +32,7 @@ ledcds block bench: the five blocks' Taylor coefficients at x and s from a two-t
 .option method=gear reltol=1e-4
 * amplitude of each tone at x: 40 mV, some 20 dB below the intercept of the current at s
 * (about 0.4 V at x, tt, extracted): well inside the weak-distortion range, well above the floor
-.param amp_x=0.04 amp_s=0
+.param amp_x=0.04 amp_s=0 f_s1=4.8e9 f_s2=5.2e9 amp_s2=0
 
 vvdd vdd 0 {vdd}
 iiref 0 iref 50u
@@ -43,8 +49,8 @@ vmsm s sm dc 0
 xla d6 s ledcds_ind ind={ledcds_la}
 * s: 1 nF to the second run's drive (AC ground in the first run; the DC level stays the loop's)
 cshs s sd 1n
-vsd sd1 0 dc 0 sin(0 {amp_s} 4.8e9)
-vsd2 sd2 sd1 dc 0 sin(0 {amp_s} 5.2e9)
+vsd sd1 0 dc 0 sin(0 {amp_s} {f_s1})
+vsd2 sd2 sd1 dc 0 sin(0 {amp_s2} {f_s2})
 rsd sd2 sd 1
 * two tones from the operating point, through 1 ohm (the input
 * current's drop, ~1 mV, leaves v(x) pure to better than its IM3 against the core's own)
@@ -64,10 +70,20 @@ wrdata core_im.dat v(x) ix is
 destroy all
 alterparam amp_x=0
 alterparam amp_s=0.1
+alterparam amp_s2=0.1
 reset
 tran 2p 5n 0 2p
 let is = i(vmsa) + i(vmsm)
 wrdata core_im_s.dat v(s) is
+* third run: x at AC ground, s driven by one 1 GHz tone of 0.7 V, to ground
+destroy all
+alterparam amp_s=0.7
+alterparam amp_s2=0
+alterparam f_s1=1e9
+reset
+tran 2p 5n 0 2p
+let is = i(vmsa) + i(vmsm)
+wrdata core_im_clip.dat v(s) is
 rusage totalcputime
 .endc
 .end
