@@ -24,9 +24,14 @@ The performance tables, the pins, the areas and the layout pictures come from on
 its extraction with the parallel fingers joined into m-fold instances (`scripts/merge_fingers.tcl`;
 every figure but the mismatch run's the same as on Magic's per-finger netlists at 9855275). The records outside CI (`make
 wake-hold`, `make iip3-sweep`, `make blocker`, `make cds-record`, `make crossings`, `make
-design-points`, `make path-budget`, `make flow`) name their own runs; all of them but the flow's
-and the blocker's (re-made at e2077fc, all five blocks extracted) were made on the design of
-e9607c2 (four blocks extracted) and were not re-run on the drawn lna_bias and the core's wires.
+design-points`, `make path-budget`, `make flow`) name their own runs. The wake-up against hold,
+the IIP3 against frequency, the blocker (model and transistors), the crossings and the curves at
+typical were re-made each in its own clean clone at commit 91bebb9 (the whole macro drawn, the
+model with its output swing term); the CDS record, the design points and the path budget were
+made on the design of e9607c2 (four blocks extracted) and were not re-run: the CDS record's
+comparison biases patch lna_bias's schematic only, and lna_bias is now drawn, so its copies no
+longer build (`make cds-record` at 91bebb9 stopped there: the patched schematic does not match
+the layout).
 
 ## Function
 
@@ -224,8 +229,8 @@ run: [runs/path_budget.md](../runs/path_budget.md).
 
 ## Curves at typical
 
-S-parameters and Rollett stability, 0.1-20 GHz (`sp` bench, tt, extracted; `make plots` at commit
-e9607c2, the design of the CI run above):
+S-parameters and Rollett stability, 0.1-20 GHz (`sp` bench, tt, extracted; `make plots` in a
+clean clone at commit 91bebb9, the design of the CI run above):
 
 ![S-parameters](sp_tt.png)
 
@@ -235,40 +240,47 @@ noise by device with the auxiliary path and without it (schematic, same run): [n
 ![Noise figure](nf_tt.png)
 
 IIP3 against frequency, tones 100 MHz apart, on the model fitted at tt, ss_hot and ff_cold
-(`make iip3-sweep`, record [runs/iip3_sweep.md](../runs/iip3_sweep.md)). The transistors' IIP3
-is measured at 5 GHz only (the iip3 row); the model's IIP3 at 5 GHz lies 0.6 to 2.6 dB above
-it at the five corners (table above), so the curve's shape is the model's, not a measurement.
-Record at commit e9607c2: the model's IIP3 falls from about 0.4 dBm at 3.1 GHz to about -4.9 dBm
-at 6.7 GHz at tt, alike at ss_hot and ff_cold.
+(`make iip3-sweep`, record [runs/iip3_sweep.md](../runs/iip3_sweep.md), commit 91bebb9, a clean
+tree). The transistors' IIP3 is measured at 5 GHz only (the iip3 row); the model's IIP3 at 5 GHz
+now lies 0.4 to 1.1 dB below it at the five corners (table above; it lay 0.4 to 2.4 dB above
+before the model's output swing term), so the curve's shape is the model's, not a measurement.
+The model's IIP3 falls from about -1.5 dBm at 3.1 GHz to about -6.4 dBm at 6.4-6.7 GHz at tt,
+alike at ss_hot and ff_cold.
 
 ![IIP3 against frequency](iip3_sweep.png)
 
 ## Blocker
 
 A 5.5 GHz WLAN blocker beside a wanted tone at 4 GHz and at 6.5 GHz (-40 dBm available), on the
-model fitted at tt (`make blocker`, record [runs/blocker.md](../runs/blocker.md)):
+model fitted at tt (`make blocker`, record [runs/blocker.md](../runs/blocker.md)), and the 4 GHz
+case on the transistors, the five blocks extracted, in the same deck at tt (`make blocker-tr`,
+record [runs/blocker_tr.md](../runs/blocker_tr.md)); both records at commit 91bebb9, a clean tree:
 
-| blocker at 5.5 GHz (dBm, available) | 4 GHz wanted: gain change | 4 GHz wanted: NF, estimate | 6.5 GHz wanted: gain change | 6.5 GHz wanted: NF, estimate |
-|---|---|---|---|---|
-| none | 0 (12.53 dB gain) | 3.52 dB | 0 (12.91 dB gain) | 4.15 dB |
-| -40 | 0.00 dB | 3.52 dB | 0.00 dB | 4.15 dB |
-| -30 | -0.03 dB | 3.54 dB | -0.05 dB | 4.17 dB |
-| -25 | -0.09 dB | 3.57 dB | -0.14 dB | 4.23 dB |
-| -20 | -0.27 dB | 3.68 dB | -0.43 dB | 4.42 dB |
-| -15 | -0.78 dB | 3.97 dB | -1.22 dB | 4.93 dB |
-| -10 | -1.98 dB | 4.73 dB | beyond the model's range | |
-| -5 | beyond the model's range | | beyond the model's range | |
+| blocker at 5.5 GHz (dBm, available) | 4 GHz wanted: gain change, transistors | 4 GHz wanted: gain change, model | 4 GHz wanted: NF, model estimate | 6.5 GHz wanted: gain change, model | 6.5 GHz wanted: NF, model estimate |
+|---|---|---|---|---|---|
+| none | 0 (12.36 dB gain) | 0 (12.45 dB gain) | 3.53 dB | 0 (12.79 dB gain) | 4.15 dB |
+| -40 | | -0.00 dB | 3.53 dB | -0.01 dB | 4.16 dB |
+| -30 | | -0.04 dB | 3.55 dB | -0.07 dB | 4.19 dB |
+| -25 | | -0.14 dB | 3.60 dB | -0.22 dB | 4.29 dB |
+| -20 | -0.27 dB | -0.44 dB | 3.78 dB | -0.70 dB | 4.60 dB |
+| -15 | -0.97 dB | -1.40 dB | 4.36 dB | -2.24 dB | 5.66 dB |
+| -10 | -2.88 dB | -3.50 dB | 5.80 dB | -5.50 dB | 8.25 dB |
+| -5 | -6.00 dB | -8.32 dB | 9.78 dB | -10.99 dB | 13.25 dB |
 
-Record at commit e2077fc (a clean tree; the model fitted at tt from the block runs on all five
-drawn blocks extracted). About 1 dB of desensitisation at a -14 dBm blocker for the 4 GHz tone, at
-about -16 dBm for the 6.5 GHz tone (model, tt). The unblocked NF here is the model's (eq. 13); at
-5 GHz the model's NF lies within 0.05 dB of the transistors' over the corners (table above).
+The model holds to -5 dBm: its large-signal terms only compress (model/ledcds.va: the output
+devices leaving saturation as s swings down, fitted at each corner from a block run that drives s
+to ground, and each compressive cubic bounded as a tanh with the same first- and third-order
+terms), and no row leaves its range (a gain that rises would). Against the transistors at 4 GHz it
+compresses a little early: 0.17, 0.43, 0.62 and 2.32 dB more gain lost at -20, -15, -10 and
+-5 dBm; within 1 dB to -10 dBm. About 1 dB of desensitisation at a -15 dBm blocker for the 4 GHz
+tone on the transistors (-17 dBm on the model, interpolated) and at about -19 dBm for the 6.5 GHz
+tone on the model. In the transistor run s swings from 0.20 to 1.26 V about its 0.65 V level at -10 dBm (0.12
+to 1.56 V at -5 dBm), x by 0.11 V (0.21 V).
 
 The NF column is an estimate: ngspice has no periodic noise analysis, so the noise of the
 model's own sources is taken as unchanged by the blocker while the wanted tone's gain falls,
-F_b - 1 = (F - 1) G0/G_b. The model's distortion is a cubic polynomial of the weak-distortion
-range: at -10 dBm (6.5 GHz) and -5 dBm the gain change leaves that range (marked in the record)
-and the figures there are not used.
+F_b - 1 = (F - 1) G0/G_b; a blocker that drives the devices out of saturation also changes their
+noise, which it leaves out. The transistors' NF beside a blocker was not simulated.
 
 ![Blocker](blocker.png)
 
@@ -276,7 +288,10 @@ and the figures there are not used.
 
 IIP3 at tt with the design's CDS bias and with M1p and M3p at their NMOS partners' inversion
 level (same gm/Id: no derivative superposition), on the transistors (four blocks extracted) and
-on the model (`make cds-record` at commit e9607c2; full record in [cds.md](cds.md)):
+on the model (`make cds-record` at commit e9607c2; full record in [cds.md](cds.md); not re-made
+on the drawn macro, whose lna_bias layout the record's schematic patches do not reach; the CI run
+above gives -4.36 dBm at tt for the design's bias, the same as this record's first row, and the
+model with its output swing term -4.93 dBm):
 
 | case | gm/Id M1n / M1p, M3n / M3p (schematic) | IIP3, transistors (extracted), the row's rule | IIP3 where the IM3 slope is 3 (extracted) | IIP3, model |
 |---|---|---|---|---|
@@ -295,8 +310,8 @@ stretch row stays missed.
 
 ## Enable, disable and wake-up
 
-Enable and disable with the sequencer in the loop (`wake` bench, tt, extracted; `make plots` at
-commit e9607c2):
+Enable and disable with the sequencer in the loop (`wake` bench, tt, extracted; `make plots` in a
+clean clone at commit 91bebb9):
 en rises at 22 ns, bias_en follows within three clock periods, the clamp is released after the
 default hold of 8 periods, ready rises two periods (40 ns) after the clamp's release, once the
 output has settled, and en falling at 350 ns clamps the output and cuts the biases at once.
@@ -312,31 +327,32 @@ The sequencer accepts hold values 7 to 9 and saturates any other value into that
 (rtl/ledcds_seq.sv: HOLD_MIN 7, HOLD_MAX 9; the self-checking bench covers 0, 1, 6, 7, 8, 9 and
 15); the default is 8. Timeline at 50 MHz with en rising just after a clock edge: at most 60 ns
 to bias_en, hold periods to the clamp's release, two periods (40 ns) to ready. The legal range
-comes from the slowest corner: at ss_cold the output settles 232.5 ns after en, so hold 7 (ready
+comes from the slowest corner: at ss_cold the output settles 233.3 ns after en, so hold 7 (ready
 at 239 ns) is the least with ready after settling, and hold 9 (ready at 279 ns) the most with
 ready within the 300 ns wake-up.
 
-The whole circuit with the sequencer in d_cosim, four blocks extracted, en rising 1 ns after a
-clock edge (`make wake-hold`, record [runs/wake_hold.md](../runs/wake_hold.md), commit e9607c2):
+The whole circuit with the sequencer in d_cosim, the five blocks extracted, en rising 1 ns after
+a clock edge (`make wake-hold` in a clean clone, record [runs/wake_hold.md](../runs/wake_hold.md),
+commit 91bebb9):
 
 | corner | hold set (used) | ready after en | output within 1 dB of settled | settled less ready | gain after ready |
 |---|---|---|---|---|---|
-| tt | 0 (7) | 239.2 ns | 199.4 ns | -39.8 ns | 12.7 dB |
-| tt | 7 | 239.2 ns | 199.4 ns | -39.8 ns | 12.7 dB |
-| tt | 8 (default) | 259.2 ns | 219.4 ns | -39.8 ns | 12.7 dB |
-| tt | 9 | 279.2 ns | 239.4 ns | -39.8 ns | 12.7 dB |
-| tt | 15 (9) | 279.2 ns | 239.4 ns | -39.8 ns | 12.7 dB |
-| ss_cold | 7 | 239.2 ns | 232.5 ns | -6.7 ns | 13.1 dB |
-| ss_cold | 9 | 279.2 ns | 239.4 ns | -39.8 ns | 13.1 dB |
-| ss, bcs, -40 C, 1.14 V | 7 | 239.2 ns | 199.4 ns | -39.8 ns | 12.6 dB |
-| ff, wcs, -40 C, 1.26 V | 7 | 239.2 ns | 199.4 ns | -39.8 ns | 13.9 dB |
-| sf, -40 C, 1.2 V | 7 | 239.2 ns | 199.4 ns | -39.8 ns | 13.3 dB |
-| fs, -40 C, 1.2 V | 7 | 239.2 ns | 199.4 ns | -39.8 ns | 13.4 dB |
+| tt | 0 (7) | 239.2 ns | 199.4 ns | -39.8 ns | 12.6 dB |
+| tt | 7 | 239.2 ns | 199.4 ns | -39.8 ns | 12.6 dB |
+| tt | 8 (default) | 259.2 ns | 219.4 ns | -39.8 ns | 12.6 dB |
+| tt | 9 | 279.2 ns | 239.4 ns | -39.8 ns | 12.6 dB |
+| tt | 15 (9) | 279.2 ns | 239.4 ns | -39.8 ns | 12.6 dB |
+| ss_cold | 7 | 239.2 ns | 233.3 ns | -6.0 ns | 13.0 dB |
+| ss_cold | 9 | 279.2 ns | 239.4 ns | -39.8 ns | 13.0 dB |
+| ss, bcs, -40 C, 1.14 V | 7 | 239.2 ns | 199.4 ns | -39.8 ns | 12.4 dB |
+| ff, wcs, -40 C, 1.26 V | 7 | 239.2 ns | 199.3 ns | -39.8 ns | 13.8 dB |
+| sf, -40 C, 1.2 V | 7 | 239.2 ns | 199.4 ns | -39.8 ns | 13.2 dB |
+| fs, -40 C, 1.2 V | 7 | 239.2 ns | 199.4 ns | -39.8 ns | 13.2 dB |
 
 - Where the bias has settled, the output is within 1 dB a few tenths of a ns after the clamp's
   release, so "output within 1 dB" reads the release (59 ns + 20 ns a hold period) and ready
   follows 40 ns later. At ss_cold the M6 gate loop is still slewing after the release at hold 7;
-  the output settles 6.7 ns before ready there, the thinnest margin of the record.
+  the output settles 6.0 ns before ready there (6.7 ns at e9607c2), the thinnest margin of the record.
 - The row `wake_ready_settled` judges the default hold at the five corners in CI: -39.8 to
   -25.9 ns (CI run at af2e687, all five blocks extracted). At every hold the sequencer accepts, ready and the output both
   come within the 300 ns wake-up at every corner of this record.
@@ -380,13 +396,18 @@ itself as the draws fall.
 
 Each block bench, `sp`, `noise` and the operating points ran once at the crossings of the
 ranges (slow and cold; fast and hot at low supply; passives against transistors at both
-temperature ends; sf and fs), outside CI: [crossings.md](crossings.md) (`make crossings`, four
-blocks extracted, at commit e9607c2, before lna_bias and the core's wires were drawn; not re-run
-since). Every row held there but the two open at the CI corners too
-(the mirror pole and the sizing rule, both recorded as out of reach); the fast, hot, low-supply
-case is kept as the row `s21_lowv_hot`. The least S21 there is 10.43 dB (ss devices, bcs
-passives, 85 C, 1.14 V), the greatest NF 5.02 dB at the same crossing, the least headroom 12 mV
-(M6 at ff, 85 C, 1.14 V; headroom, schematic).
+temperature ends; sf and fs), outside CI: [crossings.md](crossings.md) (`make crossings` in a
+clean clone at commit 91bebb9; the five blocks extracted with their fingers joined, the wires
+from the core's extraction; the operating points on the schematic). The rows of
+`signoff/ledcds.toml` held there but the two open at the CI corners too (the mirror pole and the
+sizing rule, both recorded as out of reach); the fast, hot, low-supply case is kept as the row
+`s21_lowv_hot`. The least S21 there is 10.20 dB (ss devices, bcs passives, 85 C, 1.14 V), the
+greatest NF 5.06 dB at the same crossing (the 5.5 dB row held, the 5.0 dB target not), the least
+headroom 12 mV (M6 at ff, 85 C, 1.14 V; headroom, schematic). Not every block's own row held:
+`make crossings` prints the drawn blocks' bench figures but judges only the rows of
+`signoff/ledcds.toml`, and the boost gain at 7 GHz (`a_boost_7g`, at least 1.0 in
+`signoff/lna_boost.toml`) reads 0.88 at ss, bcs, 85 C, 1.14 V, 0.98 at ss, bcs, -40 C and 0.99 at
+ff, 85 C, 1.14 V.
 
 ## The sequencer's flow
 
@@ -440,10 +461,11 @@ left, vss on the right ("The core's pins" above).
   extraction with the wires in place. Extraction is C only (no resistance, no inductance of the
   wiring); no electromigration check runs (the supplies are sized by the tech LEF's DC current
   density by hand, docs/floorplan.md), nor an antenna check.
-- The records outside CI (crossings, CDS record, design points, wake-up against hold, IIP3
-  against frequency, path budget) were made on the design of e9607c2, before lna_bias and the
-  core's wires were drawn, and were not re-run on them; the blocker record was re-made at
-  e2077fc.
+- The CDS record, the design points and the path budget were made on the design of e9607c2,
+  before lna_bias and the core's wires were drawn, and were not re-run on them (the CDS record's
+  comparison cases patch lna_bias's schematic, which its drawn layout no longer matches); the
+  other records outside CI were re-made at 91bebb9.
+- The transistors' NF beside a blocker, and the model's beside a blocker beyond its estimate.
 - Two own rows stay unmet and are recorded as out of reach, each with three attempts
   (`records/out_of_reach/`): the mirror pole (4.8-6.3 GHz against 13.8 GHz) and the sizing rule
   1/(gm1(1+A)) = 50 ohm (103 ohm) (`signoff/pending`); the stretch rows (IIP3 0 dBm, S11 -10 dB),

@@ -8,12 +8,12 @@ Output noise power density of each pair, in (nV)^2/Hz, with the auxiliary path a
 
 | pair | | 3.1 GHz | 5 GHz | 7 GHz |
 |---|---|---|---|---|
-| CG pair M1n, M1p | with | 0.0215 | 0.0476 | 0.08 |
-| | without | 0.137 | 0.135 | 0.117 |
-| | cancelled by | 8.0 dB | 4.5 dB | 1.7 dB |
-| boost pair M3n, M3p | with | 0.0869 | 0.217 | 0.342 |
-| | without | 0.0713 | 0.0602 | 0.0417 |
-| | cancelled by | -0.9 dB | -5.6 dB | -9.1 dB |
+| CG pair M1n, M1p | with | 0.0231 | 0.0514 | 0.0807 |
+| | without | 0.136 | 0.133 | 0.114 |
+| | cancelled by | 7.7 dB | 4.1 dB | 1.5 dB |
+| boost pair M3n, M3p | with | 0.0899 | 0.223 | 0.337 |
+| | without | 0.0706 | 0.059 | 0.0399 |
+| | cancelled by | -1.1 dB | -5.8 dB | -9.3 dB |
 
 Read off this run: the auxiliary path cancels most of the CG pair's noise at 3.1 GHz and less towards 7 GHz. The boost pair's noise is larger with the auxiliary path than without it across the band: at the output the two paths carry it in the same sense, not in opposite senses. The pair's share is 3-7 % of the output noise; finding its cause and cancelling it is open (docs/failures.md, docs/review.md).
 
@@ -23,30 +23,30 @@ Share of the output noise power density, percent (instances above 0.5 % at 5 GHz
 
 | instance | 3.1 GHz | 5 GHz | 7 GHz |
 |---|---|---|---|
-| xdut.xaux.xm2 | 37.01 | 37.06 | 36.00 |
-| xdut.xbias.xmp4 | 13.06 | 11.73 | 10.10 |
-| xdut.xcg.xrsn | 6.82 | 6.96 | 6.87 |
-| xdut.xcg.xrsp | 6.66 | 6.81 | 6.71 |
-| xdut.xmir.xm4 | 6.14 | 5.48 | 4.68 |
-| xdut.xmir.xm4b | 6.14 | 5.48 | 4.68 |
-| xdut.xl1 | 5.41 | 4.98 | 4.28 |
-| xdut.xbst.xm3p | 1.42 | 2.69 | 3.87 |
-| xdut.xaux.xm2c | 1.28 | 2.67 | 4.62 |
-| xdut.xbst.xrl3 | 1.12 | 2.12 | 3.03 |
-| xdut.xbst.xm3n | 0.84 | 1.59 | 2.28 |
-| xdut.xcg.xrb | 1.68 | 1.50 | 1.29 |
-| xdut.xmir.xm5a | 1.12 | 1.18 | 1.24 |
-| xdut.xmir.xm5b | 1.12 | 1.18 | 1.24 |
-| xdut.xmir.xm5c | 1.12 | 1.18 | 1.24 |
-| xdut.xmir.xm5d | 1.12 | 1.18 | 1.24 |
-| xdut.xmir.xm5e | 1.12 | 1.18 | 1.24 |
-| xdut.xmir.xm5f | 1.12 | 1.18 | 1.24 |
-| xdut.xaux.xrg2 | 0.96 | 0.98 | 0.97 |
-| xdut.xaux.xm6 | 2.26 | 0.56 | 0.18 |
-| xdut.xcg.xm1p | 0.32 | 0.53 | 0.80 |
-| xdut.xcg.xm1n | 0.24 | 0.41 | 0.64 |
+| xdut.xaux.xm2 | 37.10 | 37.31 | 36.39 |
+| xdut.xbias.xmp4 | 12.93 | 11.48 | 9.77 |
+| xdut.xcg.xrsn | 6.78 | 6.90 | 6.78 |
+| xdut.xcg.xrsp | 6.62 | 6.74 | 6.63 |
+| xdut.xmir.xm4 | 6.08 | 5.36 | 4.53 |
+| xdut.xmir.xm4b | 6.08 | 5.36 | 4.53 |
+| xdut.xl1 | 5.39 | 4.94 | 4.23 |
+| xdut.xbst.xm3p | 1.46 | 2.76 | 3.94 |
+| xdut.xaux.xm2c | 1.29 | 2.69 | 4.65 |
+| xdut.xbst.xrl3 | 1.16 | 2.18 | 3.10 |
+| xdut.xbst.xm3n | 0.87 | 1.63 | 2.32 |
+| xdut.xcg.xrb | 1.67 | 1.48 | 1.25 |
+| xdut.xmir.xm5a | 1.13 | 1.19 | 1.26 |
+| xdut.xmir.xm5b | 1.13 | 1.19 | 1.26 |
+| xdut.xmir.xm5c | 1.13 | 1.19 | 1.26 |
+| xdut.xmir.xm5d | 1.13 | 1.19 | 1.26 |
+| xdut.xmir.xm5e | 1.13 | 1.19 | 1.26 |
+| xdut.xmir.xm5f | 1.13 | 1.19 | 1.26 |
+| xdut.xaux.xrg2 | 0.90 | 0.94 | 0.94 |
+| xdut.xcg.xm1p | 0.35 | 0.57 | 0.84 |
+| xdut.xaux.xm6 | 2.27 | 0.56 | 0.18 |
+| xdut.xcg.xm1n | 0.25 | 0.44 | 0.66 |
 
-Total output noise density: 1.961, 2.25, 2.357 nV/sqrt(Hz).
+Total output noise density: 1.964, 2.255, 2.319 nV/sqrt(Hz).
 
 ## Without the auxiliary path
 
@@ -54,25 +54,25 @@ Share of the output noise power density, percent (instances above 0.5 % at 5 GHz
 
 | instance | 3.1 GHz | 5 GHz | 7 GHz |
 |---|---|---|---|
-| xdut.xaux.xm2c | 50.56 | 55.72 | 60.15 |
-| xdut.xbias.xmp4 | 11.22 | 10.27 | 8.83 |
-| xdut.xmir.xm4 | 5.28 | 4.80 | 4.09 |
-| xdut.xmir.xm4b | 5.28 | 4.80 | 4.09 |
-| xdut.xcg.xm1p | 4.21 | 4.06 | 3.89 |
-| xdut.xcg.xm1n | 3.01 | 2.97 | 2.89 |
-| xdut.xbst.xm3p | 2.33 | 1.95 | 1.50 |
-| xdut.xbst.xrl3 | 2.05 | 1.74 | 1.34 |
-| xdut.xcg.xrb | 1.43 | 1.31 | 1.12 |
-| xdut.xmir.xm5a | 1.12 | 1.22 | 1.30 |
-| xdut.xmir.xm5b | 1.12 | 1.22 | 1.30 |
-| xdut.xmir.xm5c | 1.12 | 1.22 | 1.30 |
-| xdut.xmir.xm5d | 1.12 | 1.22 | 1.30 |
-| xdut.xmir.xm5e | 1.12 | 1.22 | 1.30 |
-| xdut.xmir.xm5f | 1.12 | 1.22 | 1.30 |
-| xdut.xbst.xm3n | 1.42 | 1.19 | 0.91 |
-| xdut.xlo | 0.71 | 0.75 | 1.09 |
-| xdut.xaux.xm6 | 2.25 | 0.57 | 0.19 |
-| xdut.xcg.xrsn | 0.60 | 0.54 | 0.46 |
+| xdut.xaux.xm2c | 50.79 | 56.23 | 60.85 |
+| xdut.xbias.xmp4 | 11.13 | 10.08 | 8.55 |
+| xdut.xmir.xm4 | 5.23 | 4.71 | 3.96 |
+| xdut.xmir.xm4b | 5.23 | 4.71 | 3.96 |
+| xdut.xcg.xm1p | 4.18 | 4.01 | 3.81 |
+| xdut.xcg.xm1n | 2.99 | 2.93 | 2.83 |
+| xdut.xbst.xm3p | 2.31 | 1.91 | 1.45 |
+| xdut.xbst.xrl3 | 2.03 | 1.71 | 1.30 |
+| xdut.xcg.xrb | 1.42 | 1.28 | 1.08 |
+| xdut.xmir.xm5a | 1.13 | 1.23 | 1.32 |
+| xdut.xmir.xm5b | 1.13 | 1.23 | 1.32 |
+| xdut.xmir.xm5c | 1.13 | 1.23 | 1.32 |
+| xdut.xmir.xm5d | 1.13 | 1.23 | 1.32 |
+| xdut.xmir.xm5e | 1.13 | 1.23 | 1.32 |
+| xdut.xmir.xm5f | 1.13 | 1.23 | 1.32 |
+| xdut.xbst.xm3n | 1.40 | 1.17 | 0.88 |
+| xdut.xlo | 0.71 | 0.78 | 1.17 |
+| xdut.xaux.xm6 | 2.27 | 0.58 | 0.19 |
+| xdut.xcg.xrsn | 0.60 | 0.53 | 0.44 |
 
-Total output noise density: 1.379, 1.385, 1.316 nV/sqrt(Hz).
+Total output noise density: 1.379, 1.384, 1.309 nV/sqrt(Hz).
 

@@ -1,106 +1,106 @@
-# Wake-up against the sequencer's hold, whole circuit, four blocks extracted
+# Wake-up against the sequencer's hold, whole circuit, the five blocks extracted
 
 Written by `tclsh scripts/record.tcl` (a make target of the Makefile); not edited.
 
 - command: `sh -c for r in "tt 0,7,8,9,15" "ss_cold 7,9" "ss_bcs_cold 7" "ff_wcs_cold 7" "sf_cold 7" "fs_cold 7"; do set -- $r; signoff sim records/wake_hold.toml wake_hold --corner $1 --at seq_hold=$2 -j 4 --out build/wake_hold/$1 || echo "signoff sim failed at $1"; done; for f in build/wake_hold/*/spec/wake_hold/*/post.log; do echo "$f:"; cat "$f"; done`
-- commit: e9607c2
-- date: 2026-12-24 01:45 UTC
-- wall time: 1969 s
+- commit: 91bebb9
+- date: 2026-12-24 10:45 UTC
+- wall time: 1202 s
 - exit status: 0
 
 ```
-wake_hold tt seq_hold=0.0: wake_ns=199.4, gain_db=12.741, power_mw=16.116, ready_ns=239.18, settle_after_ready_ns=-39.786
-wake_hold tt seq_hold=7.0: wake_ns=199.4, gain_db=12.741, power_mw=16.116, ready_ns=239.18, settle_after_ready_ns=-39.786
-wake_hold tt seq_hold=8.0: wake_ns=219.4, gain_db=12.741, power_mw=16.116, ready_ns=259.18, settle_after_ready_ns=-39.786
-wake_hold tt seq_hold=9.0: wake_ns=239.4, gain_db=12.741, power_mw=16.116, ready_ns=279.18, settle_after_ready_ns=-39.786
-wake_hold tt seq_hold=15.0: wake_ns=239.4, gain_db=12.741, power_mw=16.116, ready_ns=279.18, settle_after_ready_ns=-39.786
-Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_buf_4, sg13g2_buf_2, lna_bias; runs in build/wake_hold/tt/spec
-wake_hold ss_cold seq_hold=7.0: wake_ns=232.5, gain_db=13.092, power_mw=14.196, ready_ns=239.22, settle_after_ready_ns=-6.7196
-wake_hold ss_cold seq_hold=9.0: wake_ns=239.4, gain_db=13.092, power_mw=14.196, ready_ns=279.21, settle_after_ready_ns=-39.82
-Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_buf_4, sg13g2_buf_2, lna_bias; runs in build/wake_hold/ss_cold/spec
-wake_hold ss_bcs_cold seq_hold=7.0: wake_ns=199.4, gain_db=12.566, power_mw=14.099, ready_ns=239.22, settle_after_ready_ns=-39.82
-Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_buf_4, sg13g2_buf_2, lna_bias; runs in build/wake_hold/ss_bcs_cold/spec
-wake_hold ff_wcs_cold seq_hold=7.0: wake_ns=199.4, gain_db=13.919, power_mw=18.431, ready_ns=239.16, settle_after_ready_ns=-39.761
-Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_buf_4, sg13g2_buf_2, lna_bias; runs in build/wake_hold/ff_wcs_cold/spec
-wake_hold sf_cold seq_hold=7.0: wake_ns=199.4, gain_db=13.288, power_mw=16.134, ready_ns=239.18, settle_after_ready_ns=-39.787
-Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_buf_4, sg13g2_buf_2, lna_bias; runs in build/wake_hold/sf_cold/spec
-wake_hold fs_cold seq_hold=7.0: wake_ns=199.4, gain_db=13.376, power_mw=16.243, ready_ns=239.18, settle_after_ready_ns=-39.785
-Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_buf_4, sg13g2_buf_2, lna_bias; runs in build/wake_hold/fs_cold/spec
+wake_hold tt seq_hold=0.0: wake_ns=199.4, gain_db=12.613, power_mw=16.075, ready_ns=239.18, settle_after_ready_ns=-39.789
+wake_hold tt seq_hold=7.0: wake_ns=199.4, gain_db=12.613, power_mw=16.075, ready_ns=239.18, settle_after_ready_ns=-39.789
+wake_hold tt seq_hold=8.0: wake_ns=219.4, gain_db=12.613, power_mw=16.075, ready_ns=259.18, settle_after_ready_ns=-39.789
+wake_hold tt seq_hold=9.0: wake_ns=239.4, gain_db=12.613, power_mw=16.075, ready_ns=279.18, settle_after_ready_ns=-39.789
+wake_hold tt seq_hold=15.0: wake_ns=239.4, gain_db=12.613, power_mw=16.075, ready_ns=279.18, settle_after_ready_ns=-39.789
+Not a sign-off. Configured netlists; runs in build/wake_hold/tt/spec
+wake_hold ss_cold seq_hold=7.0: wake_ns=233.25, gain_db=12.969, power_mw=14.153, ready_ns=239.23, settle_after_ready_ns=-5.9825
+wake_hold ss_cold seq_hold=9.0: wake_ns=239.4, gain_db=12.969, power_mw=14.153, ready_ns=279.23, settle_after_ready_ns=-39.833
+Not a sign-off. Configured netlists; runs in build/wake_hold/ss_cold/spec
+wake_hold ss_bcs_cold seq_hold=7.0: wake_ns=199.4, gain_db=12.446, power_mw=14.055, ready_ns=239.23, settle_after_ready_ns=-39.833
+Not a sign-off. Configured netlists; runs in build/wake_hold/ss_bcs_cold/spec
+wake_hold ff_wcs_cold seq_hold=7.0: wake_ns=199.34, gain_db=13.786, power_mw=18.371, ready_ns=239.16, settle_after_ready_ns=-39.812
+Not a sign-off. Configured netlists; runs in build/wake_hold/ff_wcs_cold/spec
+wake_hold sf_cold seq_hold=7.0: wake_ns=199.4, gain_db=13.161, power_mw=16.078, ready_ns=239.19, settle_after_ready_ns=-39.791
+Not a sign-off. Configured netlists; runs in build/wake_hold/sf_cold/spec
+wake_hold fs_cold seq_hold=7.0: wake_ns=199.4, gain_db=13.248, power_mw=16.193, ready_ns=239.18, settle_after_ready_ns=-39.788
+Not a sign-off. Configured netlists; runs in build/wake_hold/fs_cold/spec
 build/wake_hold/ff_wcs_cold/spec/wake_hold/ff_wcs_cold_seq_hold_7.0/post.log:
-note: en edge 22.01 ns, ready edge 261.2 ns, settled amplitude 0.04966 V over 396 windows
-wake_ns = 199.395
-gain_db = 13.9194
-power_mw = 18.4312
-ready_ns = 239.156
-settle_after_ready_ns = -39.7607
+note: en edge 22.01 ns, ready edge 261.2 ns, settled amplitude 0.0489 V over 396 windows
+wake_ns = 199.345
+gain_db = 13.7861
+power_mw = 18.3708
+ready_ns = 239.157
+settle_after_ready_ns = -39.8121
 build/wake_hold/fs_cold/spec/wake_hold/fs_cold_seq_hold_7.0/post.log:
-note: en edge 22.01 ns, ready edge 261.2 ns, settled amplitude 0.04665 V over 396 windows
+note: en edge 22.01 ns, ready edge 261.2 ns, settled amplitude 0.04596 V over 396 windows
 wake_ns = 199.395
-gain_db = 13.3764
-power_mw = 16.2431
-ready_ns = 239.18
-settle_after_ready_ns = -39.7849
+gain_db = 13.2481
+power_mw = 16.1934
+ready_ns = 239.183
+settle_after_ready_ns = -39.7876
 build/wake_hold/sf_cold/spec/wake_hold/sf_cold_seq_hold_7.0/post.log:
-note: en edge 22.01 ns, ready edge 261.2 ns, settled amplitude 0.04617 V over 396 windows
+note: en edge 22.01 ns, ready edge 261.2 ns, settled amplitude 0.0455 V over 396 windows
 wake_ns = 199.395
-gain_db = 13.2877
-power_mw = 16.1335
-ready_ns = 239.182
-settle_after_ready_ns = -39.7868
+gain_db = 13.161
+power_mw = 16.0785
+ready_ns = 239.187
+settle_after_ready_ns = -39.7915
 build/wake_hold/ss_bcs_cold/spec/wake_hold/ss_bcs_cold_seq_hold_7.0/post.log:
-note: en edge 22.01 ns, ready edge 261.2 ns, settled amplitude 0.04249 V over 396 windows
+note: en edge 22.01 ns, ready edge 261.2 ns, settled amplitude 0.04191 V over 396 windows
 wake_ns = 199.395
-gain_db = 12.566
-power_mw = 14.0993
-ready_ns = 239.215
-settle_after_ready_ns = -39.8196
+gain_db = 12.4462
+power_mw = 14.0552
+ready_ns = 239.227
+settle_after_ready_ns = -39.8325
 build/wake_hold/ss_cold/spec/wake_hold/ss_cold_seq_hold_7.0/post.log:
-note: en edge 22.01 ns, ready edge 261.2 ns, settled amplitude 0.04514 V over 396 windows
-wake_ns = 232.495
-gain_db = 13.092
-power_mw = 14.1964
-ready_ns = 239.215
-settle_after_ready_ns = -6.71961
+note: en edge 22.01 ns, ready edge 261.2 ns, settled amplitude 0.04451 V over 396 windows
+wake_ns = 233.245
+gain_db = 12.9686
+power_mw = 14.1526
+ready_ns = 239.227
+settle_after_ready_ns = -5.98249
 build/wake_hold/ss_cold/spec/wake_hold/ss_cold_seq_hold_9.0/post.log:
-note: en edge 22.01 ns, ready edge 301.2 ns, settled amplitude 0.04514 V over 396 windows
+note: en edge 22.01 ns, ready edge 301.2 ns, settled amplitude 0.04451 V over 396 windows
 wake_ns = 239.395
-gain_db = 13.092
-power_mw = 14.1964
-ready_ns = 279.215
-settle_after_ready_ns = -39.8196
+gain_db = 12.9686
+power_mw = 14.1526
+ready_ns = 279.227
+settle_after_ready_ns = -39.8325
 build/wake_hold/tt/spec/wake_hold/tt_seq_hold_0.0/post.log:
-note: en edge 22.01 ns, ready edge 261.2 ns, settled amplitude 0.04336 V over 396 windows
+note: en edge 22.01 ns, ready edge 261.2 ns, settled amplitude 0.04272 V over 396 windows
 wake_ns = 199.395
-gain_db = 12.7408
-power_mw = 16.1163
-ready_ns = 239.181
-settle_after_ready_ns = -39.7861
+gain_db = 12.6126
+power_mw = 16.0753
+ready_ns = 239.184
+settle_after_ready_ns = -39.7889
 build/wake_hold/tt/spec/wake_hold/tt_seq_hold_15.0/post.log:
-note: en edge 22.01 ns, ready edge 301.2 ns, settled amplitude 0.04336 V over 396 windows
+note: en edge 22.01 ns, ready edge 301.2 ns, settled amplitude 0.04272 V over 396 windows
 wake_ns = 239.395
-gain_db = 12.7408
-power_mw = 16.1163
-ready_ns = 279.181
-settle_after_ready_ns = -39.7861
+gain_db = 12.6126
+power_mw = 16.0753
+ready_ns = 279.184
+settle_after_ready_ns = -39.7889
 build/wake_hold/tt/spec/wake_hold/tt_seq_hold_7.0/post.log:
-note: en edge 22.01 ns, ready edge 261.2 ns, settled amplitude 0.04336 V over 396 windows
+note: en edge 22.01 ns, ready edge 261.2 ns, settled amplitude 0.04272 V over 396 windows
 wake_ns = 199.395
-gain_db = 12.7408
-power_mw = 16.1163
-ready_ns = 239.181
-settle_after_ready_ns = -39.7861
+gain_db = 12.6126
+power_mw = 16.0753
+ready_ns = 239.184
+settle_after_ready_ns = -39.7889
 build/wake_hold/tt/spec/wake_hold/tt_seq_hold_8.0/post.log:
-note: en edge 22.01 ns, ready edge 281.2 ns, settled amplitude 0.04336 V over 396 windows
+note: en edge 22.01 ns, ready edge 281.2 ns, settled amplitude 0.04272 V over 396 windows
 wake_ns = 219.395
-gain_db = 12.7408
-power_mw = 16.1163
-ready_ns = 259.181
-settle_after_ready_ns = -39.7861
+gain_db = 12.6126
+power_mw = 16.0753
+ready_ns = 259.184
+settle_after_ready_ns = -39.7889
 build/wake_hold/tt/spec/wake_hold/tt_seq_hold_9.0/post.log:
-note: en edge 22.01 ns, ready edge 301.2 ns, settled amplitude 0.04336 V over 396 windows
+note: en edge 22.01 ns, ready edge 301.2 ns, settled amplitude 0.04272 V over 396 windows
 wake_ns = 239.395
-gain_db = 12.7408
-power_mw = 16.1163
-ready_ns = 279.181
-settle_after_ready_ns = -39.7861
+gain_db = 12.6126
+power_mw = 16.0753
+ready_ns = 279.184
+settle_after_ready_ns = -39.7889
 ```
