@@ -38,12 +38,14 @@ same run; the long records (IIP3 against frequency, a WLAN blocker) run on it. T
 ## Results
 
 Copied from the tables that `signoff run` wrote in `.ci/run` (`make check`) in a clean clone with
-an empty HOME at commit af2e687 (2026-12-24, 8 cores, the machine otherwise idle). That run took
-**500 s of wall time and 2509 s of CPU** (user and system, every child process included, as
+an empty HOME at commit 40b9a43 (2026-12-24, 8 cores, the machine otherwise idle). That run took
+**656 s of wall time and 3169 s of CPU** (user and system, every child process included, as
 `.ci/run` prints them), within the 10,000 s that a two-core machine can spend in CI's 120 minutes
-and the 25 minutes on 8 cores; its longest ngspice run was the wake bench at ff_cold, 137 s (the
-bench's own elapsed time; the five wake runs 668 s in all, the 30 iip3_mm runs 865 s, the five
-iip3 runs 298 s). Each drawn block is simulated from its extraction with the parallel fingers
+and the 25 minutes on 8 cores; its longest ngspice run was the wake bench at tt, 162 s (the
+bench's own elapsed time; the five wake runs 786 s in all, the 30 iip3_mm runs 1040 s, the five
+iip3 runs 346 s). Against the run at af2e687 (500 s, 2509 s of CPU, the same figures but the
+model's and the two gate-level rows) the model has its output swing term, and the routed
+sequencer is simulated at gate level after the flow. Each drawn block is simulated from its extraction with the parallel fingers
 joined into one m-fold instance (`scripts/merge_fingers.tcl`, `make layout`, given to signoff as
 the cells' `extracted` netlists, which signoff matches against the schematics): the five blocks
 hold 56 transistor instances where Magic's netlists hold 324, one a finger. The kit's model
@@ -64,9 +66,14 @@ ended SIGNOFF OPEN for `ledcds` and `ledcds_sch` (everything that failed is on `
 with its reason; `mirror_pole` and `input_sizing` are recorded as out of reach), SIGNOFF PASS for
 the five drawn blocks and for the core (`ledcds_core`: DRC zero, LVS match, its LEF, S21 at 5 GHz
 11.5 dB at ss_hot to 13.3 dB on its flat extraction), and all four planted faults were caught. The
-model's agreement at every corner, the CDS record, the wake-up against hold and the blocker are in
-`docs/datasheet.md`; those records but the blocker's (re-made at e2077fc) were made before lna_bias
-and the core were drawn, on the design of e9607c2, as each says.
+model's agreement at every corner, the CDS record, the wake-up against hold, the crossings, IIP3
+against frequency and the blocker on the model and on the transistors are in `docs/datasheet.md`;
+each record was re-made in its own clean clone at 91bebb9 (the whole macro drawn) but the CDS
+record, the design points and the path budget, made on the design of e9607c2 as each says (the
+CDS record's comparison cases patch lna_bias's schematic, which its layout no longer follows:
+`signoff/pending`, record/cds). The model (`model/ledcds.va`) now bends the output current as
+M2c and M5 leave saturation, fitted at each corner from a block run that drives s to ground, and
+its blocker record holds to -5 dBm, within 0.62 dB of the transistors at -10 dBm.
 
 Targets beyond the rows, on the same run (docs/review.md, R26): IIP3 at least -5 dBm met (-4.73
 dBm at ss_cold), NF at most 5.0 dB met at the corners (4.89 dB at ss_hot), power at most 16.5 mW
@@ -92,7 +99,7 @@ last run at e9607c2.
 | least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 52.1 (ff_cold) | 52.1 to 62.2 | met, extracted |
 | whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 12.6 (tt) | 12.6 | met, extracted |
 | whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.6 (ss_hot) | 11.6 to 13.4 | met, extracted |
-| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.554 (ss_hot) | 0.453 to 0.554 | met, model fitted from the extracted blocks |
+| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.481 (ss_cold) | 0.297 to 0.481 | met, model fitted from the extracted blocks |
 | self-checking sequencer bench: failed checks | at most 0 | 0 (tt) | 0 | met |
 | Icarus reset test: output bits unknown after reset | at most 0 | 0 (tt) | 0 | met |
 | worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | 1.03 (tt) | 1.03 | met |
@@ -105,8 +112,10 @@ last run at e9607c2.
 | en to bias_en, at most 3 periods of the 50 MHz clock | at most 60 ns | 59.3 (ss_hot) | 59.2 to 59.3 | met, extracted |
 | en falling to clamp high: asynchronous, no clock in the path | at most 5 ns | 0.25 (ss_hot) | 0.144 to 0.25 | met, extracted |
 | greatest bias_en during a 1.5-period en pulse, which must not wake the macro | at most 0.06 V | 4.53e-06 (ff_hot) | 1.34e-09 to 4.53e-06 | met, extracted |
-| S21 of the Verilog-A model at 5 GHz, fitted from the block runs of the corner | at least 10 dB | 12.2 (ss_hot) | 12.2 to 13.9 | met, model fitted from the extracted blocks |
-| IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -3.44 (ff_hot) | -3.44 to -2.35 | met, model fitted from the extracted blocks |
+| S21 of the Verilog-A model at 5 GHz, fitted from the block runs of the corner | at least 10 dB | 12.1 (ss_hot) | 12.1 to 13.7 | met, model fitted from the extracted blocks |
+| IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -5.45 (ss_cold) | -5.45 to -4.86 | met, model fitted from the extracted blocks |
+| self-checking bench of the routed sequencer at gate level, through its ports: failed checks | at most 0 | 0 (tt) | 0 | met, routed netlist (slow corner delays) |
+| routed sequencer: en falling to clamp high through the flops' clear, worst over the bench's clears | at most 5 ns | 0.88 (tt) | 0.88 | met, routed netlist (slow corner delays) |
 | the 5 GHz output within 1 dB of its settled amplitude, less the time ready rises (both from the enable edge), at the default hold | at most 0 ns | -25.9 (ss_cold) | -39.8 to -25.9 | met, extracted |
 | S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.4 (ff_hot vdd=1.14) | 10.4 | met, extracted |
 | IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -4.88 (tt sample 23) | -4.88 to -3.83 | met, extracted |
@@ -138,7 +147,7 @@ each with its analog configuration `signoff/lna_<block>.toml` (tt, ss_hot, ff_co
 blocks from their GDS, draws the wires between them by hand and writes the LEF abstract; its
 configuration `signoff/ledcds_core.toml` judges DRC and LVS of the whole core, the LEF, and S21 at
 5 GHz of its flat extraction in the shared passives (`benches/core/s21.sp`). Areas and rows from
-the clean-clone CI run at af2e687 (DRC zero, LVS match, each row met at its three corners; the
+the clean-clone CI run at 40b9a43 (DRC zero, LVS match, each row met at its three corners; the
 same figures as at 9855275):
 
 | cell | area | size | row of its analog configuration (worst of tt, ss_hot, ff_cold) |
@@ -179,6 +188,7 @@ Two commands, from the project's root:
     make flow     # the sequencer through the stock OpenROAD flow into build/flow/: slack at the slow and fast corners, routing violations (docs/flow.md)
     make iip3-sweep   # IIP3 of the Verilog-A model against frequency, 3.1-7 GHz, tt ss_hot ff_cold, into runs/ (outside CI)
     make blocker      # the model beside a 5.5 GHz WLAN blocker (4 and 6.5 GHz wanted tones), into runs/ (outside CI)
+    make blocker-tr   # the same blocker on the transistors at tt (4 GHz wanted tone), into runs/ (outside CI)
     make wake-hold    # wake-up against the sequencer's hold: tt at 0, 7, 8, 9, 15, ss_cold at 7 and 9, the cold crossings at 7, into runs/ (outside CI, ~30 min on 4 cores)
     make cds-record   # IIP3 with and without the CDS bias, transistors and model, the slope-3 intercept and the limiting stage, into docs/cds.md (outside CI)
     make design-points  # the design points of records/points/ on the model fitted from their own block runs and on the transistors, at ss_hot and ff_hot, into runs/ (outside CI)

@@ -19,8 +19,9 @@ names the run that made it and says where it comes from:
   extracted blocks.
 
 The performance tables, the pins, the areas and the layout pictures come from one run of CI
-(`.ci/run`, i.e. `make check`) in a clean clone with an empty HOME at commit af2e687 on
-2026-12-24 (500 s of wall time, 2509 s of CPU on 8 cores), which simulates each drawn block from
+(`.ci/run`, i.e. `make check`) in a clean clone with an empty HOME at commit 40b9a43 on
+2026-12-24 (656 s of wall time, 3169 s of CPU on 8 cores; the same figures as the run at af2e687
+but the model's, which has its output swing term since, and the two gate-level rows, new), which simulates each drawn block from
 its extraction with the parallel fingers joined into m-fold instances (`scripts/merge_fingers.tcl`;
 every figure but the mismatch run's the same as on Magic's per-finger netlists at 9855275). The records outside CI (`make
 wake-hold`, `make iip3-sweep`, `make blocker`, `make cds-record`, `make crossings`, `make
@@ -41,7 +42,7 @@ the layout).
   the auxiliary common-source M2 senses the input voltage, and the mirror (1 : 3) adds the
   common-gate current to M2's at the output node s, where the common-gate pair's channel noise
   cancels (10.9, 6.6 and 3.4 dB at 3.1, 5 and 7 GHz, ss_hot, extracted, the noise bench's
-  `cg_cancel_*_db`, CI run at af2e687; 12.3, 7.9 and 4.2 dB at e9607c2, before lna_bias and the
+  `cg_cancel_*_db`, CI run at 40b9a43; 12.3, 7.9 and 4.2 dB at e9607c2, before lna_bias and the
   core's wires were drawn). The auxiliary path carries 74-80 % of the current into s
   at every corner from 3.1 to 7 GHz ([runs/path_budget.md](../runs/path_budget.md), from the model
   bench's block fits of the clean-clone CI run at a3c01b0, the same design).
@@ -121,7 +122,7 @@ Supply 1.14 to 1.26 V, temperature -40 to 85 C, no trim. Corners of the sign-off
 ## Performance
 
 Copied from the tables that `signoff run` wrote in `.ci/run` (`make check`) in a clean clone at
-commit af2e687 (2026-12-24): rows of `signoff/ledcds.toml` with all five drawn blocks extracted
+commit 40b9a43 (2026-12-24): rows of `signoff/ledcds.toml` with all five drawn blocks extracted
 (the wires between blocks from the core's extraction, the inductors and C_OUT on their
 schematics), the model rows on the Verilog-A model fitted at each corner from the extracted
 blocks, the sequencer rows on its RTL and its routed layout; rows of `signoff/ledcds_sch.toml`
@@ -153,7 +154,7 @@ power at most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.62 dB
 | least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 52.1 (ff_cold) | 52.1 to 62.2 | met, extracted |
 | whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 12.6 (tt) | 12.6 | met, extracted |
 | whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.6 (ss_hot) | 11.6 to 13.4 | met, extracted |
-| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.554 (ss_hot) | 0.453 to 0.554 | met, model fitted from the extracted blocks |
+| \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.481 (ss_cold) | 0.297 to 0.481 | met, model fitted from the extracted blocks |
 | self-checking sequencer bench: failed checks | at most 0 | 0 (tt) | 0 | met |
 | Icarus reset test: output bits unknown after reset | at most 0 | 0 (tt) | 0 | met |
 | worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | 1.03 (tt) | 1.03 | met |
@@ -166,8 +167,10 @@ power at most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.62 dB
 | en to bias_en, at most 3 periods of the 50 MHz clock | at most 60 ns | 59.3 (ss_hot) | 59.2 to 59.3 | met, extracted |
 | en falling to clamp high: asynchronous, no clock in the path | at most 5 ns | 0.25 (ss_hot) | 0.144 to 0.25 | met, extracted |
 | greatest bias_en during a 1.5-period en pulse, which must not wake the macro | at most 0.06 V | 4.53e-06 (ff_hot) | 1.34e-09 to 4.53e-06 | met, extracted |
-| S21 of the Verilog-A model at 5 GHz, fitted from the block runs of the corner | at least 10 dB | 12.2 (ss_hot) | 12.2 to 13.9 | met, model fitted from the extracted blocks |
-| IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -3.44 (ff_hot) | -3.44 to -2.35 | met, model fitted from the extracted blocks |
+| S21 of the Verilog-A model at 5 GHz, fitted from the block runs of the corner | at least 10 dB | 12.1 (ss_hot) | 12.1 to 13.7 | met, model fitted from the extracted blocks |
+| IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -5.45 (ss_cold) | -5.45 to -4.86 | met, model fitted from the extracted blocks |
+| self-checking bench of the routed sequencer at gate level, through its ports: failed checks | at most 0 | 0 (tt) | 0 | met, routed netlist (slow corner delays) |
+| routed sequencer: en falling to clamp high through the flops' clear, worst over the bench's clears | at most 5 ns | 0.88 (tt) | 0.88 | met, routed netlist (slow corner delays) |
 | the 5 GHz output within 1 dB of its settled amplitude, less the time ready rises (both from the enable edge), at the default hold | at most 0 ns | -25.9 (ss_cold) | -39.8 to -25.9 | met, extracted |
 | S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.4 (ff_hot vdd=1.14) | 10.4 | met, extracted |
 | IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -4.88 (tt sample 23) | -4.88 to -3.83 | met, extracted |
@@ -193,33 +196,38 @@ power at most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.62 dB
 
 ## The model against the transistors
 
-The `model` bench at each corner (CI run at commit af2e687): the model is fitted from the block
+The `model` bench at each corner (CI run at commit 40b9a43): the model is fitted from the block
 benches run on the extracted blocks of that corner (scripts/model.tcl; parameters printed as
 `p_*` in each run's command.log), and the transistors' S21 at 5 GHz is simulated in the same run.
 The transistors' IIP3 and NF are the `iip3` and `noise` benches of the same CI run.
 
 | corner | S21 at 5 GHz, transistors (extracted) | S21 at 5 GHz, model | error | IIP3, transistors (extracted) | IIP3, model | NF at 5 GHz, transistors (extracted) | NF at 5 GHz, model | S11 at 5 GHz, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12.64 dB | 13.13 dB | 0.49 dB | -4.36 dBm | -3.03 dBm | 3.71 dB | 3.71 dB | -11.26 dB |
-| ss_hot | 11.61 dB | 12.17 dB | 0.55 dB | -4.02 dBm | -3.04 dBm | 4.34 dB | 4.34 dB | -10.06 dB |
-| ss_cold | 12.99 dB | 13.53 dB | 0.53 dB | -4.73 dBm | -2.35 dBm | 3.05 dB | 3.06 dB | -11.19 dB |
-| ff_hot | 12.13 dB | 12.60 dB | 0.47 dB | -3.81 dBm | -3.44 dBm | 4.32 dB | 4.28 dB | -11.18 dB |
-| ff_cold | 13.41 dB | 13.86 dB | 0.45 dB | -4.56 dBm | -2.88 dBm | 3.09 dB | 3.04 dB | -12.05 dB |
+| tt | 12.64 dB | 13.04 dB | 0.39 dB | -4.36 dBm | -4.93 dBm | 3.71 dB | 3.72 dB | -11.26 dB |
+| ss_hot | 11.61 dB | 12.06 dB | 0.45 dB | -4.02 dBm | -4.87 dBm | 4.34 dB | 4.35 dB | -10.06 dB |
+| ss_cold | 12.99 dB | 13.47 dB | 0.48 dB | -4.73 dBm | -5.45 dBm | 3.05 dB | 3.06 dB | -11.19 dB |
+| ff_hot | 12.13 dB | 12.43 dB | 0.30 dB | -3.81 dBm | -4.86 dBm | 4.32 dB | 4.29 dB | -11.18 dB |
+| ff_cold | 13.41 dB | 13.73 dB | 0.32 dB | -4.56 dBm | -5.20 dBm | 3.09 dB | 3.05 dB | -12.05 dB |
 
-The agreement row (`model_s21`, at most 1 dB) holds by 0.45 to 0.55 dB (0.32 to 0.41 dB at
-e9607c2). The block benches that the model is fitted from wire the blocks as the top does but
-without the top's wire capacitors, which the core's extraction raised to 176 fF on thirteen nets
-(from 31 fF estimated on five): the transistors' S21 sees them, the fit does not. The
-model's IIP3 lies +0.4 to +2.4 dB above the transistors' (the model is the more optimistic; it
-leaves out the cross terms of v(x) and v(s), through which the bias of s and of the cascode wins
-the transistors more than the model sees). Its NF at 5 GHz, from the paper's eq. 13 with
+The agreement row (`model_s21`, at most 1 dB) holds by 0.30 to 0.48 dB (0.45 to 0.55 dB before
+the model's output swing term, 0.32 to 0.41 dB at e9607c2). The block benches that the model is
+fitted from wire the blocks as the top does but without the top's wire capacitors, which the
+core's extraction raised to 176 fF on thirteen nets (from 31 fF estimated on five): the
+transistors' S21 sees them, the fit does not. The model's IIP3 lies 0.6 to 1.1 dB below the
+transistors' (it lay 0.4 to 2.4 dB above before the output swing term, whose soft knee, fitted
+from the run that drives s to ground, already bends the current at s at the IIP3 run's top
+levels; the model leaves out the cross terms of v(x) and v(s)), so the model's IIP3 curve and
+blocker record now err on the pessimistic side. Its NF at 5 GHz, from the paper's eq. 13 with
 gamma = 1 and the drawn values of Rsn, Rsp and Rb (neither read from a run), lies within 0.05 dB
 of the transistors' .noise figure; with gamma and the resistors assumed, that closeness is not
 evidence that each term is right. Its parameters at tt, for a user: gin=0.01254 cx=5.205e-13
 n0=2.804 fq=1.453e+10 gq0=0.007522 f1=1.220e+10 g20=0.06301 f2=2.401e+10 gs=0.002520
 cs=3.391e-13 gd6=0.03489 cd6=1.757e-12 a2x=-0.0008034 a3x=-0.1647 a2s=0.1187 a3s=-0.5276
-b2s=-0.004325 b3s=0.006942 gamma=1 gm2n=0.06203 gm4=0.003952 kshare=0.734 rsn=700 rsp=700
-rb=2200.
+b2s=-0.004326 b3s=0.006947 i0s=0.01135 ms=0.600 vks=0.170 vovs=0.1477 gamma=1 gm2n=0.06203
+gm4=0.003952 kshare=0.734 rsn=700 rsp=700 rb=2200. The output swing term (i0s, ms, vks, vovs)
+fits the current at s within 0.41 mA rms at tt (0.10 to 2.03 mA over the corners, against I0 of
+10.5 to 12.3 mA); the compressive cubics a3x and a3s are bounded as tanh curves with the same
+first- and third-order terms (model/ledcds.va).
 
 Design points tried on the model before any block was resized (docs/failures.md 49-53): each
 patch of `records/points/` fitted from its own block runs at ss_hot and ff_hot, beside the
@@ -242,7 +250,7 @@ noise by device with the auxiliary path and without it (schematic, same run): [n
 IIP3 against frequency, tones 100 MHz apart, on the model fitted at tt, ss_hot and ff_cold
 (`make iip3-sweep`, record [runs/iip3_sweep.md](../runs/iip3_sweep.md), commit 91bebb9, a clean
 tree). The transistors' IIP3 is measured at 5 GHz only (the iip3 row); the model's IIP3 at 5 GHz
-now lies 0.4 to 1.1 dB below it at the five corners (table above; it lay 0.4 to 2.4 dB above
+now lies 0.6 to 1.1 dB below it at the five corners (table above; it lay 0.4 to 2.4 dB above
 before the model's output swing term), so the curve's shape is the model's, not a measurement.
 The model's IIP3 falls from about -1.5 dBm at 3.1 GHz to about -6.4 dBm at 6.4-6.7 GHz at tt,
 alike at ss_hot and ff_cold.
@@ -316,7 +324,7 @@ en rises at 22 ns, bias_en follows within three clock periods, the clamp is rele
 default hold of 8 periods, ready rises two periods (40 ns) after the clamp's release, once the
 output has settled, and en falling at 350 ns clamps the output and cuts the biases at once.
 The row `wake_ready_settled` holds the output's settling to ready at every corner: the output is
-within 1 dB 39.8 ns before ready at tt and 25.9 ns before it at ss_cold (CI run at af2e687;
+within 1 dB 39.8 ns before ready at tt and 25.9 ns before it at ss_cold (CI run at 40b9a43;
 26.7 ns at e9607c2).
 
 ![Enable and disable](wake_tt.png)
@@ -354,7 +362,7 @@ commit 91bebb9):
   follows 40 ns later. At ss_cold the M6 gate loop is still slewing after the release at hold 7;
   the output settles 6.0 ns before ready there (6.7 ns at e9607c2), the thinnest margin of the record.
 - The row `wake_ready_settled` judges the default hold at the five corners in CI: -39.8 to
-  -25.9 ns (CI run at af2e687, all five blocks extracted). At every hold the sequencer accepts, ready and the output both
+  -25.9 ns (CI run at 40b9a43, all five blocks extracted). At every hold the sequencer accepts, ready and the output both
   come within the 300 ns wake-up at every corner of this record.
 - The supply power in this record at ff, wcs, -40 C, 1.26 V: 18.4 mW (the power row, 18
   mW, is judged at tt: 16.1 mW).
@@ -363,7 +371,7 @@ commit 91bebb9):
 
 | figure | value | where from |
 |---|---|---|
-| supply power, enabled and settled (330-350 ns of the wake run) | 16.1 mW at tt (limit 18 mW, target 16.5 mW) | wake bench, tt, extracted, CI run at af2e687 |
+| supply power, enabled and settled (330-350 ns of the wake run) | 16.1 mW at tt (limit 18 mW, target 16.5 mW) | wake bench, tt, extracted, CI run at 40b9a43 |
 | supply current in power-down, bench reference off | 0.77 uA at ff_hot, 1.26 V, 85 C (limit 2 uA) | pd bench, extracted, same run |
 | supply current in power-down, bench reference on | 0.82 uA at ff_hot (own row, limit 2 uA) | pd bench, extracted, same run |
 | lna_bias alone in power-down, bench reference on | 0.025 uA at ss_hot, 0.0024 to 0.025 uA at tt, ss_hot, ff_cold (own row of signoff/lna_bias.toml, limit 1 uA) | blk_bias bench on the extracted lna_bias, same run |
@@ -376,10 +384,10 @@ mirror's matching; M2 at 8.4 mA would have given 0.05 dB of S21 at ss_hot for 0.
 
 ## Mismatch
 
-Fixed seeds, 30 samples at tt, all five blocks extracted (CI run at af2e687). Each block's
+Fixed seeds, 30 samples at tt, all five blocks extracted (CI run at 40b9a43). Each block's
 parallel fingers are one m-fold instance, whose threshold and mobility mismatch the kit's model
 draws with sigma over sqrt(m): the distribution of N fingers' sum, drawn once. The same seeds on
-Magic's per-finger netlists (CI run at af2e687) gave 4.26 dB, -4.82 dBm, 11.3 dB and 1.63 %.
+Magic's per-finger netlists (CI run at 9855275) gave 4.26 dB, -4.82 dBm, 11.3 dB and 1.63 %.
 
 | figure | limit | worst of 30 samples | range |
 |---|---|---|---|
@@ -416,6 +424,14 @@ derate, 50 MHz, `en` and `rst_n` under their own named exception): [flow.md](flo
 docs/flow.md (commit a45798a, the sequencer with its release phase): worst setup slack 1.03 ns
 (slow), worst hold slack 0.074 ns (fast), no routing violation, 78 cells, 1145 um2 of cells on a
 140 x 140 um die, 46 s; the CI run's `seq_flow` figures (the same) are in the performance table.
+After the flow, its routed netlist runs at gate level in Icarus with the kit's cell models and the
+slow corner's delays that OpenSTA writes from the routed design, the flops' clear arcs enabled
+(`scripts/seq_gate.tcl`, `tb/ledcds_seq_gate_tb.sv`, through the ports only, with the RTL bench's
+stimulus): no failure in 45,675 checks (row `seq_gate_bench`), and en falling to clamp high in at
+most 0.88 ns over 986 clears (row `seq_gate_clear`, at most 5 ns; the path that static timing
+skips). On a clear the outputs reach OFF within 0.5 ns of each other (bias_en at 0.82 ns, clamp at
+0.88 ns, ready at 1.31 ns after en falls), not in one instant. Setup and hold checks, the fast
+corner's delays and the wire delays are not in that run (docs/flow.md).
 
 ![Routed sequencer](flow_seq.png)
 
@@ -424,7 +440,7 @@ docs/flow.md (commit a45798a, the sequencer with its release phase): worst setup
 All five blocks are drawn (`layout/lna_*.tcl`, Magic with the kit's generators), each signed alone
 by `signoff run signoff/lna_<block>.toml` at tt, ss_hot and ff_cold, and the core that joins them
 (`layout/ledcds_core.tcl`) by `signoff run signoff/ledcds_core.toml` at the same corners: zero DRC
-errors, LVS match, the LEF abstract checked, each row met (CI run at af2e687).
+errors, LVS match, the LEF abstract checked, each row met (CI run at 40b9a43).
 
 | cell | area | size |
 |---|---|---|

@@ -521,3 +521,21 @@ schematic and on the model fitted from each point's own block runs, in runs/desi
     netlist for such a layout, so the faulty copy could not be built; each fault now makes its
     slip in the schematic and the layout alike (LVS matches, as with a slip carried through both
     views) and is caught by its row as before.
+
+57. **The model's blocker record beyond its range at -5 dBm** (runs/blocker.md at e2077fc: the
+    4 GHz wanted tone's gain rose by 1.95 dB beside a -5 dBm blocker, and fell 1.98 dB at -10 dBm
+    against 2.88 dB on the transistors, `make blocker-tr` at 91bebb9). Cause: the model's
+    distortion was Taylor coefficients to the third order; a compressive cubic turns over beyond
+    v^2 = a1 / (3 |a3|) (0.16 V at x, 0.23 V for the current at s at tt), where the port
+    currents fall again, and nothing bounded the swing at s, which the transistors clip as M2c and
+    M5 leave saturation (s from 0.20 to 1.26 V about 0.65 V at -10 dBm). Fix (model/ledcds.va):
+    each compressive cubic written as a tanh with the same first- and third-order terms, and an
+    output swing term, the output devices' current I0 + i_sig cut by a triode factor once s
+    swings past their margin, fitted at each corner from a block run that drives s to ground
+    (benches/blocks/core_im.sp's third run, ::model_fit::bend). A first try drove s at 5 GHz: the
+    current at s fell on the way down and recovered along another path on the way up (charge at
+    the cascode's node), no function of v(s) fitted it; at 1 GHz the bend reads as a function of
+    v(s) within 0.1 to 2 mA rms over the corners. With the soft knee that the fit finds, the term
+    also reaches the IIP3 run's top levels: the model's IIP3 moved from 0.4-2.4 dB above the
+    transistors' to 0.4-1.1 dB below, and its S21 by -0.1 dB. The blocker record now holds to
+    -5 dBm, within 0.62 dB of the transistors at -10 dBm (2.32 dB more compression at -5 dBm).
