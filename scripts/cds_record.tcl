@@ -41,6 +41,8 @@ namespace eval ::rec {
     variable numRe {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
+source [file join [file dirname [info script]] cleantree.tcl]
+
 # The text of a file.
 proc ::rec::slurp {path} {
     set fh [open $path]
@@ -539,11 +541,9 @@ proc ::rec::main {argv} {
             default { error "unknown option $k" }
         }
     }
-    set commit [exec git -C $root rev-parse --short HEAD]
+    # a record names a clean commit (refused otherwise, before any run)
+    set commit [::cleantree::commit $root]
     set dirty ""
-    if {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""} {
-        set dirty " with uncommitted changes"
-    }
     set results [dict create]
     set failures {}
     foreach {c patch what} $cases {

@@ -19,6 +19,7 @@
 # figure is tabulated as failed, the record is still written, and the script exits non-zero.
 
 source [file join [file dirname [info script]] cds_record.tcl]
+source [file join [file dirname [info script]] cleantree.tcl]
 
 namespace eval ::pts {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -110,11 +111,9 @@ proc ::pts::main {argv} {
             default { error "unknown option $k" }
         }
     }
-    set commit [exec git -C $root rev-parse --short HEAD]
+    # a record names a clean commit (refused otherwise, before any run)
+    set commit [::cleantree::commit $root]
     set dirty ""
-    if {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""} {
-        set dirty " with uncommitted changes"
-    }
     set points [points]
     set running {}
     foreach {name patch what} $points {

@@ -3,9 +3,12 @@
 #   tclsh scripts/record.tcl OUT.md TITLE COMMAND [ARG ...]
 #
 # Runs COMMAND (from the project's root), then writes OUT.md: the title, the command line,
-# the commit (git describe --always --dirty, or "no git" outside a clone), the date, the wall
-# time, the exit status and everything the command printed (stdout and stderr). The record is
-# written whatever the exit status; the script then exits with the command's status.
+# the commit, the date, the wall time, the exit status and everything the command printed
+# (stdout and stderr). The record is written whatever the exit status; the script then exits
+# with the command's status. It refuses, before running anything and writing nothing (exit 2),
+# outside a git clone and in a tree that differs from its commit (scripts/cleantree.tcl).
+
+source [file join [file dirname [info script]] cleantree.tcl]
 
 proc ::main {argv} {
     if {[llength $argv] < 3} {
@@ -16,8 +19,9 @@ proc ::main {argv} {
     set cmd [lrange $argv 2 end]
     set root [file normalize [file join [file dirname [info script]] ..]]
     cd $root
-    if {[catch {exec git -C $root describe --always --dirty 2>@1} commit]} {
-        set commit "no git"
+    if {[catch {::cleantree::commit $root} commit]} {
+        puts stderr "record.tcl: $commit"
+        exit 2
     }
     set t0 [clock milliseconds]
     set status 0

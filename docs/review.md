@@ -29,11 +29,21 @@ holds for the CG pair only: the noise bench shows the boost pair's noise adding,
 
 ## Second review of the plan
 
-Its cases, how each was checked and what was done, are in `doc/design_review.rst`; in short:
+Cases found by reading the plan and the specification, each checked by the shortest run that
+shows it, with what was done:
 
 | case | finding | status |
 |---|---|---|
-| 1 | extracted rows would leave out the wiring between blocks (x, r, q, s, d6) | the inter-block wires are capacitors in the top netlist design/ledcds.spice (20, 10, 10, 15, 10 fF from a 140 um floorplan estimate), which is never replaced by a block's extraction, so they stay in every row once the blocks are drawn; the gain, NF and S11 rows were run with them. Sizing them from the drawn core's floorplan comes with the layout: pending `layout/interblock_wires` |
+| 1 | extracted rows would leave out the wiring between blocks (x, r, q, s, d6) | the inter-block wires are capacitors in the top netlist design/ledcds.spice (20, 10, 10, 15, 10 fF from a 140 um floorplan estimate), which is never replaced by a block's extraction, so they stay in every row once the blocks are drawn; the gain, NF and S11 rows were run with them. Sizing them from the drawn core's floorplan came with the layout: since the core was drawn they are its extracted wiring capacitance on thirteen nets (docs/floorplan.md, R38) |
+
+Case 1 in full. Each gain stage is extracted alone and loses its own wire-load estimates once
+drawn, and the plan's top netlist held only the blocks, C_OUT and the inductors, so the wires
+joining the blocks on x, r, q, s and d6 would have had no capacitance in any extracted row. Node q
+is where it costs most: its pole is set by tens of femtofarads. The inter-block wires became
+capacitors in the top netlist (x 20 fF, r 10 fF, q 10 fF, s 15 fF, d6 10 fF, estimated at about
+0.15 fF per um of upper-metal wire in a 140 um core). Their cost then, from `signoff sim
+signoff/ledcds.toml sp --corner ff_hot` with and without the five capacitors (schematic): S21
+least 10.29 against 10.58 dB, S11 greatest -8.40 against -8.64 dB; the S21 row was met with them.
 
 ## Review of the first whole circuit (R12-R20) and of the plan for the drawn core (R21-R25)
 
