@@ -42,6 +42,9 @@ CORECONF := signoff/ledcds_core.toml
 BLOCKS  := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 # the drawn leaf blocks (the core, ledcds_core, is made from them)
 LEAVES  := $(filter lna_%,$(BLOCKS))
+# the leaves simulated from their extraction with joined fingers (lna_bias from Magic's own, so
+# that its layout faults reach the rows: signoff/ledcds.toml)
+MERGED  := $(filter-out lna_bias,$(LEAVES))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 SCHCONF := signoff/ledcds_sch.toml
@@ -71,7 +74,7 @@ test:
 # Each drawn block: Magic runs its script in batch (no stale GDS survives a failed run), then
 # the resistor layers that Magic leaves out of IHP's GDS are added (scripts/gds_fixup.py).
 # Magic's Tcl stops at start-up when HOME is unset: it then gets build/ as HOME.
-layout: $(BLOCKS:%=build/layout/%.gds) $(LEAVES:%=build/merged/%.spice)
+layout: $(BLOCKS:%=build/layout/%.gds) $(MERGED:%=build/merged/%.spice)
 
 # The core (layout/ledcds_core.tcl) places the drawn leaf blocks from their GDS and writes its own
 # GDS and LEF abstract (build/layout/ledcds_core.lef): it is made after them.
@@ -86,7 +89,7 @@ build/layout/%.gds: layout/%.tcl scripts/layout_util.tcl scripts/gds_fixup.py
 	@grep '^$*:' build/layout/$*.log || true
 	$(PYTHON_EXE) scripts/gds_fixup.py $@
 
-# Each leaf's netlist for the whole circuit's simulations (signoff/ledcds.toml, extracted = ...):
+# Each gain stage's netlist for the whole circuit's simulations (signoff/ledcds.toml, extracted = ...):
 # Magic's extraction as signoff makes it (`signoff extract` with the block's own configuration,
 # into build/extracted/), its parallel fingers joined into m-fold instances by
 # scripts/merge_fingers.tcl (lna_aux's 183 transistor instances as 11): the same circuit, and the
