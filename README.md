@@ -38,23 +38,24 @@ same run; the long records (IIP3 against frequency, a WLAN blocker) run on it. T
 ## Results
 
 Copied from the tables that `signoff run` wrote in `.ci/run` (`make check`) in a clean clone with
-an empty HOME at commit 40b9a43 (2026-12-24, 8 cores, the machine otherwise idle). That run took
-**656 s of wall time and 3169 s of CPU** (user and system, every child process included, as
+an empty HOME at commit c02229a (2026-12-24, 8 cores, the machine otherwise idle). That run took
+**656 s of wall time and 3736 s of CPU** (user and system, every child process included, as
 `.ci/run` prints them), within the 10,000 s that a two-core machine can spend in CI's 120 minutes
-and the 25 minutes on 8 cores; its longest ngspice run was the wake bench at tt, 162 s (the
-bench's own elapsed time; the five wake runs 786 s in all, the 30 iip3_mm runs 1040 s, the five
-iip3 runs 346 s). Against the run at af2e687 (500 s, 2509 s of CPU, the same figures but the
-model's and the two gate-level rows) the model has its output swing term, and the routed
-sequencer is simulated at gate level after the flow. Each drawn block is simulated from its extraction with the parallel fingers
-joined into one m-fold instance (`scripts/merge_fingers.tcl`, `make layout`, given to signoff as
-the cells' `extracted` netlists, which signoff matches against the schematics): the five blocks
-hold 56 transistor instances where Magic's netlists hold 324, one a finger. The kit's model
-multiplies an instance by m and divides its mismatch sigma by sqrt(m), so the circuit and the
-mismatch's distribution are those of the fingers; only the mismatch run's draws differ (the four
-mismatch rows below moved within their spread: NF 4.26 to 4.39 dB, IIP3 -4.82 to -4.88 dBm, S21
-11.3 to 11.0 dB, the ratio spread 1.63 to 1.71 %), and every other row gave the same figures as
-the run at 9855275 on Magic's netlists (1277 s wall, 8553 s of CPU; 1627 s and 11,211 s at
-159cbc0, over the budget: docs/failures.md 56). Rows of
+and the 25 minutes on 8 cores; its longest ngspice run was the wake bench at ff_cold, 190 s (the
+bench's own elapsed time; the five wake runs 928 s in all, the 30 iip3_mm runs 1428 s, the five
+iip3 runs 446 s). The four gain stages are simulated from their extraction with the parallel
+fingers joined into one m-fold instance (`scripts/merge_fingers.tcl`, `make layout`, given to
+signoff as the cells' `extracted` netlists, which signoff matches against the schematics): 21
+transistor instances where Magic's netlists hold 216, one a finger. lna_bias is simulated from
+Magic's own extraction (108 instances), so that its planted faults, drawn into its layout alone,
+reach every row. The kit's model multiplies an instance by m and divides its mismatch sigma by
+sqrt(m), so the circuit and the mismatch's distribution are those of the fingers; only the
+mismatch run's draws differ from Magic's netlists (the four mismatch rows below moved within
+their spread: NF 4.26 dB at 9855275, 4.26 now; IIP3 -4.82 and -5.04 dBm; S21 11.3 and 11.2 dB; the
+ratio spread 1.63 and 1.36 %), and every other row gave the same figures as the run at 40b9a43
+(656 s wall, 3169 s of CPU, all five blocks joined) and, but the model's, as the run at 9855275 on
+Magic's netlists (1277 s wall, 8553 s of CPU; 1627 s and 11,211 s at 159cbc0, over the budget:
+docs/failures.md 56). Rows of
 `signoff/ledcds.toml` simulate all five blocks from their extracted layouts and the kit's driver
 cells from theirs, with the wires between blocks as capacitors from the core's extraction and the
 inductors and C_OUT on their schematics: signoff's table calls them extracted ("met" with no
@@ -88,7 +89,7 @@ last run at e9607c2.
 |---|---|---|---|---|
 | S21, least from 3.1 to 7 GHz, extracted | at least 10 dB | 10.6 (ss_hot) | 10.6 to 12.4 | met, extracted |
 | noise figure (source at 290 K), greatest from 3.1 to 7 GHz, from .noise, extracted | at most 5.5 dB | 4.89 (ss_hot) | 3.49 to 4.89 | met, extracted |
-| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.39 (tt sample 16) | 4.13 to 4.39 | met, extracted |
+| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.26 (tt sample 15) | 4.13 to 4.26 | met, extracted |
 | S11, greatest from 3.1 to 7 GHz, extracted | at most -7 dB | -7.55 (ff_cold) | -7.73 to -7.55 | met, extracted |
 | IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -4.73 (ss_cold) | -4.73 to -3.81 | met, extracted |
 | supply power, enabled and settled, twice the 9 mW budget | at most 18 mW | 16.1 (tt) | 16.1 | met, extracted |
@@ -118,9 +119,9 @@ last run at e9607c2.
 | routed sequencer: en falling to clamp high through the flops' clear, worst over the bench's clears | at most 5 ns | 0.88 (tt) | 0.88 | met, routed netlist (slow corner delays) |
 | the 5 GHz output within 1 dB of its settled amplitude, less the time ready rises (both from the enable edge), at the default hold | at most 0 ns | -25.9 (ss_cold) | -39.8 to -25.9 | met, extracted |
 | S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.4 (ff_hot vdd=1.14) | 10.4 | met, extracted |
-| IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -4.88 (tt sample 23) | -4.88 to -3.83 | met, extracted |
-| S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11 (tt sample 16) | 11 to 12 | met, extracted |
-| spread of the mirror's current ratio (sigma/mean) across the fixed-seed mismatch run, the plan's 2 % | at most 0.02 | 0.0171 (tt, sigma/mean of 30 samples) | 0.0171 | met, extracted |
+| IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -5.04 (tt sample 20) | -5.04 to -3.95 | met, extracted |
+| S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.2 (tt sample 15) | 11.2 to 11.9 | met, extracted |
+| spread of the mirror's current ratio (sigma/mean) across the fixed-seed mismatch run, the plan's 2 % | at most 0.02 | 0.0136 (tt, sigma/mean of 30 samples) | 0.0136 | met, extracted |
 | M1n Vds - Vdsat (design review R1: the DC-separate CG pair keeps both devices saturated) | at least 0 mV | 16.1 (ss_hot) | 16.1 to 203 | met, schematic |
 | M1p Vds - Vdsat (design review R1) | at least 0 mV | 43 (ss_hot) | 43 to 255 | met, schematic |
 | M3n Vds - Vdsat | at least 0 mV | 329 (ff_hot) | 329 to 510 | met, schematic |
@@ -147,7 +148,7 @@ each with its analog configuration `signoff/lna_<block>.toml` (tt, ss_hot, ff_co
 blocks from their GDS, draws the wires between them by hand and writes the LEF abstract; its
 configuration `signoff/ledcds_core.toml` judges DRC and LVS of the whole core, the LEF, and S21 at
 5 GHz of its flat extraction in the shared passives (`benches/core/s21.sp`). Areas and rows from
-the clean-clone CI run at 40b9a43 (DRC zero, LVS match, each row met at its three corners; the
+the clean-clone CI run at c02229a (DRC zero, LVS match, each row met at its three corners; the
 same figures as at 9855275):
 
 | cell | area | size | row of its analog configuration (worst of tt, ss_hot, ff_cold) |

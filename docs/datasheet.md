@@ -19,10 +19,11 @@ names the run that made it and says where it comes from:
   extracted blocks.
 
 The performance tables, the pins, the areas and the layout pictures come from one run of CI
-(`.ci/run`, i.e. `make check`) in a clean clone with an empty HOME at commit 40b9a43 on
-2026-12-24 (656 s of wall time, 3169 s of CPU on 8 cores; the same figures as the run at af2e687
-but the model's, which has its output swing term since, and the two gate-level rows, new), which simulates each drawn block from
-its extraction with the parallel fingers joined into m-fold instances (`scripts/merge_fingers.tcl`;
+(`.ci/run`, i.e. `make check`) in a clean clone with an empty HOME at commit c02229a on
+2026-12-24 (656 s of wall time, 3736 s of CPU on 8 cores; the same figures as the run at 40b9a43
+but the mismatch run's draws: lna_bias is simulated from Magic's per-finger extraction there,
+the four gain stages from joined netlists), which simulates each drawn block from
+its extraction, the gain stages with their parallel fingers joined into m-fold instances (`scripts/merge_fingers.tcl`;
 every figure but the mismatch run's the same as on Magic's per-finger netlists at 9855275). The records outside CI (`make
 wake-hold`, `make iip3-sweep`, `make blocker`, `make cds-record`, `make crossings`, `make
 design-points`, `make path-budget`, `make flow`) name their own runs. The wake-up against hold,
@@ -42,7 +43,7 @@ the layout).
   the auxiliary common-source M2 senses the input voltage, and the mirror (1 : 3) adds the
   common-gate current to M2's at the output node s, where the common-gate pair's channel noise
   cancels (10.9, 6.6 and 3.4 dB at 3.1, 5 and 7 GHz, ss_hot, extracted, the noise bench's
-  `cg_cancel_*_db`, CI run at 40b9a43; 12.3, 7.9 and 4.2 dB at e9607c2, before lna_bias and the
+  `cg_cancel_*_db`, CI run at c02229a; 12.3, 7.9 and 4.2 dB at e9607c2, before lna_bias and the
   core's wires were drawn). The auxiliary path carries 74-80 % of the current into s
   at every corner from 3.1 to 7 GHz ([runs/path_budget.md](../runs/path_budget.md), from the model
   bench's block fits of the clean-clone CI run at a3c01b0, the same design).
@@ -122,7 +123,7 @@ Supply 1.14 to 1.26 V, temperature -40 to 85 C, no trim. Corners of the sign-off
 ## Performance
 
 Copied from the tables that `signoff run` wrote in `.ci/run` (`make check`) in a clean clone at
-commit 40b9a43 (2026-12-24): rows of `signoff/ledcds.toml` with all five drawn blocks extracted
+commit c02229a (2026-12-24): rows of `signoff/ledcds.toml` with all five drawn blocks extracted
 (the wires between blocks from the core's extraction, the inductors and C_OUT on their
 schematics), the model rows on the Verilog-A model fitted at each corner from the extracted
 blocks, the sequencer rows on its RTL and its routed layout; rows of `signoff/ledcds_sch.toml`
@@ -143,7 +144,7 @@ power at most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.62 dB
 |---|---|---|---|---|
 | S21, least from 3.1 to 7 GHz, extracted | at least 10 dB | 10.6 (ss_hot) | 10.6 to 12.4 | met, extracted |
 | noise figure (source at 290 K), greatest from 3.1 to 7 GHz, from .noise, extracted | at most 5.5 dB | 4.89 (ss_hot) | 3.49 to 4.89 | met, extracted |
-| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.39 (tt sample 16) | 4.13 to 4.39 | met, extracted |
+| noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.26 (tt sample 15) | 4.13 to 4.26 | met, extracted |
 | S11, greatest from 3.1 to 7 GHz, extracted | at most -7 dB | -7.55 (ff_cold) | -7.73 to -7.55 | met, extracted |
 | IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -4.73 (ss_cold) | -4.73 to -3.81 | met, extracted |
 | supply power, enabled and settled, twice the 9 mW budget | at most 18 mW | 16.1 (tt) | 16.1 | met, extracted |
@@ -173,9 +174,9 @@ power at most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.62 dB
 | routed sequencer: en falling to clamp high through the flops' clear, worst over the bench's clears | at most 5 ns | 0.88 (tt) | 0.88 | met, routed netlist (slow corner delays) |
 | the 5 GHz output within 1 dB of its settled amplitude, less the time ready rises (both from the enable edge), at the default hold | at most 0 ns | -25.9 (ss_cold) | -39.8 to -25.9 | met, extracted |
 | S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.4 (ff_hot vdd=1.14) | 10.4 | met, extracted |
-| IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -4.88 (tt sample 23) | -4.88 to -3.83 | met, extracted |
-| S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11 (tt sample 16) | 11 to 12 | met, extracted |
-| spread of the mirror's current ratio (sigma/mean) across the fixed-seed mismatch run, the plan's 2 % | at most 0.02 | 0.0171 (tt, sigma/mean of 30 samples) | 0.0171 | met, extracted |
+| IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -5.04 (tt sample 20) | -5.04 to -3.95 | met, extracted |
+| S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.2 (tt sample 15) | 11.2 to 11.9 | met, extracted |
+| spread of the mirror's current ratio (sigma/mean) across the fixed-seed mismatch run, the plan's 2 % | at most 0.02 | 0.0136 (tt, sigma/mean of 30 samples) | 0.0136 | met, extracted |
 | M1n Vds - Vdsat (design review R1: the DC-separate CG pair keeps both devices saturated) | at least 0 mV | 16.1 (ss_hot) | 16.1 to 203 | met, schematic |
 | M1p Vds - Vdsat (design review R1) | at least 0 mV | 43 (ss_hot) | 43 to 255 | met, schematic |
 | M3n Vds - Vdsat | at least 0 mV | 329 (ff_hot) | 329 to 510 | met, schematic |
@@ -196,7 +197,7 @@ power at most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.62 dB
 
 ## The model against the transistors
 
-The `model` bench at each corner (CI run at commit 40b9a43): the model is fitted from the block
+The `model` bench at each corner (CI run at commit c02229a): the model is fitted from the block
 benches run on the extracted blocks of that corner (scripts/model.tcl; parameters printed as
 `p_*` in each run's command.log), and the transistors' S21 at 5 GHz is simulated in the same run.
 The transistors' IIP3 and NF are the `iip3` and `noise` benches of the same CI run.
@@ -324,7 +325,7 @@ en rises at 22 ns, bias_en follows within three clock periods, the clamp is rele
 default hold of 8 periods, ready rises two periods (40 ns) after the clamp's release, once the
 output has settled, and en falling at 350 ns clamps the output and cuts the biases at once.
 The row `wake_ready_settled` holds the output's settling to ready at every corner: the output is
-within 1 dB 39.8 ns before ready at tt and 25.9 ns before it at ss_cold (CI run at 40b9a43;
+within 1 dB 39.8 ns before ready at tt and 25.9 ns before it at ss_cold (CI run at c02229a;
 26.7 ns at e9607c2).
 
 ![Enable and disable](wake_tt.png)
@@ -362,7 +363,7 @@ commit 91bebb9):
   follows 40 ns later. At ss_cold the M6 gate loop is still slewing after the release at hold 7;
   the output settles 6.0 ns before ready there (6.7 ns at e9607c2), the thinnest margin of the record.
 - The row `wake_ready_settled` judges the default hold at the five corners in CI: -39.8 to
-  -25.9 ns (CI run at 40b9a43, all five blocks extracted). At every hold the sequencer accepts, ready and the output both
+  -25.9 ns (CI run at c02229a, all five blocks extracted). At every hold the sequencer accepts, ready and the output both
   come within the 300 ns wake-up at every corner of this record.
 - The supply power in this record at ff, wcs, -40 C, 1.26 V: 18.4 mW (the power row, 18
   mW, is judged at tt: 16.1 mW).
@@ -371,7 +372,7 @@ commit 91bebb9):
 
 | figure | value | where from |
 |---|---|---|
-| supply power, enabled and settled (330-350 ns of the wake run) | 16.1 mW at tt (limit 18 mW, target 16.5 mW) | wake bench, tt, extracted, CI run at 40b9a43 |
+| supply power, enabled and settled (330-350 ns of the wake run) | 16.1 mW at tt (limit 18 mW, target 16.5 mW) | wake bench, tt, extracted, CI run at c02229a |
 | supply current in power-down, bench reference off | 0.77 uA at ff_hot, 1.26 V, 85 C (limit 2 uA) | pd bench, extracted, same run |
 | supply current in power-down, bench reference on | 0.82 uA at ff_hot (own row, limit 2 uA) | pd bench, extracted, same run |
 | lna_bias alone in power-down, bench reference on | 0.025 uA at ss_hot, 0.0024 to 0.025 uA at tt, ss_hot, ff_cold (own row of signoff/lna_bias.toml, limit 1 uA) | blk_bias bench on the extracted lna_bias, same run |
@@ -384,17 +385,19 @@ mirror's matching; M2 at 8.4 mA would have given 0.05 dB of S21 at ss_hot for 0.
 
 ## Mismatch
 
-Fixed seeds, 30 samples at tt, all five blocks extracted (CI run at 40b9a43). Each block's
+Fixed seeds, 30 samples at tt, all five blocks extracted (CI run at c02229a). Each gain stage's
 parallel fingers are one m-fold instance, whose threshold and mobility mismatch the kit's model
-draws with sigma over sqrt(m): the distribution of N fingers' sum, drawn once. The same seeds on
-Magic's per-finger netlists (CI run at 9855275) gave 4.26 dB, -4.82 dBm, 11.3 dB and 1.63 %.
+draws with sigma over sqrt(m): the distribution of N fingers' sum, drawn once; lna_bias keeps
+Magic's per-finger netlist. The same seeds on Magic's per-finger netlists (CI run at 9855275) gave
+4.26 dB, -4.82 dBm, 11.3 dB and 1.63 %, and with all five blocks joined (40b9a43) 4.39 dB,
+-4.88 dBm, 11.0 dB and 1.71 %.
 
 | figure | limit | worst of 30 samples | range |
 |---|---|---|---|
-| NF, greatest 3.1-7 GHz | at most 5.5 dB | 4.39 dB | 4.13 to 4.39 dB |
-| IIP3 (two-level variant, -25 and -20 dBm) | at least -8 dBm | -4.88 dBm | -4.88 to -3.83 dBm |
-| S21, least 3.1-7 GHz | at least 10 dB | 11.0 dB | 11.0 to 12.0 dB |
-| mirror current ratio, sigma/mean | at most 2 % | 1.71 % | (one figure) |
+| NF, greatest 3.1-7 GHz | at most 5.5 dB | 4.26 dB | 4.13 to 4.26 dB |
+| IIP3 (two-level variant, -25 and -20 dBm) | at least -8 dBm | -5.04 dBm | -5.04 to -3.95 dBm |
+| S21, least 3.1-7 GHz | at least 10 dB | 11.2 dB | 11.2 to 11.9 dB |
+| mirror current ratio, sigma/mean | at most 2 % | 1.36 % | (one figure) |
 
 The mirror-ratio spread over 120 seeds is 1.63 % (`signoff sim signoff/ledcds.toml blk_mirror
 --corner tt --samples 120`, docs/failures.md 53); a 30-seed figure scatters by about a tenth of
@@ -440,7 +443,7 @@ corner's delays and the wire delays are not in that run (docs/flow.md).
 All five blocks are drawn (`layout/lna_*.tcl`, Magic with the kit's generators), each signed alone
 by `signoff run signoff/lna_<block>.toml` at tt, ss_hot and ff_cold, and the core that joins them
 (`layout/ledcds_core.tcl`) by `signoff run signoff/ledcds_core.toml` at the same corners: zero DRC
-errors, LVS match, the LEF abstract checked, each row met (CI run at 40b9a43).
+errors, LVS match, the LEF abstract checked, each row met (CI run at c02229a).
 
 | cell | area | size |
 |---|---|---|

@@ -516,11 +516,14 @@ schematic and on the model fitted from each point's own block runs, in runs/desi
     mismatch with sigma over sqrt(m), so only the mismatch run's draws change, not their
     distribution. One iip3_mm run at tt (two levels) took 92.7 s of CPU with Magic's netlists and
     19.3 s with the joined ones; without mismatch both gave IIP3 -4.35979 dBm (the same five
-    digits). A second slip, met on the way: the two circuit faults that patched lna_bias's layout
-    only gave a layout that no longer matches its schematic, and `signoff extract` writes no
-    netlist for such a layout, so the faulty copy could not be built; each fault now makes its
-    slip in the schematic and the layout alike (LVS matches, as with a slip carried through both
-    views) and is caught by its row as before.
+    digits). A second slip, met on the way: `signoff extract` writes no netlist for a layout that
+    fails LVS, so a planted fault drawn into lna_bias's layout alone could not be joined. Making
+    the slip in the schematic too (LVS matching) kept the faults caught but patched a schematic
+    that no simulation of a drawn block reads (design review R23, R34), so it was undone:
+    lna_bias is simulated from Magic's own per-finger extraction, which signoff makes from the
+    faulty copy's GDS as it is, and only the four gain stages from joined netlists (21 instances
+    for their 216; lna_bias 108). With lna_bias per finger and the other four joined, the 30 iip3_mm
+    runs took 43 to 57 s each (ngspice's elapsed time, clean-clone CI run at c02229a).
 
 57. **The model's blocker record beyond its range at -5 dBm** (runs/blocker.md at e2077fc: the
     4 GHz wanted tone's gain rose by 1.95 dB beside a -5 dBm blocker, and fell 1.98 dB at -10 dBm

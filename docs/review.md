@@ -69,10 +69,10 @@ least 10.29 against 10.58 dB, S11 greatest -8.40 against -8.64 dB; the S21 row w
 Figures marked "extracted" come from `signoff sim signoff/ledcds.toml` runs with the four drawn
 blocks extracted, "schematic" from `--schematic` runs or from `signoff/ledcds_sch.toml`; each names
 its record. Finding R31 (the boost pair's noise) is not built yet; R29 (the model's blocker range)
-and R32 (the routed sequencer's gate-level run) are, with the CI run at 40b9a43 and the records at
+and R32 (the routed sequencer's gate-level run) are, with the CI runs at 40b9a43 and c02229a and the records at
 91bebb9; R30, R34 and R38 (the whole macro drawn) are, and their figures name the clean-clone CI runs at 9855275 and af2e687 ("extracted" there: all
 five blocks from their layouts, the wires between them from the core's extraction; at af2e687
-with each block's parallel fingers joined into m-fold instances).
+with the gain stages' parallel fingers joined into m-fold instances).
 
 | id | finding | covered by | status |
 |---|---|---|---|
@@ -85,8 +85,8 @@ with each block's parallel fingers joined into m-fold instances).
 | R29 | the model's blocker record left its range at -5 dBm and parted from the transistors at -10 dBm | model/ledcds.va: each compressive cubic bounded as a tanh with the same first- and third-order terms, and an output swing term (the output devices' current cut by a triode factor once s swings past their margin) fitted at each corner from the third run of benches/blocks/core_im.sp, s driven to ground by a 1 GHz tone (::model_fit::bend, 7 tcltest cases on records of known margin, knee and saturation voltage); `make blocker` beside `make blocker-tr` (benches/blocker_tr.sp, the same deck on the transistors) at tt, each recorded in runs/ from a clean clone; the range rule of scripts/model_runs.tcl now marks a gain that rises | met: no row beyond the model's range to -5 dBm; the 4 GHz tone's gain change -3.50 dB on the model against -2.88 dB on the transistors at -10 dBm (0.62 dB), 2.32 dB apart at -5 dBm (runs/blocker.md, runs/blocker_tr.md at 91bebb9); `model_s21` 0.30-0.48 dB and the model's own rows met (CI run at 40b9a43); `make iip3-sweep` re-recorded at 91bebb9 |
 | R36 | the IIP3 budget set at the wrong input level | scripts/iip3.tcl prints each level's own figure (a note a level) and the row keeps its levels and its rule; the swing's budget against M2c's, M2's and M6's margins (headroom rows and the `vdsat_margin_mp6c_mv` row of the new bias source); docs/cds.md gives the slope-3 intercept beside the row's figure | met as a measurement, the record corrected: the per-level figures spread by 1.01 dB at tt, 0.67 at ss_hot, 1.63 at ss_cold, 0.31 at ff_hot (two levels count) and 1.24 dB at ff_cold (CI run at 40b9a43: -3.10, -3.79, -4.73 dBm at -30, -25, -20 dBm at ss_cold), so the top level compresses and the row's rule (the lowest figure) reads it; the earlier 'within 0.5 dB' was wrong. The model's compressive term is built (R29): fitted from a run that drives s to ground, it brings the model's IIP3 0.6-1.1 dB below the transistors' |
 | R37 | k cannot approach 1; the gain formula read 5 dB high | `out_of_reach` on `input_sizing` (records/out_of_reach/input_sizing_1.md to _3.md) and `mirror_pole` (records/out_of_reach/mirror_pole_1.md to _3.md); the design points tried on the fitted model at ss_hot and ff_hot before any resizing (runs/design_points.md) | both rows unmet and recorded as out of reach, printed by signoff with their figures (CI at e9607c2: 103 ohm at tt; 4.99 GHz at ss_hot, raised from 4.50 GHz by the 0.45 mA into q of docs/failures.md 53, which the pending reason says) |
-| R30 | the macro had no single layout, and signoff called every row "on the schematic" | `lna_bias` drawn (`layout/lna_bias.tcl`: the NMOS bank one common-centroid row of 2/1 um half units with a dummy at each end, the PMOS bank two common-centroid rows of two-finger units with dummies, the replicas of M2 and M2c at the edge facing lna_aux and those of M1n, M1p, M3p towards the upper row, the clamp by rfout) with `signoff/lna_bias.toml` (DRC, LVS, row `off_ibias_ua`) and its layout key in `signoff/ledcds.toml`; the kit's driver cells simulated from their extracted layout there; the core as one layout (`layout/ledcds_core.tcl`: the five blocks placed from their GDS, wires drawn by hand, pins on the outline, LEF by Magic) with `signoff/ledcds_core.toml` (DRC and LVS of the whole core against `design/ledcds_core.spice`, the LEF check, row `s21_5g_db` on the flat extraction through `benches/core/s21.sp`); the top's wire capacitors from the core's extraction (`scripts/core_wires.tcl`, tests/core_wires.test; docs/floorplan.md) | met: SIGNOFF PASS for lna_bias (0.025 uA at ss_hot in power-down against 1 uA; 6648 um2) and for the core (S21 at 5 GHz 11.54 dB at ss_hot; 44,359 um2), and every row of `signoff/ledcds.toml` is labelled extracted by signoff (no "on the schematic"). What the drawing cost: the wires went from 31 fF estimated on five nets to 176 fF extracted on thirteen; S21's least at ss_hot from 10.91 to 10.62 dB, the mirror pole from 4.99-6.48 to 4.82-6.25 GHz, the CG pair's noise cancellation at ss_hot from 12.3/7.9/4.2 to 10.9/6.6/3.4 dB (3.1/5/7 GHz), the model's S21 agreement from 0.32-0.41 to 0.45-0.55 dB (the block benches it is fitted from carry no wire capacitors); every row still met but the two out of reach. CI: 8553 s of CPU and 1277 s wall on 8 cores at 9855275 (from 4233 s and 648 s at e9607c2), then 11,211 s and 1627 s at 159cbc0 with the wake bench's longest run at 714 s, over the budget: Magic's netlists hold one transistor instance a finger (324 in the five blocks, lna_bias 108 of them). Each block is now simulated from its extraction with the parallel fingers joined into one m-fold instance (`scripts/merge_fingers.tcl` with 14 tcltest cases, `make layout` into build/merged/, the cells' `extracted` key, matched by signoff against the schematics; 56 instances; the kit's model divides an m-fold device's mismatch sigma by sqrt(m)): one iip3_mm run 92.7 s to 19.3 s of CPU, and without mismatch the same IIP3 to five digits (docs/failures.md 56). The clean-clone CI run at af2e687: 2509 s of CPU and 500 s wall, the longest ngspice run 137 s (wake, ff_cold), every row as at 9855275 but the mismatch run's draws (S21 least 11.0 dB, NF 4.39 dB, IIP3 -4.88 dBm, ratio spread 1.71 %) |
-| R34 | both circuit faults would stop being caught once lna_bias was drawn | `tests/faults/iref_shunt_polarity.patch` and `m2_replica_per_finger_width.patch` each make their slip in lna_bias's layout script and in its schematic alike (the shunt's gate to en; the M2 replica at the schematic's total width a finger over 4 fingers), so that the faulty layout still matches its schematic and extracts; their entries in `signoff/ledcds.toml` remake lna_bias's GDS, its extraction and the netlist with joined fingers (`build`), and every row simulates the faulty extraction (a layout-only slip would fail LVS, and `signoff extract` then writes no netlist) | met: both caught (faults check of `signoff run signoff/ledcds.toml` in CI, see the README's run). Checked in a patched copy of the tree at 340a7bd with `signoff sim` (lna_bias extracted from the patched layout): pd.idd_iref_on_ua 224.4 uA at ff_hot (row limit 2 uA; 0.82 uA unpatched), model.s21_5g_db 9.03 dB at tt (limit 10 dB; 13.1 dB unpatched) |
+| R30 | the macro had no single layout, and signoff called every row "on the schematic" | `lna_bias` drawn (`layout/lna_bias.tcl`: the NMOS bank one common-centroid row of 2/1 um half units with a dummy at each end, the PMOS bank two common-centroid rows of two-finger units with dummies, the replicas of M2 and M2c at the edge facing lna_aux and those of M1n, M1p, M3p towards the upper row, the clamp by rfout) with `signoff/lna_bias.toml` (DRC, LVS, row `off_ibias_ua`) and its layout key in `signoff/ledcds.toml`; the kit's driver cells simulated from their extracted layout there; the core as one layout (`layout/ledcds_core.tcl`: the five blocks placed from their GDS, wires drawn by hand, pins on the outline, LEF by Magic) with `signoff/ledcds_core.toml` (DRC and LVS of the whole core against `design/ledcds_core.spice`, the LEF check, row `s21_5g_db` on the flat extraction through `benches/core/s21.sp`); the top's wire capacitors from the core's extraction (`scripts/core_wires.tcl`, tests/core_wires.test; docs/floorplan.md) | met: SIGNOFF PASS for lna_bias (0.025 uA at ss_hot in power-down against 1 uA; 6648 um2) and for the core (S21 at 5 GHz 11.54 dB at ss_hot; 44,359 um2), and every row of `signoff/ledcds.toml` is labelled extracted by signoff (no "on the schematic"). What the drawing cost: the wires went from 31 fF estimated on five nets to 176 fF extracted on thirteen; S21's least at ss_hot from 10.91 to 10.62 dB, the mirror pole from 4.99-6.48 to 4.82-6.25 GHz, the CG pair's noise cancellation at ss_hot from 12.3/7.9/4.2 to 10.9/6.6/3.4 dB (3.1/5/7 GHz), the model's S21 agreement from 0.32-0.41 to 0.45-0.55 dB (the block benches it is fitted from carry no wire capacitors); every row still met but the two out of reach. CI: 8553 s of CPU and 1277 s wall on 8 cores at 9855275 (from 4233 s and 648 s at e9607c2), then 11,211 s and 1627 s at 159cbc0 with the wake bench's longest run at 714 s, over the budget: Magic's netlists hold one transistor instance a finger (324 in the five blocks, lna_bias 108 of them). Each block is now simulated from its extraction with the parallel fingers joined into one m-fold instance (`scripts/merge_fingers.tcl` with 14 tcltest cases, `make layout` into build/merged/, the cells' `extracted` key, matched by signoff against the schematics; 56 instances; the kit's model divides an m-fold device's mismatch sigma by sqrt(m)): one iip3_mm run 92.7 s to 19.3 s of CPU, and without mismatch the same IIP3 to five digits (docs/failures.md 56). The clean-clone CI run at af2e687: 2509 s of CPU and 500 s wall, the longest ngspice run 137 s (wake, ff_cold), every row as at 9855275 but the mismatch run's draws (S21 least 11.0 dB, NF 4.39 dB, IIP3 -4.88 dBm, ratio spread 1.71 %). Since then lna_bias is simulated from Magic's own per-finger extraction again, so that its layout faults reach the rows (R34): the clean-clone CI run at c02229a took 3736 s of CPU and 656 s wall, the longest ngspice run 190 s (wake, ff_cold), mismatch rows S21 least 11.2 dB, NF 4.26 dB, IIP3 -5.04 dBm, ratio spread 1.36 % |
+| R34 | both circuit faults would stop being caught once lna_bias was drawn | `tests/faults/iref_shunt_polarity.patch` and `m2_replica_per_finger_width.patch` each patch lna_bias's layout script only (the shunt's gate drawn to en; the M2 replica drawn at the schematic's total width a finger over 4 fingers): lna_bias is drawn, so no simulation reads its schematic; their entries in `signoff/ledcds.toml` remake lna_bias's GDS (`build`), and every row simulates Magic's extraction of the faulty layout, which is why lna_bias is not given a joined-finger netlist (LVS of `signoff/lna_bias.toml` would refuse either layout as well) | met: both caught (faults check of `signoff run signoff/ledcds.toml` in CI, see the README's run). Checked in a patched copy of the tree at 340a7bd with `signoff sim` (lna_bias extracted from the patched layout): pd.idd_iref_on_ua 224.4 uA at ff_hot (row limit 2 uA; 0.82 uA unpatched), model.s21_5g_db 9.03 dB at tt (limit 10 dB; 13.1 dB unpatched) |
 | R38 | a core level under the top would break the model bench and the probes | `design/ledcds.spice` stays on the five leaves, its wire capacitors sized from the core's extraction (x, r, q, s, d6, the six bias lines and en); the core is `design/ledcds_core.spice` (the five blocks, no wire capacitors), used only by `signoff/ledcds_core.toml` through its own deck | met: in CI at 9855275 `signoff run` ended OPEN for ledcds and ledcds_sch (everything failed is on signoff/pending) and PASS for ledcds_core; the model bench's rows met at every corner |
 
 ### R27: every row's figure at tt and ss_hot before and after the benches' changes
