@@ -84,7 +84,7 @@ the layout).
 | vdd, vss | | 1.14-1.26 V | supply |
 | sequencer clk | in | 50 MHz, 1.2 V CMOS | |
 | sequencer rst_n, en | in | asynchronous, 1.2 V CMOS | either low clears the sequencer; en from the duty-cycle controller |
-| sequencer hold[3:0] | in | static | SETTLE length in clock periods, default 8; the sequencer saturates it into its legal range 7 to 9 (see "Wake-up against hold") |
+| sequencer hold[3:0] | in | static | SETTLE length in clock periods, default 8; the sequencer saturates it into its legal range 7 to 9; at 7, ready can rise before the output has settled at ss_cold (see "Wake-up against hold") |
 | sequencer bias_en, clamp, ready | out | 1.2 V CMOS | to the macro's en and clamp; ready to the radio |
 
 L1 (1 nH), La (8 nH) and Lo (2 nH) are lumped inductors outside the core, each with series
@@ -336,9 +336,14 @@ The sequencer accepts hold values 7 to 9 and saturates any other value into that
 (rtl/ledcds_seq.sv: HOLD_MIN 7, HOLD_MAX 9; the self-checking bench covers 0, 1, 6, 7, 8, 9 and
 15); the default is 8. Timeline at 50 MHz with en rising just after a clock edge: at most 60 ns
 to bias_en, hold periods to the clamp's release, two periods (40 ns) to ready. The legal range
-comes from the slowest corner: at ss_cold the output settles 233.3 ns after en, so hold 7 (ready
-at 239 ns) is the least with ready after settling, and hold 9 (ready at 279 ns) the most with
-ready within the 300 ns wake-up.
+comes from the slowest corner: on the nominal ss_cold corner (no mismatch) the output settles
+233.3 ns after en, so hold 7 (ready at 239 ns) is the least with ready after settling there, and
+hold 9 (ready at 279 ns) the most with ready within the 300 ns wake-up. With mismatch at ss_cold,
+hold 7 can raise ready before the output is within 1 dB of its settled amplitude: after
+power-down s starts near ground, the M6 gate loop slews g6 slowly at ss_cold, and the loop pair's
+mismatch can move the output's settling by more than the margin hold 7 leaves, while ready is
+fixed by the count. So at hold 7, ready does not mean a settled output at ss_cold. The record
+below and the row `wake_ready_settled` (default hold 8) run without mismatch.
 
 The whole circuit with the sequencer in d_cosim, the five blocks extracted, en rising 1 ns after
 a clock edge (`make wake-hold` in a clean clone, record [runs/wake_hold.md](../runs/wake_hold.md),
