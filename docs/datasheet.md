@@ -337,8 +337,9 @@ The sequencer accepts hold values 7 to 9 and saturates any other value into that
 15); the default is 8. Timeline at 50 MHz with en rising just after a clock edge: at most 60 ns
 to bias_en, hold periods to the clamp's release, two periods (40 ns) to ready. The legal range
 comes from the slowest corner: on the nominal ss_cold corner (no mismatch) the output settles
-233.3 ns after en, so hold 7 (ready at 239 ns) is the least with ready after settling there, and
-hold 9 (ready at 279 ns) the most with ready within the 300 ns wake-up. With mismatch at ss_cold,
+233.3 ns after en (runs/wake_hold.md at 91bebb9, extracted), so hold 7 (ready at 239 ns) is the
+least with ready after settling there, and hold 9 (ready at 279 ns) the most with ready within
+the 300 ns wake-up. With mismatch at ss_cold,
 hold 7 can raise ready before the output is within 1 dB of its settled amplitude: after
 power-down s starts near ground, the M6 gate loop slews g6 slowly at ss_cold, and the loop pair's
 mismatch can move the output's settling by more than the margin hold 7 leaves, while ready is
