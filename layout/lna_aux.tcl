@@ -7,7 +7,8 @@
 #                 d6 bus (Metal2 + Metal3) above that; Ca (d6/vss) and C6 (g6/vdd) over it
 #   bottom right  M2 under M2c, stacked near the right edge: vss bus (p+ tap) under M2, d2 bus
 #                 (Metal1 + Metal2) between the rows, s bus (Metal2 + Metal3) over M2c, carried
-#                 on from its right end to the s port; Rg2 and Rg2c to the right
+#                 on from its right end to the s port; Rg2 and Rg2c to the right; a p+ tie
+#                 from the guard ring up M2c's left side
 #   bottom middle the devices on s, beside the s bus's left end on a short Metal2 spur: Mpus
 #                 (vdd n-well), M10 (own n-well on g6), Rs8; Cs8 between C6 and Cb2c
 #   upper left    the loop under Cb2c (g2c/vss): PMOS row (Mpu6, M9a, M9b) on a vdd n-well,
@@ -177,6 +178,11 @@ rect via1 [expr {$sx-10.35}] 11.9 [expr {$sx+10.35}] 14.1
 strips_down $m2c 0 14.3
 strips_end_down $m2c 0 [expr {0.4*$m2c_w}] 13.9
 strips_end_up $m2c 1 [expr {0.4*$m2c_w}] 24.2
+# p+ substrate tie up M2c's left side, from the guard ring to below the g2c bar: the ring and
+# M2's vss tap leave the top of M2c more than 20 um from a tie (LU.b); between Mpus's n-well
+# (0.28 um, NW.e) and M2c's Activ (0.31 um)
+tap_p 82.95 -1.3 83.27 22.2
+rect metal1 82.88 -1.58 83.34 -1.3                  ;# its Metal1 joined to the ring's
 # s bus and the wire on to the port: Metal2 + Metal3 joined by Via2 all along, 2.6 um each
 # (10.4 mA at 2 mA/um; M2c carries ~8 mA) over the right half, where the current of all the
 # strips passes, 1.4 um over the left half (at most 4 mA)
@@ -245,9 +251,11 @@ rect via1 73.8 [expr {$ry-4.4}] 74.2 [expr {$ry-4.0}]
 vwire metal1 74.0 -1.58 [expr {$ry-4.0}]       ;# vss: down to the guard ring
 set y [gate_bar $m10 76.0]; stack 75.7 $y 1 2
 vwire metal2 75.7 $y [expr {$spy+0.25}]
-# g6: from the M6 gate riser (x = 56.5) along y = g6y on Metal3 to M10's tap
-hwire metal3 $g6y 56.5 72.8
-stack 72.5 $g6y 1 3
+# g6: from the M6 gate riser (x = 56.5) along y = g6y on Metal3 to M10's tap, 0.38 um wide (a
+# gate net, no current): the 0.5 um s8 line runs above it from x = 67.25, and a line wider than
+# 0.39 um would need 0.24 um beside it (M3.e); this one leaves 0.335 um
+hwire metal3 $g6y 56.5 72.8 0.19
+stack 72.5 $g6y 1 3 0.19
 vwire metal1 72.5 $g6y [expr {$ry-1.6}]
 # Rs8, between the two n-wells: top head on the spur, bottom head s8 out by Metal3 and Metal4
 # to the s8 line at y = 26
