@@ -38,21 +38,23 @@ same run; the long records (IIP3 against frequency, a WLAN blocker) run on it. T
 ## Results
 
 Copied from the tables that `signoff run` wrote in `.ci/run` (`make check`) in a clean clone with
-an empty HOME at commit c02229a (2026-12-24, 8 cores, the machine otherwise idle). That run took
-**656 s of wall time and 3736 s of CPU** (user and system, every child process included, as
+an empty HOME at commit 84267a2 (2026-12-25, 8 cores, the machine otherwise idle). That run took
+**649 s of wall time and 3574 s of CPU** (user and system, every child process included, as
 `.ci/run` prints them), within the 10,000 s that a two-core machine can spend in CI's 120 minutes
-and the 25 minutes on 8 cores; its longest ngspice run was the wake bench at ff_cold, 190 s (the
-bench's own elapsed time; the five wake runs 928 s in all, the 30 iip3_mm runs 1428 s, the five
-iip3 runs 446 s). The four gain stages are simulated from their extraction with the parallel
+and the 25 minutes on 8 cores; its longest ngspice run was the wake bench at ss_cold, 199 s (the
+bench's own elapsed time; the five wake runs 941 s in all, the 30 iip3_mm runs 1195 s, the five
+iip3 runs 487 s). The four gain stages are simulated from their extraction with the parallel
 fingers joined into one m-fold instance (`scripts/merge_fingers.tcl`, `make layout`, given to
 signoff as the cells' `extracted` netlists, which signoff matches against the schematics): 21
 transistor instances where Magic's netlists hold 216, one a finger. lna_bias is simulated from
 Magic's own extraction (108 instances), so that its planted faults, drawn into its layout alone,
 reach every row. The kit's model multiplies an instance by m and divides its mismatch sigma by
-sqrt(m), so the circuit and the mismatch's distribution are those of the fingers; only the
-mismatch run's draws differ from Magic's netlists (the four mismatch rows below moved within
-their spread: NF 4.26 dB at 9855275, 4.26 now; IIP3 -4.82 and -5.04 dBm; S21 11.3 and 11.2 dB; the
-ratio spread 1.63 and 1.36 %), and every other row gave the same figures as the run at 40b9a43
+sqrt(m), so the circuit and the mismatch's distribution are those of the fingers. In the run at
+c02229a, whose design differs from this one's by lna_aux's layout alone, only the mismatch run's
+draws differed from Magic's netlists (the four mismatch rows below moved within their spread: NF
+4.26 dB at 9855275, 4.26 at c02229a; IIP3 -4.82 and -5.04 dBm; S21 11.3 and 11.2 dB; the ratio
+spread 1.63 and 1.36 %; the same four figures at 84267a2), and every other row gave the same
+figures as the run at 40b9a43
 (656 s wall, 3169 s of CPU, all five blocks joined) and, but the model's, as the run at 9855275 on
 Magic's netlists (1277 s wall, 8553 s of CPU; 1627 s and 11,211 s at 159cbc0, over the budget:
 docs/failures.md 56). Rows of
@@ -78,7 +80,7 @@ its blocker record holds to -5 dBm, within 0.62 dB of the transistors at -10 dBm
 
 Targets beyond the rows, on the same run (docs/review.md, R26): IIP3 at least -5 dBm met (-4.73
 dBm at ss_cold), NF at most 5.0 dB met at the corners (4.89 dB at ss_hot), power at most 16.5 mW
-at tt met (16.1 mW); S21 at least 11 dB missed at ss_hot (10.62 dB, against 10.91 dB at
+at tt met (16.1 mW); S21 at least 11 dB missed at ss_hot (10.61 dB, against 10.91 dB at
 e9607c2, before lna_bias and the core's wires were drawn; the wires between blocks went from 31 fF
 estimated on x, r, q, s and d6, and 10 fF on each of five bias lines, to 176 fF extracted on
 thirteen nets, s alone from 14 to 30.5 fF) and S11 at most -8.5 dB missed (-7.55 dB at ff_cold), each
@@ -91,13 +93,13 @@ last run at e9607c2.
 | noise figure (source at 290 K), greatest from 3.1 to 7 GHz, from .noise, extracted | at most 5.5 dB | 4.89 (ss_hot) | 3.49 to 4.89 | met, extracted |
 | noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.26 (tt sample 15) | 4.13 to 4.26 | met, extracted |
 | S11, greatest from 3.1 to 7 GHz, extracted | at most -7 dB | -7.55 (ff_cold) | -7.73 to -7.55 | met, extracted |
-| IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -4.73 (ss_cold) | -4.73 to -3.81 | met, extracted |
+| IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -4.73 (ss_cold) | -4.73 to -3.82 | met, extracted |
 | supply power, enabled and settled, twice the 9 mW budget | at most 18 mW | 16.1 (tt) | 16.1 | met, extracted |
 | from the enable edge until the 5 GHz output is within 1 dB of its settled amplitude | at most 300 ns | 233 (ss_cold) | 219 to 233 | met, extracted |
 | supply current in power-down, bench reference off | at most 2 uA | 0.769 (ff_hot) | 0.769 | met, extracted |
-| Rollett K, least from 0.1 to 20 GHz | at least 1 | 3.16 (ss_cold) | 3.16 to 3.29 | met, extracted |
+| Rollett K, least from 0.1 to 20 GHz | at least 1 | 3.17 (ss_cold) | 3.17 to 3.29 | met, extracted |
 | mu stability factor, least from 0.1 to 20 GHz | at least 1 | 1.04 (ss_hot) | 1.04 to 1.05 | met, extracted |
-| least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 52.1 (ff_cold) | 52.1 to 62.2 | met, extracted |
+| least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 52.2 (ff_cold) | 52.2 to 62.2 | met, extracted |
 | whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 12.6 (tt) | 12.6 | met, extracted |
 | whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.6 (ss_hot) | 11.6 to 13.4 | met, extracted |
 | \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.481 (ss_cold) | 0.297 to 0.481 | met, model fitted from the extracted blocks |
@@ -106,7 +108,7 @@ last run at e9607c2.
 | worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | 1.03 (tt) | 1.03 | met |
 | worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.0737 (tt) | 0.0737 | met |
 | routing violations of the sequencer after the stock flow | at most 0 | 0 (tt) | 0 | met |
-| iip3_stretch | at least 0 dBm | -4.73 (ss_cold) | -4.73 to -3.81 | missed, extracted (stretch) |
+| iip3_stretch | at least 0 dBm | -4.73 (ss_cold) | -4.73 to -3.82 | missed, extracted (stretch) |
 | s11_stretch | at most -10 dB | -7.55 (ff_cold) | -7.73 to -7.55 | missed, extracted (stretch) |
 | supply current in power-down, bench reference on | at most 2 uA | 0.817 (ff_hot) | 0.817 | met, extracted |
 | mirror pole with the CG pair at q: 13.8 GHz keeps the CG path within 1 dB at 7 GHz (design review R4) | at least 13.8 GHz | 4.82 (ss_hot) | 4.82 to 6.25 | missed, extracted |
@@ -117,7 +119,7 @@ last run at e9607c2.
 | IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -5.45 (ss_cold) | -5.45 to -4.86 | met, model fitted from the extracted blocks |
 | self-checking bench of the routed sequencer at gate level, through its ports: failed checks | at most 0 | 0 (tt) | 0 | met, routed netlist (slow corner delays) |
 | routed sequencer: en falling to clamp high through the flops' clear, worst over the bench's clears | at most 5 ns | 0.88 (tt) | 0.88 | met, routed netlist (slow corner delays) |
-| the 5 GHz output within 1 dB of its settled amplitude, less the time ready rises (both from the enable edge), at the default hold | at most 0 ns | -25.9 (ss_cold) | -39.8 to -25.9 | met, extracted |
+| the 5 GHz output within 1 dB of its settled amplitude, less the time ready rises (both from the enable edge), at the default hold | at most 0 ns | -26.0 (ss_cold) | -39.8 to -26.0 | met, extracted |
 | S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.4 (ff_hot vdd=1.14) | 10.4 | met, extracted |
 | IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -5.04 (tt sample 20) | -5.04 to -3.95 | met, extracted |
 | S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.2 (tt sample 15) | 11.2 to 11.9 | met, extracted |
@@ -148,7 +150,7 @@ each with its analog configuration `signoff/lna_<block>.toml` (tt, ss_hot, ff_co
 blocks from their GDS, draws the wires between them by hand and writes the LEF abstract; its
 configuration `signoff/ledcds_core.toml` judges DRC and LVS of the whole core, the LEF, and S21 at
 5 GHz of its flat extraction in the shared passives (`benches/core/s21.sp`). Areas and rows from
-the clean-clone CI run at c02229a (DRC zero, LVS match, each row met at its three corners; the
+the clean-clone CI run at 84267a2 (DRC zero, LVS match, each row met at its three corners; the
 same figures as at 9855275):
 
 | cell | area | size | row of its analog configuration (worst of tt, ss_hot, ff_cold) |

@@ -19,12 +19,12 @@ names the run that made it and says where it comes from:
   extracted blocks.
 
 The performance tables, the pins, the areas and the layout pictures come from one run of CI
-(`.ci/run`, i.e. `make check`) in a clean clone with an empty HOME at commit c02229a on
-2026-12-24 (656 s of wall time, 3736 s of CPU on 8 cores; the same figures as the run at 40b9a43
-but the mismatch run's draws: lna_bias is simulated from Magic's per-finger extraction there,
-the four gain stages from joined netlists), which simulates each drawn block from
-its extraction, the gain stages with their parallel fingers joined into m-fold instances (`scripts/merge_fingers.tcl`;
-every figure but the mismatch run's the same as on Magic's per-finger netlists at 9855275). The records outside CI (`make
+(`.ci/run`, i.e. `make check`) in a clean clone with an empty HOME at commit 84267a2 on
+2026-12-25 (649 s of wall time, 3574 s of CPU on 8 cores), which simulates each drawn block from
+its extraction, lna_bias from Magic's per-finger netlist and the gain stages with their parallel
+fingers joined into m-fold instances (`scripts/merge_fingers.tcl`; at c02229a, whose design
+differs from this one's by lna_aux's layout alone, every figure but the mismatch run's was the
+same as on Magic's per-finger netlists at 9855275). The records outside CI (`make
 wake-hold`, `make iip3-sweep`, `make blocker`, `make cds-record`, `make crossings`, `make
 design-points`, `make path-budget`, `make flow`) name their own runs. The wake-up against hold,
 the IIP3 against frequency, the blocker (model and transistors), the crossings and the curves at
@@ -43,7 +43,7 @@ the layout).
   the auxiliary common-source M2 senses the input voltage, and the mirror (1 : 3) adds the
   common-gate current to M2's at the output node s, where the common-gate pair's channel noise
   cancels (10.9, 6.6 and 3.4 dB at 3.1, 5 and 7 GHz, ss_hot, extracted, the noise bench's
-  `cg_cancel_*_db`, CI run at c02229a; 12.3, 7.9 and 4.2 dB at e9607c2, before lna_bias and the
+  `cg_cancel_*_db`, CI run at 84267a2; 12.3, 7.9 and 4.2 dB at e9607c2, before lna_bias and the
   core's wires were drawn). The auxiliary path carries 74-80 % of the current into s
   at every corner from 3.1 to 7 GHz ([runs/path_budget.md](../runs/path_budget.md), from the model
   bench's block fits of the clean-clone CI run at a3c01b0, the same design).
@@ -123,7 +123,7 @@ Supply 1.14 to 1.26 V, temperature -40 to 85 C, no trim. Corners of the sign-off
 ## Performance
 
 Copied from the tables that `signoff run` wrote in `.ci/run` (`make check`) in a clean clone at
-commit c02229a (2026-12-24): rows of `signoff/ledcds.toml` with all five drawn blocks extracted
+commit 84267a2 (2026-12-25): rows of `signoff/ledcds.toml` with all five drawn blocks extracted
 (the wires between blocks from the core's extraction, the inductors and C_OUT on their
 schematics), the model rows on the Verilog-A model fitted at each corner from the extracted
 blocks, the sequencer rows on its RTL and its routed layout; rows of `signoff/ledcds_sch.toml`
@@ -135,7 +135,7 @@ extraction, at least 10 dB) reads 11.54 dB at ss_hot, 13.32 dB at its best corne
 Beyond the rows, the margin targets of the drawn core on the same run: IIP3 at least -5 dBm at
 every corner (met: -4.73 dBm at ss_cold), NF at most 5.0 dB (met at the corners: 4.89 dB at
 ss_hot; 5.02 dB at the crossing of ss devices, bcs passives, 85 C, 1.14 V at e9607c2, not re-run),
-power at most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.62 dB at ss_hot, against
+power at most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.61 dB at ss_hot, against
 10.91 dB at e9607c2 before lna_bias and the core's wires were drawn), S11 at most -8.5 dB (missed:
 -7.55 dB at ff_cold); the S21 and S11 targets stay missed after three recorded attempts each
 (docs/failures.md 50, 51; runs/design_points.md).
@@ -146,13 +146,13 @@ power at most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.62 dB
 | noise figure (source at 290 K), greatest from 3.1 to 7 GHz, from .noise, extracted | at most 5.5 dB | 4.89 (ss_hot) | 3.49 to 4.89 | met, extracted |
 | noise figure at typical across the fixed-seed mismatch run (mirror ratio and CDS bias move the cancellation) | at most 5.5 dB | 4.26 (tt sample 15) | 4.13 to 4.26 | met, extracted |
 | S11, greatest from 3.1 to 7 GHz, extracted | at most -7 dB | -7.55 (ff_cold) | -7.73 to -7.55 | met, extracted |
-| IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -4.73 (ss_cold) | -4.73 to -3.81 | met, extracted |
+| IIP3 for tones at 4.95 and 5.05 GHz | at least -8 dBm | -4.73 (ss_cold) | -4.73 to -3.82 | met, extracted |
 | supply power, enabled and settled, twice the 9 mW budget | at most 18 mW | 16.1 (tt) | 16.1 | met, extracted |
 | from the enable edge until the 5 GHz output is within 1 dB of its settled amplitude | at most 300 ns | 233 (ss_cold) | 219 to 233 | met, extracted |
 | supply current in power-down, bench reference off | at most 2 uA | 0.769 (ff_hot) | 0.769 | met, extracted |
-| Rollett K, least from 0.1 to 20 GHz | at least 1 | 3.16 (ss_cold) | 3.16 to 3.29 | met, extracted |
+| Rollett K, least from 0.1 to 20 GHz | at least 1 | 3.17 (ss_cold) | 3.17 to 3.29 | met, extracted |
 | mu stability factor, least from 0.1 to 20 GHz | at least 1 | 1.04 (ss_hot) | 1.04 to 1.05 | met, extracted |
-| least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 52.1 (ff_cold) | 52.1 to 62.2 | met, extracted |
+| least phase margin of the macro's internal DC-feedback loops (bias and self-bias loops), loop broken by injection | at least 45 deg | 52.2 (ff_cold) | 52.2 to 62.2 | met, extracted |
 | whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 12.6 (tt) | 12.6 | met, extracted |
 | whole-circuit transient: 5 GHz transducer gain once the sequencer has asserted ready | at least 10 dB | 11.6 (ss_hot) | 11.6 to 13.4 | met, extracted |
 | \|S21 of the Verilog-A model - S21 of the extracted transistors\| at 5 GHz, model parameters from block runs at the same corner | at most 1 dB | 0.481 (ss_cold) | 0.297 to 0.481 | met, model fitted from the extracted blocks |
@@ -161,7 +161,7 @@ power at most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.62 dB
 | worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | 1.03 (tt) | 1.03 | met |
 | worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.0737 (tt) | 0.0737 | met |
 | routing violations of the sequencer after the stock flow | at most 0 | 0 (tt) | 0 | met |
-| iip3_stretch | at least 0 dBm | -4.73 (ss_cold) | -4.73 to -3.81 | missed, extracted (stretch) |
+| iip3_stretch | at least 0 dBm | -4.73 (ss_cold) | -4.73 to -3.82 | missed, extracted (stretch) |
 | s11_stretch | at most -10 dB | -7.55 (ff_cold) | -7.73 to -7.55 | missed, extracted (stretch) |
 | supply current in power-down, bench reference on | at most 2 uA | 0.817 (ff_hot) | 0.817 | met, extracted |
 | mirror pole with the CG pair at q: 13.8 GHz keeps the CG path within 1 dB at 7 GHz (design review R4) | at least 13.8 GHz | 4.82 (ss_hot) | 4.82 to 6.25 | missed, extracted |
@@ -172,7 +172,7 @@ power at most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.62 dB
 | IIP3 of the Verilog-A model, tones at 4.95 and 5.05 GHz, fitted from the block runs of the corner | at least -8 dBm | -5.45 (ss_cold) | -5.45 to -4.86 | met, model fitted from the extracted blocks |
 | self-checking bench of the routed sequencer at gate level, through its ports: failed checks | at most 0 | 0 (tt) | 0 | met, routed netlist (slow corner delays) |
 | routed sequencer: en falling to clamp high through the flops' clear, worst over the bench's clears | at most 5 ns | 0.88 (tt) | 0.88 | met, routed netlist (slow corner delays) |
-| the 5 GHz output within 1 dB of its settled amplitude, less the time ready rises (both from the enable edge), at the default hold | at most 0 ns | -25.9 (ss_cold) | -39.8 to -25.9 | met, extracted |
+| the 5 GHz output within 1 dB of its settled amplitude, less the time ready rises (both from the enable edge), at the default hold | at most 0 ns | -26.0 (ss_cold) | -39.8 to -26.0 | met, extracted |
 | S21, least from 3.1 to 7 GHz, fast devices at 85 C and 1.14 V | at least 10 dB | 10.4 (ff_hot vdd=1.14) | 10.4 | met, extracted |
 | IIP3 at typical across the fixed-seed mismatch run (the CDS bias of M1p and M3p from their replicas), two levels | at least -8 dBm | -5.04 (tt sample 20) | -5.04 to -3.95 | met, extracted |
 | S21, least from 3.1 to 7 GHz, at typical across the fixed-seed mismatch run | at least 10 dB | 11.2 (tt sample 15) | 11.2 to 11.9 | met, extracted |
@@ -197,24 +197,24 @@ power at most 16.5 mW at tt (met: 16.1 mW), S21 at least 11 dB (missed: 10.62 dB
 
 ## The model against the transistors
 
-The `model` bench at each corner (CI run at commit c02229a): the model is fitted from the block
+The `model` bench at each corner (CI run at commit 84267a2): the model is fitted from the block
 benches run on the extracted blocks of that corner (scripts/model.tcl; parameters printed as
 `p_*` in each run's command.log), and the transistors' S21 at 5 GHz is simulated in the same run.
 The transistors' IIP3 and NF are the `iip3` and `noise` benches of the same CI run.
 
 | corner | S21 at 5 GHz, transistors (extracted) | S21 at 5 GHz, model | error | IIP3, transistors (extracted) | IIP3, model | NF at 5 GHz, transistors (extracted) | NF at 5 GHz, model | S11 at 5 GHz, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12.64 dB | 13.04 dB | 0.39 dB | -4.36 dBm | -4.93 dBm | 3.71 dB | 3.72 dB | -11.26 dB |
+| tt | 12.64 dB | 13.03 dB | 0.39 dB | -4.36 dBm | -4.94 dBm | 3.71 dB | 3.72 dB | -11.26 dB |
 | ss_hot | 11.61 dB | 12.06 dB | 0.45 dB | -4.02 dBm | -4.87 dBm | 4.34 dB | 4.35 dB | -10.06 dB |
 | ss_cold | 12.99 dB | 13.47 dB | 0.48 dB | -4.73 dBm | -5.45 dBm | 3.05 dB | 3.06 dB | -11.19 dB |
-| ff_hot | 12.13 dB | 12.43 dB | 0.30 dB | -3.81 dBm | -4.86 dBm | 4.32 dB | 4.29 dB | -11.18 dB |
+| ff_hot | 12.13 dB | 12.43 dB | 0.30 dB | -3.82 dBm | -4.86 dBm | 4.32 dB | 4.29 dB | -11.18 dB |
 | ff_cold | 13.41 dB | 13.73 dB | 0.32 dB | -4.56 dBm | -5.20 dBm | 3.09 dB | 3.05 dB | -12.05 dB |
 
 The agreement row (`model_s21`, at most 1 dB) holds by 0.30 to 0.48 dB (0.45 to 0.55 dB before
 the model's output swing term, 0.32 to 0.41 dB at e9607c2). The block benches that the model is
 fitted from wire the blocks as the top does but without the top's wire capacitors, which the
 core's extraction raised to 176 fF on thirteen nets (from 31 fF estimated on five): the
-transistors' S21 sees them, the fit does not. The model's IIP3 lies 0.6 to 1.1 dB below the
+transistors' S21 sees them, the fit does not. The model's IIP3 lies 0.6 to 1.0 dB below the
 transistors' (it lay 0.4 to 2.4 dB above before the output swing term, whose soft knee, fitted
 from the run that drives s to ground, already bends the current at s at the IIP3 run's top
 levels; the model leaves out the cross terms of v(x) and v(s)), so the model's IIP3 curve and
@@ -222,9 +222,9 @@ blocker record now err on the pessimistic side. Its NF at 5 GHz, from the paper'
 gamma = 1 and the drawn values of Rsn, Rsp and Rb (neither read from a run), lies within 0.05 dB
 of the transistors' .noise figure; with gamma and the resistors assumed, that closeness is not
 evidence that each term is right. Its parameters at tt, for a user: gin=0.01254 cx=5.205e-13
-n0=2.804 fq=1.453e+10 gq0=0.007522 f1=1.220e+10 g20=0.06301 f2=2.401e+10 gs=0.002520
-cs=3.391e-13 gd6=0.03489 cd6=1.757e-12 a2x=-0.0008034 a3x=-0.1647 a2s=0.1187 a3s=-0.5276
-b2s=-0.004326 b3s=0.006947 i0s=0.01135 ms=0.600 vks=0.170 vovs=0.1477 gamma=1 gm2n=0.06203
+n0=2.804 fq=1.453e+10 gq0=0.007522 f1=1.220e+10 g20=0.06301 f2=2.398e+10 gs=0.002520
+cs=3.392e-13 gd6=0.03490 cd6=1.756e-12 a2x=-0.0008078 a3x=-0.1647 a2s=0.1187 a3s=-0.5276
+b2s=-0.004330 b3s=0.006954 i0s=0.01135 ms=0.600 vks=0.170 vovs=0.1477 gamma=1 gm2n=0.06203
 gm4=0.003952 kshare=0.734 rsn=700 rsp=700 rb=2200. The output swing term (i0s, ms, vks, vovs)
 fits the current at s within 0.41 mA rms at tt (0.10 to 2.03 mA over the corners, against I0 of
 10.5 to 12.3 mA); the compressive cubics a3x and a3s are bounded as tanh curves with the same
@@ -251,7 +251,7 @@ noise by device with the auxiliary path and without it (schematic, same run): [n
 IIP3 against frequency, tones 100 MHz apart, on the model fitted at tt, ss_hot and ff_cold
 (`make iip3-sweep`, record [runs/iip3_sweep.md](../runs/iip3_sweep.md), commit 91bebb9, a clean
 tree). The transistors' IIP3 is measured at 5 GHz only (the iip3 row); the model's IIP3 at 5 GHz
-now lies 0.6 to 1.1 dB below it at the five corners (table above; it lay 0.4 to 2.4 dB above
+now lies 0.6 to 1.0 dB below it at the five corners (table above; it lay 0.4 to 2.4 dB above
 before the model's output swing term), so the curve's shape is the model's, not a measurement.
 The model's IIP3 falls from about -1.5 dBm at 3.1 GHz to about -6.4 dBm at 6.4-6.7 GHz at tt,
 alike at ss_hot and ff_cold.
@@ -300,7 +300,7 @@ level (same gm/Id: no derivative superposition), on the transistors (four blocks
 on the model (`make cds-record` at commit e9607c2; full record in [cds.md](cds.md); not re-made
 on the drawn macro, whose lna_bias layout the record's schematic patches do not reach; the CI run
 above gives -4.36 dBm at tt for the design's bias, the same as this record's first row, and the
-model with its output swing term -4.93 dBm):
+model with its output swing term -4.94 dBm):
 
 | case | gm/Id M1n / M1p, M3n / M3p (schematic) | IIP3, transistors (extracted), the row's rule | IIP3 where the IM3 slope is 3 (extracted) | IIP3, model |
 |---|---|---|---|---|
@@ -325,7 +325,7 @@ en rises at 22 ns, bias_en follows within three clock periods, the clamp is rele
 default hold of 8 periods, ready rises two periods (40 ns) after the clamp's release, once the
 output has settled, and en falling at 350 ns clamps the output and cuts the biases at once.
 The row `wake_ready_settled` holds the output's settling to ready at every corner: the output is
-within 1 dB 39.8 ns before ready at tt and 25.9 ns before it at ss_cold (CI run at c02229a;
+within 1 dB 39.8 ns before ready at tt and 26.0 ns before it at ss_cold (CI run at 84267a2;
 26.7 ns at e9607c2).
 
 ![Enable and disable](wake_tt.png)
@@ -369,7 +369,7 @@ commit 91bebb9):
   follows 40 ns later. At ss_cold the M6 gate loop is still slewing after the release at hold 7;
   the output settles 6.0 ns before ready there (6.7 ns at e9607c2), the thinnest margin of the record.
 - The row `wake_ready_settled` judges the default hold at the five corners in CI: -39.8 to
-  -25.9 ns (CI run at c02229a, all five blocks extracted). At every hold the sequencer accepts, ready and the output both
+  -26.0 ns (CI run at 84267a2, all five blocks extracted). At every hold the sequencer accepts, ready and the output both
   come within the 300 ns wake-up at every corner of this record.
 - The supply power in this record at ff, wcs, -40 C, 1.26 V: 18.4 mW (the power row, 18
   mW, is judged at tt: 16.1 mW).
@@ -378,7 +378,7 @@ commit 91bebb9):
 
 | figure | value | where from |
 |---|---|---|
-| supply power, enabled and settled (330-350 ns of the wake run) | 16.1 mW at tt (limit 18 mW, target 16.5 mW) | wake bench, tt, extracted, CI run at c02229a |
+| supply power, enabled and settled (330-350 ns of the wake run) | 16.1 mW at tt (limit 18 mW, target 16.5 mW) | wake bench, tt, extracted, CI run at 84267a2 |
 | supply current in power-down, bench reference off | 0.77 uA at ff_hot, 1.26 V, 85 C (limit 2 uA) | pd bench, extracted, same run |
 | supply current in power-down, bench reference on | 0.82 uA at ff_hot (own row, limit 2 uA) | pd bench, extracted, same run |
 | lna_bias alone in power-down, bench reference on | 0.025 uA at ss_hot, 0.0024 to 0.025 uA at tt, ss_hot, ff_cold (own row of signoff/lna_bias.toml, limit 1 uA) | blk_bias bench on the extracted lna_bias, same run |
@@ -391,7 +391,7 @@ mirror's matching; M2 at 8.4 mA would have given 0.05 dB of S21 at ss_hot for 0.
 
 ## Mismatch
 
-Fixed seeds, 30 samples at tt, all five blocks extracted (CI run at c02229a). Each gain stage's
+Fixed seeds, 30 samples at tt, all five blocks extracted (CI run at 84267a2). Each gain stage's
 parallel fingers are one m-fold instance, whose threshold and mobility mismatch the kit's model
 draws with sigma over sqrt(m): the distribution of N fingers' sum, drawn once; lna_bias keeps
 Magic's per-finger netlist. The same seeds on Magic's per-finger netlists (CI run at 9855275) gave
@@ -449,7 +449,7 @@ corner's delays and the wire delays are not in that run (docs/flow.md).
 All five blocks are drawn (`layout/lna_*.tcl`, Magic with the kit's generators), each signed alone
 by `signoff run signoff/lna_<block>.toml` at tt, ss_hot and ff_cold, and the core that joins them
 (`layout/ledcds_core.tcl`) by `signoff run signoff/ledcds_core.toml` at the same corners: zero DRC
-errors, LVS match, the LEF abstract checked, each row met (CI run at c02229a).
+errors, LVS match, the LEF abstract checked, each row met (CI run at 84267a2).
 
 | cell | area | size |
 |---|---|---|
@@ -494,7 +494,7 @@ left, vss on the right ("The core's pins" above).
 - Two own rows stay unmet and are recorded as out of reach, each with three attempts
   (`records/out_of_reach/`): the mirror pole (4.8-6.3 GHz against 13.8 GHz) and the sizing rule
   1/(gm1(1+A)) = 50 ohm (103 ohm) (`signoff/pending`); the stretch rows (IIP3 0 dBm, S11 -10 dB),
-  which gate nothing, are missed. Of the margin targets, S21 11 dB (10.62 dB at ss_hot) and S11
+  which gate nothing, are missed. Of the margin targets, S21 11 dB (10.61 dB at ss_hot) and S11
   -8.5 dB (-7.55 dB) are missed after three recorded attempts each (docs/failures.md 50, 51).
 - The boost pair's noise adds at the output rather than cancelling (3-7 % of the output noise at
   tt; `signoff/pending`).

@@ -78,7 +78,7 @@ with the gain stages' parallel fingers joined into m-fold instances).
 |---|---|---|---|
 | R26 | margins thin because the aux stage carries the gain | targets S21 >= 11 dB, S11 <= -8.5 dB, NF <= 5.0 dB, IIP3 >= -5 dBm at every corner and crossing, power <= 16.5 mW at tt; rows `s21`, `s11`, `nf`, `iip3`, `power` (locked); `make path-budget` (runs/path_budget.md: the CG path and the aux path into s at 3.1, 5 and 7 GHz, the capacitance at x by block, from the model bench's fits); `make design-points` (runs/design_points.md: every point on the model fitted from its own block runs and on the transistors at ss_hot and ff_hot); `make crossings` (docs/crossings.md) | clean-clone CI at e9607c2, extracted: IIP3 target met (-4.88 dBm at ss_cold, from -5.79 at ff_cold), NF target met at the corners (4.84 dB at ss_hot) and missed by 0.02 dB at one crossing (5.02 dB at ss, bcs, 85 C, 1.14 V, docs/crossings.md), a cost of the mirror's matching (docs/failures.md 53), power target met (16.1 mW at tt); S21 and S11 targets missed after three recorded attempts each (docs/failures.md 49-53), with their figures: S21 10.91 dB at ss_hot (10.75 before; the best attempt, M2 at 8.4 mA, 11.00 dB), S11 -7.54 dB at ff_cold (-7.49 before). The aux path carries 74-80 % of the current into s at every corner and frequency; the CG share falls from 25 % at 3.1 GHz to 22 % at 7 GHz at tt (mirror pole; the clean-clone CI run at a3c01b0). The S11 target needs about 55 fF less at x (M2's gate is 368 of its 520 fF); each narrower M2 bought S11 with S21 at about 0.3 dB a dB and took M2's or M6's headroom |
 | R27 | CI would not finish on a two-core machine | `.ci/run` prints the run's wall and CPU time (bash `times`); the wake bench at reltol 1e-3 to 370 ns, the IIP3 benches by trapezoidal steps of 4 ps, the noise bench's grouping linear in its columns (docs/failures.md 52); the table below | met: the clean-clone `.ci/run` at e9607c2 with an empty HOME took 648 s of wall time and 4233 s of CPU on 8 cores (from 1536 s and 10,656 s at 983ce5c), the longest ngspice run the extracted wake at 240 s; every figure of the before/after table below within 0.011 dB, 0.1 ns and 0.01 mW but the model's IIP3 (+0.1 dB) |
-| R28 | ready before settled; a legal hold breaks the wake row | rtl/ledcds_seq.sv: a release phase of 2 clock periods between the clamp's release and ready, hold saturated into [7, 9]; `seq_rtl` cases at hold 0, 1, 6, 7, 8, 9, 15 (the saturation) and en pulses in every phase, the release included; row `wake_ready_settled` (`wake.settle_after_ready_ns` at most 0) at every corner at the default hold 8; `make wake-hold` (runs/wake_hold.md) at tt for hold 0, 7, 8, 9, 15, at ss_cold for 7 and 9, at the cold crossings for 7 | fails at hold 7, ss_cold, with mismatch: ready can precede the output's 1 dB settling. Extracted, without mismatch: settled 25.9 ns or more before ready at hold 8 (`wake_ready_settled`, CI at c02229a), 6.0 ns at hold 7, ss_cold (runs/wake_hold.md) |
+| R28 | ready before settled; a legal hold breaks the wake row | rtl/ledcds_seq.sv: a release phase of 2 clock periods between the clamp's release and ready, hold saturated into [7, 9]; `seq_rtl` cases at hold 0, 1, 6, 7, 8, 9, 15 (the saturation) and en pulses in every phase, the release included; row `wake_ready_settled` (`wake.settle_after_ready_ns` at most 0) at every corner at the default hold 8; `make wake-hold` (runs/wake_hold.md) at tt for hold 0, 7, 8, 9, 15, at ss_cold for 7 and 9, at the cold crossings for 7 | fails at hold 7, ss_cold, with mismatch: ready can precede the output's 1 dB settling. Extracted, without mismatch: settled 26.0 ns or more before ready at hold 8 (`wake_ready_settled`, CI at 84267a2), 6.0 ns at hold 7, ss_cold (runs/wake_hold.md) |
 | R32 | the sequencer's flow had no gate-level check, and the clear arcs were not timed | the flow's routed netlist (`6_final.v`) in Icarus with the kit's cell models and the slow corner's delays that OpenSTA writes from the routed design with the flops' clear arcs enabled (`scripts/seq_gate.tcl`, run by `scripts/seq_flow.tcl` after the flow, so one bench runs one flow); `tb/ledcds_seq_gate_tb.sv` checks through the ports only, with the RTL bench's stimulus (`tb/ledcds_seq_stimulus.svh`, shared) and its own timeline; rows `seq_gate_bench` (failures, at most 0) and `seq_gate_clear` (en falling to clamp high, at most 5 ns) at one corner; `tests/seq_gate.test` (27 cases: a hand-written netlist of kit cells passes, four planted netlist slips fail, missing or garbled inputs fail) | met: 0 failures in 45,675 checks, en to clamp 0.880 ns at most over 986 clears (OpenSTA's own figure with the clear arcs, 0.930 ns with its derate); not simulated: setup and hold checks, the fast corner, wire delays (docs/flow.md) |
 | R33 | the CDS technique masked by the output stage | s raised to 0.557 VDD and the cascode bias re-partitioned (docs/failures.md 49) before the CDS record was re-run; `make cds-record` (docs/cds.md) with the iip3 row's per-level figures and the intercept where the IM3 slope is 3 | IIP3 at least -5 dBm at every corner (CI at e9607c2: -4.88 to -4.01 dBm, extracted); docs/cds.md re-run at e9607c2: the CDS bias worth 0.16 dB by the row's rule and 0.21 dB at the slope-3 intercept; the swing at s still limits (88 % of the output IM3 in the branches into s) |
 | R35 | at the default hold ready rose before the output settled at ss_cold | as R28: the legal range from ss_cold and the cold crossings; row `wake_ready_settled` at every corner | met (CI run at e9607c2; runs/wake_hold.md at the range's ends and at the cold crossings) |
